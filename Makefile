@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
+
+LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists stimulus test macro signoff check clean
+
+all: netlists stimulus
+
+netlists: $(NETLISTS)
+
+stimulus: build/bench/macro.spice
+
+build/bench/macro.spice: measure/sequence.py
+	$(PYTHON) -m measure.sequence $(@D)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+macro: all
+	signoff sim signoff/tisram.toml macro --corner tt
+
+signoff: all
+	signoff run signoff/tisram.toml
+
+# what CI runs: unit tests, then every configuration whole, then the open items
+check: all test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

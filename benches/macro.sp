@@ -1,0 +1,49 @@
+tisram macro bench
+.include ../spice/tisram.spice
+.include harness.spice
+.include ../build/bench/macro.spice
+.param vdd=1.2 vdd_array=1.2
+
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd_array}
+vbench vbench 0 {vdd}
+
+xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
++ d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pd_source
++ clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
+xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
+xthresholds vtn vtp vdd 0 thresholds
+
+.tran 20p {tstop} 0 200p
+
+.control
+set num_threads=1
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vtn) v(vtp)
+save v(xdut.pchb) v(xdut.le) v(xdut.wen)
+save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
+save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+run
+
+* highest word line, point by point
+let wlmax = v(xdut.wl0)
+let wlmax = 0.5 * (wlmax + v(xdut.wl1) + abs(wlmax - v(xdut.wl1)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl2) + abs(wlmax - v(xdut.wl2)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl3) + abs(wlmax - v(xdut.wl3)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl4) + abs(wlmax - v(xdut.wl4)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl5) + abs(wlmax - v(xdut.wl5)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl6) + abs(wlmax - v(xdut.wl6)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl7) + abs(wlmax - v(xdut.wl7)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl8) + abs(wlmax - v(xdut.wl8)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl9) + abs(wlmax - v(xdut.wl9)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl10) + abs(wlmax - v(xdut.wl10)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl11) + abs(wlmax - v(xdut.wl11)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl12) + abs(wlmax - v(xdut.wl12)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl13) + abs(wlmax - v(xdut.wl13)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl14) + abs(wlmax - v(xdut.wl14)))
+let wlmax = 0.5 * (wlmax + v(xdut.wl15) + abs(wlmax - v(xdut.wl15)))
+
+set wr_singlescale
+set wr_vecnames
+wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.pchb) v(xdut.le) v(xdut.wen) wlmax v(vtn) v(vtp)
+.endc
+.end

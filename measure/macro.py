@@ -1,0 +1,104 @@
+"""Figures of the macro bench, from the table that its deck writes (macro.dat)."""
+
+import os
+import sys
+
+from . import readout, sequence
+from .race import race_margins
+from .waves import MeasureError, read_table, run_folder
+
+BEFORE_PD = ("read", "hold")
+
+
+def columns(prefix=""):
+    pins = [f"v({prefix}q{bit})" for bit in range(sequence.BITS)]
+    return {"clk": f"v({prefix}clk)", "q": pins}
+
+
+def read_cycles(plan, table, vdd, prefix=""):
+    """Per cycle: measured edges, the word on Q at CLK fall and just before the next rise, and the access time."""
+    names = columns(prefix)
+    time, clk = table["time"], table[names["clk"]]
+    pins = [table[name] for name in names["q"]]
+    edges = readout.clock_edges(time, clk, plan.cycles, vdd)
+    found = []
+    for index, (cycle, (rise, fall)) in enumerate(zip(plan.cycles, edges)):
+        following = edges[index + 1][0] if index + 1 < len(edges) else min(fall + sequence.HIGH, time[-1])
+        at_fall = readout.word_at(time, pins, fall, vdd)
+        before_next = readout.word_at(time, pins, following - readout.BEFORE_RISE, vdd)
+        access = readout.access_time(time, pins, rise, fall, vdd) if cycle.access else None
+        found.append({"cycle": cycle, "rise": rise, "fall": fall, "at_fall": at_fall, "before_next": before_next, "access": access})
+    return found
+
+
+def wrong(results, phases, both=True):
+    total = 0
+    for result in results:
+        cycle = result["cycle"]
+        if cycle.phase in phases and cycle.expect is not None:
+            total += readout.wrong_bits(result["at_fall"], cycle.expect)
+            if both:
+                total += readout.wrong_bits(result["before_next"], cycle.expect)
+    return total
+
+
+def access_figures(results, phases):
+    reads = [result for result in results if result["cycle"].access and result["cycle"].phase in phases]
+    measured = [result["access"] for result in reads if result["access"] is not None]
+    if not measured:
+        raise MeasureError("no read moved Q, so no access time was measured")
+    return max(measured), len(measured), len(reads)
+
+
+def wake_cycles(results, plan):
+    after = [result for result in results if result["rise"] > plan.release]
+    reads = [(result["cycle"].address if result["cycle"].ce and not result["cycle"].we else None,
+              result["at_fall"], result["cycle"].expect) for result in after]
+    wake_word = next(result["cycle"].address for result in after if result["cycle"].phase == "wake")
+    return readout.wake_count(reads, wake_word)
+
+
+def figures(table, vdd, plan=None):
+    plan = plan or sequence.macro()
+    results = read_cycles(plan, table, vdd)
+    access, measured, reads = access_figures(results, (*BEFORE_PD, "final"))
+    vtn, pchb_level = float(table["v(vtn)"][0]), float(table["v(vtp)"][0])
+    edges = [(result["rise"], result["fall"]) for result in results]
+    off, on = race_margins(table["time"], edges, table["v(xdut.pchb)"], pchb_level, table["wlmax"],
+                           [table["v(xdut.le)"], table["v(xdut.wen)"]], vtn)
+    if off is None or on is None:
+        raise MeasureError("no word line fired, so the race margins are undefined")
+    entry = next(result for result in results if result["cycle"].phase == "entry")
+    time = table["time"]
+    asleep = (time > entry["fall"] + 1e-9) & (time < plan.release)
+    return {
+        "errors": wrong(results, BEFORE_PD),
+        "read_access_ns": access * 1e9,
+        "reads_timed": measured,
+        "reads_total": reads,
+        "wake_cycles": wake_cycles(results, plan),
+        "bits_lost": wrong(results, ("final",), both=False),
+        "pch_off_margin_ps": off * 1e12,
+        "pch_on_margin_ps": on * 1e12,
+        "pd_wl_peak_mv": float(table["wlmax"][asleep].max()) * 1e3,
+        "vtn_mv": vtn * 1e3,
+        "pchb_level_mv": pchb_level * 1e3,
+    }
+
+
+def report(values):
+    return "\n".join(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in values.items())
+
+
+def main():
+    try:
+        table = read_table(run_folder() / "macro.dat")
+        print(report(figures(table, float(os.environ["SIGNOFF_VDD"]))))
+    except (MeasureError, KeyError) as error:
+        print(f"macro post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

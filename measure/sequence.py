@@ -1,0 +1,271 @@
+"""Cycle sequences of the whole-macro benches, their expected Q, and the PWL stimulus that drives them."""
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 8
+PERIOD = 20e-9
+HIGH = 10e-9
+SETUP = 0.5e-9
+HOLD = 0.3e-9
+RAMP = 50e-12
+FIRST_RISE = 20e-9
+PD_AFTER_RISE = 0.5e-9
+RELEASE_BEFORE_RISE = 5e-9
+ASLEEP = 1e-6
+INPUTS = ["ce", "we", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
+
+
+def pattern(address):
+    """The self-test word: the address in the low nibble, its complement in the high one."""
+    return (~address & 0xF) << 4 | address
+
+
+def complement(word):
+    return ~word & 0xFF
+
+
+@dataclasses.dataclass
+class Cycle:
+    rise: float
+    ce: int = 0
+    we: int = 0
+    address: int = 0
+    data: int = 0
+    phase: str = ""
+    expect: int = None      # Q from this CLK fall to the next rise; None is not checked
+    access: bool = False    # a read whose access time counts
+
+    @property
+    def fall(self):
+        return self.rise + HIGH
+
+
+@dataclasses.dataclass
+class Sequence:
+    name: str
+    cycles: list
+    contents: list          # the array at the start
+    pd: list                # (time, level) edges of the PD pin
+    stop: float
+    glitches: bool = True   # inputs take the complement of the next value between hold and setup
+    release: float = None
+
+    def inputs(self, cycle):
+        levels = {"ce": cycle.ce, "we": cycle.we}
+        levels |= {f"a{bit}": cycle.address >> bit & 1 for bit in range(4)}
+        levels |= {f"d{bit}": cycle.data >> bit & 1 for bit in range(BITS)}
+        return levels
+
+
+class Memory:
+    """The array as the port rules say it behaves. PD acts and releases only while CLK is low."""
+
+    def __init__(self, contents):
+        self.words = list(contents)
+        self.q = None
+
+    def clock(self, cycle, asleep):
+        if asleep or not cycle.ce:
+            return self.q
+        if cycle.we:
+            self.words[cycle.address] = cycle.data
+        else:
+            self.q = self.words[cycle.address]
+        return self.q
+
+
+def _read(rise, address, memory, phase, access=True):
+    cycle = Cycle(rise, ce=1, we=0, address=address, data=complement(memory.words[address]), phase=phase, access=access)
+    cycle.expect = memory.clock(cycle, False)
+    return cycle
+
+
+def _write(rise, address, data, memory, phase, check=True):
+    cycle = Cycle(rise, ce=1, we=1, address=address, data=data, phase=phase)
+    held = memory.clock(cycle, False)
+    cycle.expect = held if check else None
+    return cycle
+
+
+def pair_order():
+    """Each read after the first of a pair returns the complement of the one before it."""
+    return [address for low in range(WORDS // 2) for address in (low, WORDS - 1 - low)]
+
+
+def macro():
+    start = [complement(pattern(address)) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    for address in range(WORDS):
+        cycles.append(_write(rise(), address, pattern(address), memory, "pattern", check=False))
+    for address in pair_order():
+        cycles.append(_read(rise(), address, memory, "read"))
+
+    # Q holds through a write and a deselected cycle, and CE low writes nothing
+    cycles.append(_read(rise(), 5, memory, "hold"))
+    cycles.append(_write(rise(), 9, 0x3C, memory, "hold"))
+    deselected = Cycle(rise(), ce=0, we=1, address=10, data=0x00, phase="hold")
+    deselected.expect = memory.clock(deselected, False)
+    cycles.append(deselected)
+    cycles.append(_read(rise(), 10, memory, "hold"))
+    cycles.append(_read(rise(), 9, memory, "hold"))
+
+    # the write whose CLK rise launches PD must complete
+    last = memory.q
+    entry = _write(rise(), 6, complement(last), memory, "entry", check=False)
+    cycles.append(entry)
+    entered = entry.rise + PD_AFTER_RISE
+
+    # CE and WE high while PD is high must write nothing
+    for address in range(3):
+        cycles.append(Cycle(rise(), ce=1, we=1, address=address, data=complement(memory.words[address]), phase="pd"))
+
+    release = entered + ASLEEP
+    first = release + RELEASE_BEFORE_RISE
+    wake_word = entry.address
+
+    def after():
+        return first + (len(cycles) - wake_start) * PERIOD
+
+    wake_start = len(cycles)
+    for _ in range(3):
+        cycles.append(_read(after(), wake_word, memory, "wake"))
+    for address in pair_order():
+        cycles.append(_read(after(), address, memory, "final"))
+    pd = [(entered, 1), (release, 0)]
+    return Sequence("macro", cycles, start, pd, cycles[-1].rise + PERIOD, release=release)
+
+
+def power():
+    """Writes of a word's complement alternate with reads of the complementary address."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+    for step in range(11):
+        rise = FIRST_RISE + step * PERIOD
+        address = step // 2
+        if step % 2 == 0:
+            cycles.append(_write(rise, address, complement(memory.words[address]), memory, "power", check=False))
+        else:
+            cycles.append(_read(rise, WORDS - 1 - address, memory, "power"))
+    return Sequence("power", cycles, start, [], cycles[-1].rise + PERIOD, glitches=False)
+
+
+def wake(scenario):
+    """From the settled power-down state: 'edge' releases PD at the port rule's limit and writes first,
+    'late' releases PD just after a CLK rise and reads."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    if scenario == "edge":
+        release = FIRST_RISE - RELEASE_BEFORE_RISE
+        cycles.append(_write(rise(), 3, complement(memory.words[3]), memory, "first", check=False))
+        cycles.append(_read(rise(), 3, memory, "first"))
+        for address in pair_order():
+            cycles.append(_read(rise(), address, memory, "final"))
+    elif scenario == "late":
+        release = FIRST_RISE + PD_AFTER_RISE
+        ignored = Cycle(rise(), ce=1, we=1, address=12, data=0x00, phase="asleep")
+        memory.clock(ignored, True)
+        cycles.append(ignored)
+        for _ in range(2):
+            cycles.append(_read(rise(), 12, memory, "wake"))
+        for address in pair_order():
+            cycles.append(_read(rise(), address, memory, "final"))
+    else:
+        raise ValueError(f"no wake scenario {scenario!r}")
+    return Sequence(f"wake_{scenario}", cycles, start, [(0.0, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+
+
+def edges(sequence):
+    """(time, level) edges of every input pin, CLK and PD included."""
+    found = {"clk": [(0.0, 0)], "pd": [(0.0, 0)] if not sequence.pd or sequence.pd[0][0] > 0 else []}
+    found["pd"] += sequence.pd
+    for cycle in sequence.cycles:
+        found["clk"] += [(cycle.rise, 1), (cycle.fall, 0)]
+    for pin in INPUTS:
+        levels = [sequence.inputs(cycle)[pin] for cycle in sequence.cycles]
+        pin_edges = [(0.0, levels[0])]
+        for index, cycle in enumerate(sequence.cycles):
+            pin_edges.append((cycle.rise - SETUP, levels[index]))
+            if index + 1 < len(levels):
+                after = 1 - levels[index + 1] if sequence.glitches else levels[index + 1]
+                pin_edges.append((cycle.rise + HOLD, after))
+        found[pin] = pin_edges
+    return found
+
+
+def pwl(name, pin_edges):
+    points, level = ["0", _level(pin_edges[0][1])], pin_edges[0][1]
+    for time, new in pin_edges[1:]:
+        if new == level:
+            continue
+        if time <= 0:
+            raise ValueError(f"{name}: an edge at {time} s")
+        points += [f"{time:.4e}", _level(level), f"{time + RAMP:.4e}", _level(new)]
+        level = new
+    return f"v{name}_source {name}_source 0 pwl({' '.join(points)})"
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def nodesets(contents, instance="xdut"):
+    lines = []
+    for row, word in enumerate(contents):
+        for bit in range(BITS):
+            value = word >> bit & 1
+            cell = f"{instance}.xcolumn{bit}.xcell{row}"
+            lines.append(f".nodeset v({cell}.q)={_array(value)} v({cell}.qb)={_array(1 - value)}")
+    return lines
+
+
+def _array(bit):
+    return "{vdd_array}" if bit else "0"
+
+
+def stimulus(sequence, prefix="", instance="xdut"):
+    """Sources named v<prefix><pin>_source on nodes <prefix><pin>_source, and the array's initial data."""
+    lines = [pwl(prefix + name, pin_edges) for name, pin_edges in edges(sequence).items()]
+    return lines + nodesets(sequence.contents, instance)
+
+
+def decks():
+    """The include file of each bench: the stimulus of its sequences and the stop time."""
+    found = {}
+    for name, parts in {"macro": [(macro(), "", "xdut")], "power": [(power(), "", "xdut")],
+                        "wake": [(wake("edge"), "edge_", "xedge"), (wake("late"), "late_", "xlate")]}.items():
+        lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={max(part[0].stop for part in parts):.4e}"]
+        for sequence, prefix, instance in parts:
+            lines += stimulus(sequence, prefix, instance)
+        if name == "power":
+            plan = parts[0][0]
+            lines.append(f".param power_from={plan.cycles[1].rise:.4e} power_to={plan.stop:.4e}")
+        found[name] = "\n".join(lines) + "\n"
+    found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",
+                                   *nodesets([pattern(address) for address in range(WORDS)])]) + "\n"
+    return found
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="write the PWL stimulus of the whole-macro benches")
+    parser.add_argument("folder", type=Path)
+    options = parser.parse_args(arguments)
+    options.folder.mkdir(parents=True, exist_ok=True)
+    for name, text in decks().items():
+        (options.folder / f"{name}.spice").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

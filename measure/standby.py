@@ -1,0 +1,62 @@
+"""Figures of the standby bench: the settled power-down current and the data that it holds."""
+
+import sys
+
+from . import sequence
+from .waves import MeasureError, read_operating_point, run_folder
+
+PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
+
+
+def current_na(point):
+    """Current into VDD, VDDA and every input pin. A pin counts whichever way its current flows."""
+    supplies = -point["i(vdd)"] - point["i(vdda)"]
+    pins = sum(abs(point[f"i(v.xharness.vsense_{pin})"]) for pin in PINS)
+    return supplies * 1e9, pins * 1e9
+
+
+def cells_lost(point, contents, vdd_array):
+    """Cells whose two nodes no longer differ by half the array supply in the stored direction."""
+    lost = 0
+    for row, word in enumerate(contents):
+        for bit in range(sequence.BITS):
+            cell = f"v(xdut.xcolumn{bit}.xcell{row}"
+            difference = point[f"{cell}.q)"] - point[f"{cell}.qb)"]
+            if (difference if word >> bit & 1 else -difference) < vdd_array / 2:
+                lost += 1
+    return lost
+
+
+def figures(high, low, log_text):
+    if "transient op" in log_text.lower():
+        raise MeasureError("an operating point was reached only through ngspice's transient fallback")
+    contents = [sequence.pattern(address) for address in range(sequence.WORDS)]
+    found = {}
+    for name, point in (("high", high), ("low", low)):
+        supplies, pins = current_na(point)
+        found[f"idd_inputs_{name}_na"] = supplies + pins
+        found[f"pins_inputs_{name}_na"] = pins
+        found[f"cells_lost_inputs_{name}"] = cells_lost(point, contents, point["v(vdda)"])
+        found[f"vddp_inputs_{name}_mv"] = point["v(xdut.vddp)"] * 1e3
+    found["idd_na"] = max(found["idd_inputs_high_na"], found["idd_inputs_low_na"])
+    found["cells_lost"] = found["cells_lost_inputs_high"] + found["cells_lost_inputs_low"]
+    return found
+
+
+def main():
+    try:
+        folder = run_folder()
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such file")
+        values = figures(read_operating_point(folder / "standby_high.raw"), read_operating_point(folder / "standby_low.raw"),
+                         log.read_text(errors="replace"))
+    except (MeasureError, KeyError) as error:
+        print(f"standby post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value:.6g}" for name, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Waveform tables written by ngspice's wrdata, and threshold crossings."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """An input that can't be measured: missing, empty, garbled or without the event sought."""
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_table(path, names=()):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: the first line is not a header starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(header) or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: {len(row)} finite values expected {len(header)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    if absent := [name for name in names if name.lower() not in columns]:
+        raise MeasureError(f"{path}: no column {', '.join(absent)}")
+    return columns
+
+
+def crossings(time, values, level, edge):
+    """Times where values pass level, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = values[index], values[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_between(times, start, stop):
+    inside = times[(times >= start) & (times <= stop)]
+    return inside[0] if inside.size else None
+
+
+def last_between(times, start, stop):
+    inside = times[(times >= start) & (times <= stop)]
+    return inside[-1] if inside.size else None
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(moment, time, values))
+
+
+def read_operating_point(path):
+    """{lower-case vector name: value} of an ASCII raw file holding one operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+        begin = lines.index("Values:") + 1
+        words = " ".join(lines[begin:]).split()
+        values = [float(word) for word in words[1:count + 1]]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file of one operating point") from None
+    if len(values) != count or not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}: {len(values)} finite values for {count} variables")
+    return dict(zip(names, values))

@@ -1,0 +1,84 @@
+import re
+
+import pytest
+
+from measure import sequence
+
+
+def test_pattern_puts_the_address_low_and_its_complement_high():
+    assert sequence.pattern(5) == 0xA5
+    assert sequence.pattern(0) == 0xF0
+    assert sequence.pattern(15) == 0x0F
+
+
+def test_pair_order_reads_every_word_and_flips_every_bit_within_a_pair():
+    order = sequence.pair_order()
+    assert sorted(order) == list(range(16))
+    for first, second in zip(order[::2], order[1::2]):
+        assert sequence.pattern(first) ^ sequence.pattern(second) == 0xFF
+
+
+def test_macro_first_read_after_wake_differs_in_every_bit_from_the_last_before_sleep():
+    plan = sequence.macro()
+    before = [cycle for cycle in plan.cycles if cycle.rise < plan.release and cycle.access][-1]
+    after = next(cycle for cycle in plan.cycles if cycle.rise > plan.release)
+    assert before.expect ^ after.expect == 0xFF
+
+
+def test_macro_pd_rises_just_after_the_entry_write_and_sleeps_one_microsecond():
+    plan = sequence.macro()
+    entry = next(cycle for cycle in plan.cycles if cycle.phase == "entry")
+    assert entry.we and entry.ce
+    assert plan.pd[0] == (pytest.approx(entry.rise + 0.5e-9), 1)
+    assert plan.pd[1][0] - plan.pd[0][0] == pytest.approx(1e-6)
+    first = next(cycle for cycle in plan.cycles if cycle.rise > plan.release)
+    assert first.rise - plan.release == pytest.approx(5e-9)
+
+
+def test_macro_holds_q_through_a_write_and_a_deselected_cycle():
+    plan = sequence.macro()
+    hold = [cycle for cycle in plan.cycles if cycle.phase == "hold"]
+    assert [(cycle.ce, cycle.we) for cycle in hold] == [(1, 0), (1, 1), (0, 1), (1, 0), (1, 0)]
+    assert hold[0].expect == hold[1].expect == hold[2].expect
+    assert hold[3].expect == sequence.pattern(10)
+    assert hold[4].expect == hold[1].data != sequence.pattern(9)
+
+
+def test_pd_cycles_write_nothing():
+    plan = sequence.macro()
+    attempts = [cycle for cycle in plan.cycles if cycle.phase == "pd"]
+    assert len(attempts) == 3 and all(cycle.ce and cycle.we for cycle in attempts)
+    final = {cycle.address: cycle.expect for cycle in plan.cycles if cycle.phase == "final"}
+    assert all(final[cycle.address] != cycle.data for cycle in attempts)
+
+
+def test_inputs_switch_at_the_setup_and_hold_edges():
+    plan = sequence.macro()
+    edges = sequence.edges(plan)["a0"]
+    cycle, following = plan.cycles[20], plan.cycles[21]
+    assert (cycle.rise - sequence.SETUP, cycle.address & 1) in edges
+    assert (cycle.rise + sequence.HOLD, 1 - (following.address & 1)) in edges
+
+
+def test_pwl_levels_and_ramps():
+    line = sequence.pwl("ce", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)])
+    assert line == "vce_source ce_source 0 pwl(0 0 1.0000e-09 0 1.0500e-09 {vdd} 3.0000e-09 {vdd} 3.0500e-09 0)"
+
+
+def test_wake_edge_writes_in_the_first_permitted_cycle():
+    plan = sequence.wake("edge")
+    assert plan.cycles[0].rise - plan.release == pytest.approx(5e-9)
+    assert plan.cycles[0].we and plan.cycles[1].expect == plan.cycles[0].data
+
+
+def test_wake_late_releases_while_clk_is_high():
+    plan = sequence.wake("late")
+    first = plan.cycles[0]
+    assert first.rise < plan.release < first.fall
+
+
+def test_stimulus_sets_every_cell():
+    text = sequence.decks()["standby"]
+    assert len(re.findall(r"^\.nodeset", text, re.M)) == 128
+    with pytest.raises(ValueError):
+        sequence.wake("never")

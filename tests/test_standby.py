@@ -1,0 +1,50 @@
+import pytest
+
+from measure import sequence, standby
+from measure.waves import MeasureError
+
+
+def point(vdd_na, vdda_na, pin_na=0.0, flip=None):
+    found = {"i(vdd)": -vdd_na * 1e-9, "i(vdda)": -vdda_na * 1e-9, "v(vdda)": 1.32, "v(xdut.vddp)": 0.2}
+    for pin in standby.PINS:
+        found[f"i(v.xharness.vsense_{pin})"] = 0.0
+    found["i(v.xharness.vsense_d3)"] = -pin_na * 1e-9
+    for row in range(sequence.WORDS):
+        word = sequence.pattern(row)
+        for bit in range(sequence.BITS):
+            high = bool(word >> bit & 1) != (flip == (bit, row))
+            found[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = 1.32 if high else 0.0
+            found[f"v(xdut.xcolumn{bit}.xcell{row}.qb)"] = 0.0 if high else 1.32
+    return found
+
+
+def test_current_counts_both_supplies_and_a_pin_either_way():
+    supplies, pins = standby.current_na(point(150, 40, pin_na=5))
+    assert supplies == pytest.approx(190)
+    assert pins == pytest.approx(5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_idd_is_the_worse_of_inputs_high_and_low(order):
+    runs = [point(150, 40), point(100, 40, pin_na=80)]
+    if order:
+        runs.reverse()
+    found = standby.figures(*runs, "")
+    assert found["idd_na"] == pytest.approx(220)
+
+
+def test_a_cell_that_lost_its_data_is_counted():
+    assert standby.figures(point(1, 1, flip=(7, 3)), point(1, 1), "")["cells_lost"] == 1
+    assert standby.figures(point(1, 1), point(1, 1), "")["cells_lost"] == 0
+
+
+def test_a_transient_fallback_fails():
+    with pytest.raises(MeasureError):
+        standby.figures(point(1, 1), point(1, 1), "Transient op finished successfully")
+
+
+def test_a_missing_vector_fails():
+    broken = point(1, 1)
+    del broken["i(v.xharness.vsense_pd)"]
+    with pytest.raises(KeyError):
+        standby.figures(broken, point(1, 1), "")

@@ -1,0 +1,59 @@
+import pytest
+
+from measure.waves import MeasureError, read_operating_point, read_table
+
+TABLE = " time v(clk) v(q0)\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n"
+
+
+def test_table_columns_by_lower_case_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(TABLE.replace("v(clk)", "V(CLK)"))
+    table = read_table(path, ["v(clk)", "v(q0)"])
+    assert list(table["v(q0)"]) == [0, 0, 1.2]
+    assert table["time"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", ["", " v(clk) time\n 0 0\n 1 1\n", TABLE.replace(" 1.2 1.2", " 1.2 x"),
+                                  TABLE + " 3e-9 1.2\n", " time v(clk)\n 0 0\n", TABLE.replace("2e-9", "0.5e-9"),
+                                  TABLE.replace("1.2 1.2", "1.2 nan")])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_missing_table_or_column_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.dat")
+    path = tmp_path / "run.dat"
+    path.write_text(TABLE)
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(q7)"])
+
+
+RAW = """Title: * standby
+Plotname: Operating Point
+No. Variables: 2
+No. Points: 1
+Variables:
+	0	v(vdd)	voltage
+	1	i(vdd)	current
+Values:
+ 0	1.32
+	-2.5e-07
+"""
+
+
+def test_operating_point(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert read_operating_point(path) == {"v(vdd)": 1.32, "i(vdd)": -2.5e-07}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Variables: 2", "No. Variables: 3"), RAW.replace("-2.5e-07", "oops")])
+def test_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_operating_point(path)

@@ -1,0 +1,262 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -500 -300 0 0 {name=p1 lab=PD}
+C {ipin.sym} -500 -260 0 0 {name=p2 lab=CLK}
+C {iopin.sym} -500 -220 0 0 {name=p3 lab=VDDP}
+C {opin.sym} -400 -300 0 0 {name=p4 lab=PDC}
+C {opin.sym} -400 -260 0 0 {name=p5 lab=PDB}
+C {iopin.sym} -500 -140 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -500 -100 0 0 {name=p7 lab=VSS}
+
+T {clock inverter} -20 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=CLK}
+C {lab_pin.sym} 20 -330 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=clk_b}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
+T {l 0.5u: off if CLK stops high} 60 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=CLK}
+C {lab_pin.sym} 20 -130 0 0 {name=l6 lab=clk_b}
+C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
+T {l 0.13u: least leakage} 60 -140 0 0 0.2 0.2 {}
+
+T {power-down latch, open while CLK is low} 280 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP2 w=0.3u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.057p ps=1.28u pd=0.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 -300 0 0 {name=l9 lab=PD}
+C {lab_pin.sym} 320 -330 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=input_p}
+C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VDD}
+T {l 0.25u: off in power-down, on the wake path} 360 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.057p ad=0.102p ps=0.68u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 -100 0 0 {name=l13 lab=CLK}
+C {lab_pin.sym} 320 -130 0 0 {name=l14 lab=input_p}
+C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=pd_n}
+C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=VDD}
+T {w 0.3u: wake path} 360 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.051p ps=0.53u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 100 0 0 {name=l17 lab=clk_b}
+C {lab_pin.sym} 320 70 0 0 {name=l18 lab=pd_n}
+C {lab_pin.sym} 320 130 0 0 {name=l19 lab=input_n}
+C {lab_pin.sym} 320 100 0 0 {name=l20 lab=VSS}
+T {minimum} 360 60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 300 0 0 {name=l21 lab=PD}
+C {lab_pin.sym} 320 270 0 0 {name=l22 lab=input_n}
+C {lab_pin.sym} 320 330 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 320 300 0 0 {name=l24 lab=VSS}
+T {minimum} 360 260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MP4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 -300 0 0 {name=l25 lab=pd_n}
+C {lab_pin.sym} 620 -330 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 620 -270 0 0 {name=l27 lab=pdi}
+C {lab_pin.sym} 620 -300 0 0 {name=l28 lab=VDD}
+T {on in power-down, no leakage} 660 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MN4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 -100 0 0 {name=l29 lab=pd_n}
+C {lab_pin.sym} 620 -130 0 0 {name=l30 lab=pdi}
+C {lab_pin.sym} 620 -70 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 620 -100 0 0 {name=l32 lab=VSS}
+T {l 0.13u: least leakage} 660 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MP5 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 -300 0 0 {name=l33 lab=pdi}
+C {lab_pin.sym} 920 -330 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 920 -270 0 0 {name=l35 lab=keep_p}
+C {lab_pin.sym} 920 -300 0 0 {name=l36 lab=VDD}
+T {l 0.5u: keeper, off in power-down} 960 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MP6 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0285p ad=0.051p ps=0.53u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 -100 0 0 {name=l37 lab=clk_b}
+C {lab_pin.sym} 920 -130 0 0 {name=l38 lab=keep_p}
+C {lab_pin.sym} 920 -70 0 0 {name=l39 lab=pd_n}
+C {lab_pin.sym} 920 -100 0 0 {name=l40 lab=VDD}
+T {minimum keeper} 960 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MN6 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.051p ps=0.53u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 100 0 0 {name=l41 lab=CLK}
+C {lab_pin.sym} 920 70 0 0 {name=l42 lab=pd_n}
+C {lab_pin.sym} 920 130 0 0 {name=l43 lab=keep_n}
+C {lab_pin.sym} 920 100 0 0 {name=l44 lab=VSS}
+T {minimum keeper} 960 60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MN5 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 300 0 0 {name=l45 lab=pdi}
+C {lab_pin.sym} 920 270 0 0 {name=l46 lab=keep_n}
+C {lab_pin.sym} 920 330 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 920 300 0 0 {name=l48 lab=VSS}
+T {minimum keeper} 960 260 0 0 0.2 0.2 {}
+
+T {PDB and PDC buffers} 1180 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP7 w=0.6u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 -300 0 0 {name=l49 lab=pdi}
+C {lab_pin.sym} 1220 -330 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 1220 -270 0 0 {name=l51 lab=PDB}
+C {lab_pin.sym} 1220 -300 0 0 {name=l52 lab=VDD}
+T {w 0.6u l 0.25u: wake path speed against 0.5 nA off leakage} 1260 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MN7 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 -100 0 0 {name=l53 lab=pdi}
+C {lab_pin.sym} 1220 -130 0 0 {name=l54 lab=PDB}
+C {lab_pin.sym} 1220 -70 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1220 -100 0 0 {name=l56 lab=VSS}
+T {minimum, power-down entry only} 1260 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MP8 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 -300 0 0 {name=l57 lab=PDB}
+C {lab_pin.sym} 1520 -330 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 1520 -270 0 0 {name=l59 lab=PDC}
+C {lab_pin.sym} 1520 -300 0 0 {name=l60 lab=VDD}
+T {on in power-down, no leakage} 1560 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MN8 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 -100 0 0 {name=l61 lab=PDB}
+C {lab_pin.sym} 1520 -130 0 0 {name=l62 lab=PDC}
+C {lab_pin.sym} 1520 -70 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1520 -100 0 0 {name=l64 lab=VSS}
+T {w 0.3u: PDC release in 0.8 ns at ss_cold, same leakage as 0.15u} 1560 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1500 150 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 120 0 0 {name=l65 lab=PDC}
+C {lab_pin.sym} 1500 180 0 0 {name=l66 lab=VSS}
+T {PDC wire to clamps and Q drivers} 1540 130 0 0 0.2 0.2 {}
+
+T {header gate driver} 1780 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MP9 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 -300 0 0 {name=l67 lab=PDB}
+C {lab_pin.sym} 1820 -330 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 1820 -270 0 0 {name=l69 lab=header_gate}
+C {lab_pin.sym} 1820 -300 0 0 {name=l70 lab=VDD}
+T {on in power-down, no leakage} 1860 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=MN9 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.051p ps=0.53u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 -100 0 0 {name=l71 lab=PDB}
+C {lab_pin.sym} 1820 -130 0 0 {name=l72 lab=header_gate}
+C {lab_pin.sym} 1820 -70 0 0 {name=l73 lab=gate_n}
+C {lab_pin.sym} 1820 -100 0 0 {name=l74 lab=VSS}
+T {stack of two: inrush 2.3 mA at ff_hot} 1860 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN10 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 100 0 0 {name=l75 lab=PDB}
+C {lab_pin.sym} 1820 70 0 0 {name=l76 lab=gate_n}
+C {lab_pin.sym} 1820 130 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 1820 100 0 0 {name=l78 lab=VSS}
+T {stack of two: inrush 2.3 mA at ff_hot} 1860 60 0 0 0.2 0.2 {}
+
+T {header} 2080 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MP10 w=9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.06p ad=3.06p ps=18.68u pd=18.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2080 -300 0 0 {name=l79 lab=header_gate}
+C {lab_pin.sym} 2120 -330 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 2120 -270 0 0 {name=l81 lab=VDDP}
+C {lab_pin.sym} 2120 -300 0 0 {name=l82 lab=VDD}
+T {w 9u: 27 nA off at ff_hot, droop at ss_cold} 2160 -340 0 0 0.2 0.2 {}
+
+T {VDDP decap, 1.4 pF at ss_cold} -20 500 0 0 0.3 0.3 {}
+T {eleven gates of 5 x 2 um keep VDDP under 2 pF with 0.5 pF of periphery. l 2u keeps the channel fast for a 0.5 ns load step.} -20 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MD1 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 700 0 0 {name=l83 lab=VDDP}
+C {lab_pin.sym} 20 670 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 20 730 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 20 700 0 0 {name=l86 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MD2 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 700 0 0 {name=l87 lab=VDDP}
+C {lab_pin.sym} 320 670 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 320 730 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 320 700 0 0 {name=l90 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MD3 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 700 0 0 {name=l91 lab=VDDP}
+C {lab_pin.sym} 620 670 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 620 730 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 620 700 0 0 {name=l94 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MD4 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 700 0 0 {name=l95 lab=VDDP}
+C {lab_pin.sym} 920 670 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 920 730 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 920 700 0 0 {name=l98 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MD5 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 700 0 0 {name=l99 lab=VDDP}
+C {lab_pin.sym} 1220 670 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 1220 730 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 1220 700 0 0 {name=l102 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MD6 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 700 0 0 {name=l103 lab=VDDP}
+C {lab_pin.sym} 1520 670 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1520 730 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 1520 700 0 0 {name=l106 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MD7 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 700 0 0 {name=l107 lab=VDDP}
+C {lab_pin.sym} 1820 670 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 1820 730 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1820 700 0 0 {name=l110 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MD8 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2080 700 0 0 {name=l111 lab=VDDP}
+C {lab_pin.sym} 2120 670 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 2120 730 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 2120 700 0 0 {name=l114 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MD9 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2380 700 0 0 {name=l115 lab=VDDP}
+C {lab_pin.sym} 2420 670 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 2420 730 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 2420 700 0 0 {name=l118 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=MD10 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2680 700 0 0 {name=l119 lab=VDDP}
+C {lab_pin.sym} 2720 670 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 2720 730 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 2720 700 0 0 {name=l122 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MD11 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2980 700 0 0 {name=l123 lab=VDDP}
+C {lab_pin.sym} 3020 670 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 3020 730 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 3020 700 0 0 {name=l126 lab=VSS}
