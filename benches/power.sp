@@ -8,12 +8,16 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd_array}
 vbench vbench 0 {vdd}
 
+xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
 xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
 + d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pd_source
 + clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
-xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
 
-.tran 20p {tstop} 0 200p
+* Default reltol here, because 1e-4 doubles the points of the whole-macro run. At that reltol
+* the run stopped with 'timestep too small' unless gmin was raised to 10 pS and the bench
+* drivers were placed after the macro in the deck, which changes the solver's ordering.
+.options reltol=1e-3 gmin=1e-11
+.tran 20p {tstop} 0 500p
 
 * ten cycles after the first, macro supplies only
 .meas tran charge_vdd integ i(vdd) from={power_from} to={power_to}

@@ -27,20 +27,29 @@ vd2_source d2_source 0 {level * vdd}
 vd1_source d1_source 0 {level * vdd}
 vd0_source d0_source 0 {level * vdd}
 
+xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
 xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
 + d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pd_source
 + clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
-xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
 
-* settled power-down state, solved as an operating point from the data that .nodeset gives
+* saved as cards, because reset drops the saves of a control block
+.save i(vdd) i(vdda) v(vdda) v(xdut.vddp)
+.save i(v.xharness.vsense_clk) i(v.xharness.vsense_ce) i(v.xharness.vsense_we) i(v.xharness.vsense_pd)
+.save i(v.xharness.vsense_a3) i(v.xharness.vsense_a2) i(v.xharness.vsense_a1) i(v.xharness.vsense_a0)
+.save i(v.xharness.vsense_d7) i(v.xharness.vsense_d6) i(v.xharness.vsense_d5) i(v.xharness.vsense_d4)
+.save i(v.xharness.vsense_d3) i(v.xharness.vsense_d2) i(v.xharness.vsense_d1) i(v.xharness.vsense_d0)
+
+* The settled power-down state is the operating point with every cell held by .ic, which
+* converges where a .nodeset falls back to mid-supply cells. A short transient then lets the
+* cells go, and the last point is read.
 .control
 set num_threads=1
 set filetype=ascii
-op
+tran 100p 20n 0 1n
 write standby_high.raw
 alterparam level=0
 reset
-op
+tran 100p 20n 0 1n
 write standby_low.raw
 .endc
 .end

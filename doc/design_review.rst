@@ -39,7 +39,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - The standby figure included bench cells and was read before VDDP had settled.
      - high
      - VDD and VDDA have their own sources and the bench cells a third. The figure is the operating point
-       with PD high, the data set by .nodeset, checked for convergence and for every cell's data.
+       with PD high and every cell held by .ic, followed by a short transient with the cells released and
+       checked for their data.
      - standby bench (pd_current, project row standby_cells). The 500 us transient at ff_hot runs outside
        CI and is recorded in the README.
    * - 5
@@ -51,7 +52,7 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - The CPU budget did not close, and ngspice's default TMAX is the print step.
      - medium
      - Every transient sets TMAX, CLK stops while asleep, standby is an operating point.
-     - one full signoff run with CPU time per bench and corner, recorded with the release notes.
+     - one full signoff run with CPU time per bench and corner, recorded in the README.
    * - 7
      - Q glitches while the latch is open on a precharged bitline, so a first-crossing measure reports a
        fraction of the access time.

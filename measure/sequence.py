@@ -205,29 +205,42 @@ def edges(sequence):
 
 
 def pwl(name, pin_edges):
-    points, level = ["0", _level(pin_edges[0][1])], pin_edges[0][1]
+    points, level, last = ["0", _level(pin_edges[0][1])], pin_edges[0][1], 0.0
     for time, new in pin_edges[1:]:
         if new == level:
             continue
-        if time <= 0:
-            raise ValueError(f"{name}: an edge at {time} s")
-        points += [f"{time:.4e}", _level(level), f"{time + RAMP:.4e}", _level(new)]
-        level = new
+        if time <= last:
+            raise ValueError(f"{name}: an edge at {time} s, not after {last} s")
+        points += [_picoseconds(time), _level(level), _picoseconds(time + RAMP), _level(new)]
+        level, last = new, time + RAMP
     return f"v{name}_source {name}_source 0 pwl({' '.join(points)})"
+
+
+def _picoseconds(time):
+    return f"{time * 1e12:.1f}p"
 
 
 def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-def nodesets(contents, instance="xdut"):
+def initial_data(contents, instance="xdut"):
+    """.ic of every cell. ngspice holds these nodes through the operating point, which a
+    .nodeset does not, and a failed .nodeset leaves the cells at mid-supply."""
     lines = []
     for row, word in enumerate(contents):
         for bit in range(BITS):
             value = word >> bit & 1
             cell = f"{instance}.xcolumn{bit}.xcell{row}"
-            lines.append(f".nodeset v({cell}.q)={_array(value)} v({cell}.qb)={_array(1 - value)}")
+            # one node a line, because ngspice rejects a line that ends in a substituted parameter
+            lines.append(f".ic v({cell}.q)={_array(value)}")
+            lines.append(f".ic v({cell}.qb)={_array(1 - value)}")
     return lines
+
+
+def cell_saves(instance="xdut"):
+    nodes = [f"v({instance}.xcolumn{bit}.xcell{row}.{side})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
+    return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
 def _array(bit):
@@ -237,7 +250,7 @@ def _array(bit):
 def stimulus(sequence, prefix="", instance="xdut"):
     """Sources named v<prefix><pin>_source on nodes <prefix><pin>_source, and the array's initial data."""
     lines = [pwl(prefix + name, pin_edges) for name, pin_edges in edges(sequence).items()]
-    return lines + nodesets(sequence.contents, instance)
+    return lines + initial_data(sequence.contents, instance)
 
 
 def decks():
@@ -245,15 +258,15 @@ def decks():
     found = {}
     for name, parts in {"macro": [(macro(), "", "xdut")], "power": [(power(), "", "xdut")],
                         "wake": [(wake("edge"), "edge_", "xedge"), (wake("late"), "late_", "xlate")]}.items():
-        lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={max(part[0].stop for part in parts):.4e}"]
+        lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(max(part[0].stop for part in parts))}"]
         for sequence, prefix, instance in parts:
             lines += stimulus(sequence, prefix, instance)
         if name == "power":
             plan = parts[0][0]
-            lines.append(f".param power_from={plan.cycles[1].rise:.4e} power_to={plan.stop:.4e}")
+            lines.append(f".param power_from={_picoseconds(plan.cycles[1].rise)} power_to={_picoseconds(plan.stop)}")
         found[name] = "\n".join(lines) + "\n"
     found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",
-                                   *nodesets([pattern(address) for address in range(WORDS)])]) + "\n"
+                                   *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     return found
 
 

@@ -3,7 +3,7 @@
 import sys
 
 from . import sequence
-from .waves import MeasureError, read_operating_point, run_folder
+from .waves import MeasureError, read_last_point, run_folder
 
 PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
 
@@ -49,7 +49,7 @@ def main():
         log = folder / "run.log"
         if not log.is_file():
             raise MeasureError(f"{log}: no such file")
-        values = figures(read_operating_point(folder / "standby_high.raw"), read_operating_point(folder / "standby_low.raw"),
+        values = figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
                          log.read_text(errors="replace"))
     except (MeasureError, KeyError) as error:
         print(f"standby post: {error}", file=sys.stderr)

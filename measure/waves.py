@@ -79,21 +79,24 @@ def value_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
-def read_operating_point(path):
-    """{lower-case vector name: value} of an ASCII raw file holding one operating point."""
+def read_last_point(path):
+    """{lower-case vector name: value} at the last point of an ASCII raw file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text(errors="replace").split("\n")
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + index].split()[1].lower() for index in range(count)]
         begin = lines.index("Values:") + 1
         words = " ".join(lines[begin:]).split()
-        values = [float(word) for word in words[1:count + 1]]
+        if points < 1 or len(words) != points * (count + 1) or int(words[-count - 1]) != points - 1:
+            raise ValueError
+        values = [float(word) for word in words[-count:]]
     except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: not an ASCII raw file of one operating point") from None
-    if len(values) != count or not all(map(math.isfinite, values)):
-        raise MeasureError(f"{path}: {len(values)} finite values for {count} variables")
+        raise MeasureError(f"{path}: not a whole ASCII raw file") from None
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}: a value that is not finite")
     return dict(zip(names, values))

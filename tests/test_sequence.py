@@ -62,7 +62,7 @@ def test_inputs_switch_at_the_setup_and_hold_edges():
 
 def test_pwl_levels_and_ramps():
     line = sequence.pwl("ce", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)])
-    assert line == "vce_source ce_source 0 pwl(0 0 1.0000e-09 0 1.0500e-09 {vdd} 3.0000e-09 {vdd} 3.0500e-09 0)"
+    assert line == "vce_source ce_source 0 pwl(0 0 1000.0p 0 1050.0p {vdd} 3000.0p {vdd} 3050.0p 0)"
 
 
 def test_wake_edge_writes_in_the_first_permitted_cycle():
@@ -79,6 +79,17 @@ def test_wake_late_releases_while_clk_is_high():
 
 def test_stimulus_sets_every_cell():
     text = sequence.decks()["standby"]
-    assert len(re.findall(r"^\.nodeset", text, re.M)) == 128
+    assert len(re.findall(r"^\.ic", text, re.M)) == 256
+    assert len(re.findall(r"xcell\d+\.q\)", " ".join(re.findall(r"^\.save.*", text, re.M)))) == 128
     with pytest.raises(ValueError):
         sequence.wake("never")
+
+
+def test_pwl_keeps_edges_apart_late_in_a_long_run():
+    line = sequence.pwl("clk", [(0.0, 0), (1.7655e-6, 1), (1.7755e-6, 0)])
+    assert "1765500.0p 0 1765550.0p {vdd} 1775500.0p {vdd} 1775550.0p 0" in line
+
+
+def test_pwl_rejects_overlapping_edges():
+    with pytest.raises(ValueError):
+        sequence.pwl("clk", [(0.0, 0), (1e-9, 1), (1.02e-9, 0)])

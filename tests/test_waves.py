@@ -1,6 +1,6 @@
 import pytest
 
-from measure.waves import MeasureError, read_operating_point, read_table
+from measure.waves import MeasureError, read_last_point, read_table
 
 TABLE = " time v(clk) v(q0)\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n"
 
@@ -48,12 +48,19 @@ Values:
 def test_operating_point(tmp_path):
     path = tmp_path / "op.raw"
     path.write_text(RAW)
-    assert read_operating_point(path) == {"v(vdd)": 1.32, "i(vdd)": -2.5e-07}
+    assert read_last_point(path) == {"v(vdd)": 1.32, "i(vdd)": -2.5e-07}
 
 
-@pytest.mark.parametrize("text", ["", RAW.replace("No. Variables: 2", "No. Variables: 3"), RAW.replace("-2.5e-07", "oops")])
+def test_last_of_several_points(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_text(RAW.replace("No. Points: 1", "No. Points: 2") + " 1\t1.30\n\t-3.5e-07\n")
+    assert read_last_point(path) == {"v(vdd)": 1.30, "i(vdd)": -3.5e-07}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Variables: 2", "No. Variables: 3"), RAW.replace("-2.5e-07", "oops"),
+                                  RAW.replace("No. Points: 1", "No. Points: 2")])
 def test_garbled_operating_point_fails(tmp_path, text):
     path = tmp_path / "op.raw"
     path.write_text(text)
     with pytest.raises(MeasureError):
-        read_operating_point(path)
+        read_last_point(path)

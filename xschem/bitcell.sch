@@ -4,6 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {pull-up, long L: leakage first, weak against the write driver} 140 -160 0 0 0.2 0.2 {}
+T {pull-up, long L: leakage first, weak against the write driver} 180 -160 0 0 0.2 0.2 {}
+T {pull-down, twice the access W for read margin} 140 -60 0 0 0.2 0.2 {}
+T {pull-down, twice the access W for read margin} 180 -60 0 0 0.2 0.2 {}
+T {access, L 0.18 um: read margin over leakage} -160 90 0 0 0.2 0.2 {}
+T {access, L 0.18 um: read margin over leakage} 480 90 0 0 0.2 0.2 {}
 T {Wire loads assume a cell pitch of 2.0 um along the word line and 2.5 um along the bitlines,
 at about 0.2 fF per um of wire. Remove them once the column is drawn and extracted.} -140 260 0 0 0.25 0.25 {}
 T {Pull-up L of 0.4 um and access L of 0.18 um come from leakage and margin sweeps at ff_hot.
@@ -31,6 +37,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.0255p
+ad=0.0255p
+ps=0.49u
+pd=0.49u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNL
 l=0.13u
@@ -39,6 +50,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.051p
+ad=0.051p
+ps=0.64u
+pd=0.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -100 0 1 {name=MPR
 l=0.4u
@@ -47,6 +63,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.0255p
+ad=0.0255p
+ps=0.49u
+pd=0.49u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 1 {name=MNR
 l=0.13u
@@ -55,6 +76,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.051p
+ad=0.051p
+ps=0.64u
+pd=0.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 150 0 1 {name=MAL
 l=0.18u
@@ -63,6 +89,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.0255p
+ad=0.0255p
+ps=0.49u
+pd=0.49u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 150 0 0 {name=MAR
 l=0.18u
@@ -71,6 +102,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.0255p
+ad=0.0255p
+ps=0.49u
+pd=0.49u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -160 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 360 -160 0 0 {name=l2 sig_type=std_logic lab=VDDA}

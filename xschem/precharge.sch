@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {0 V to 90% of VDDP in 1 ns at ss_cold} 140 -160 0 0 0.2 0.2 {}
+T {0 V to 90% of VDDP in 1 ns at ss_cold} 180 -160 0 0 0.2 0.2 {}
+T {equalizer, half the precharge W} 280 80 0 0 0.2 0.2 {}
 T {PMOS bulks sit on VDD so that no drain junction forward-biases when VDDP collapses in power-down.} -140 240 0 0 0.25 0.25 {}
 N 120 -160 120 -130 {lab=VDDP}
 N 360 -160 360 -130 {lab=VDDP}
@@ -20,6 +23,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.136p
+ad=0.136p
+ps=1.48u
+pd=1.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -100 0 1 {name=MPBLB
 l=0.13u
@@ -28,6 +36,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.136p
+ad=0.136p
+ps=1.48u
+pd=1.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 140 0 0 {name=MPEQ
 l=0.13u
@@ -36,6 +49,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.068p
+ad=0.068p
+ps=1.08u
+pd=1.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -160 0 0 {name=l1 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 360 -160 0 1 {name=l2 sig_type=std_logic lab=VDDP}

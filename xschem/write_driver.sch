@@ -4,6 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {enable, beats the 0.15/0.4 pull-up} 140 -60 0 0 0.2 0.2 {}
+T {enable, beats the 0.15/0.4 pull-up} 180 -60 0 0 0.2 0.2 {}
+T {data, wider than enable: low stack drop} 140 40 0 0 0.2 0.2 {}
+T {data, wider than enable: low stack drop} 180 40 0 0 0.2 0.2 {}
+T {D inverter, drives one gate} 640 -160 0 0 0.2 0.2 {}
+T {D inverter, drives one gate} 640 -60 0 0 0.2 0.2 {}
 T {The enable device sits next to the bitline, so the data device below it has already
 settled its node to VSS when WEN rises. The D inverter's PMOS bulk is on VDD.} -140 300 0 0 0.25 0.25 {}
 N 120 30 120 50 {lab=NBL}
@@ -25,6 +31,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MNDB
 l=0.13u
@@ -33,6 +44,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 1 {name=MNBLB
 l=0.13u
@@ -41,6 +57,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 1 {name=MND
 l=0.13u
@@ -49,6 +70,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPINV
 l=0.13u
@@ -57,6 +83,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNINV
 l=0.13u
@@ -65,6 +96,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 360 -30 0 1 {name=l2 sig_type=std_logic lab=BLB}
