@@ -6,7 +6,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists stimulus test macro signoff check clean
+.PHONY: all netlists stimulus test macro signoff check records clean
 
 all: netlists stimulus
 
@@ -32,11 +32,15 @@ macro: all
 signoff: all
 	signoff run signoff/tisram.toml
 
+# too long for CI: 500 us from power-down entry at ff_hot, against the standby bench's figure
+records: all
+	signoff sim records/tisram.toml standby_settling --corner ff_hot
+
 # what CI runs: unit tests, then every configuration whole, then the open items
 check: all test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending || status=1; exit $$status
 
 clean:
 	rm -rf build spec

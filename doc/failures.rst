@@ -27,18 +27,18 @@ which converges by gmin stepping, then releases the cells in a 20 ns transient a
 The same ``.ic`` data now starts the macro, power and wake benches. At tt the bench gives 3.2 nA with no
 cell lost.
 
-Macro run too slow at reltol 1e-4
----------------------------------
+Whole-macro runs stopped by the VDDP decap
+-------------------------------------------
 
-With the project-wide ``reltol=1e-4`` and a TMAX of 200 ps, 100 ns of the macro bench took 53 s at tt, so
-the 2.15 us run would have taken about 19 minutes. The whole-macro transients (macro, power and wake) now
-run at ``reltol=1e-3`` with a TMAX of 500 ps, which halves the time points.
-
-Timestep too small in a bench buffer
-------------------------------------
-
-At ``reltol=1e-3`` the macro run stopped at 171 ns with "timestep too small" on the internal node of the
-kit buffer that drives CLK, just as precharge recharged eight written columns. The stop moved with the
-stop time of the run and was not cured by ``rshunt``. Loosening ``abstol`` to 100 pA and ``vntol`` to
-10 uV in the whole-macro transients cleared it. No current figure of those benches is near 100 pA, and
-the standby bench keeps the project's tolerances.
+With the project-wide ``reltol=1e-4`` and a TMAX of 200 ps, 100 ns of the macro bench took 53 s at tt,
+so the 2.15 us run would have taken about 19 minutes. At ``reltol=1e-3`` the run took half the points,
+but it stopped with "timestep too small" at times between 21 ns and 813 ns that moved with every change
+of stop time, tolerances or bench drivers. ``rshunt``, a raised ``gmin``, looser ``abstol`` and
+``vntol``, a larger ``itl4``, first-order integration and a stronger CLK driver each moved the stop and
+none removed it. The node that ngspice named was always the first internal node of the netlist, so
+the bench drivers were moved after the macro in the deck, and the named node moved into the header.
+Replacing the header's eleven NMOS decap gates (drain, source and bulk on VSS) by linear capacitors
+cleared the stop in a run that had failed at 31 ns. The decap is now three MIM capacitors of 18 by 18 um
+(1.47 pF against 1.4 pF of gates), which sit above the periphery in the upper metals and also remove the
+gates' tunnelling current from VDDP. The whole-macro transients run at ``reltol=1e-3`` with a TMAX of
+500 ps.

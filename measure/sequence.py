@@ -257,7 +257,7 @@ def decks():
     """The include file of each bench: the stimulus of its sequences and the stop time."""
     found = {}
     for name, parts in {"macro": [(macro(), "", "xdut")], "power": [(power(), "", "xdut")],
-                        "wake": [(wake("edge"), "edge_", "xedge"), (wake("late"), "late_", "xlate")]}.items():
+                        "wake": [(wake("late"), "", "xdut")], "first_write": [(wake("edge"), "", "xdut")]}.items():
         lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(max(part[0].stop for part in parts))}"]
         for sequence, prefix, instance in parts:
             lines += stimulus(sequence, prefix, instance)

@@ -43,14 +43,28 @@ def figures(high, low, log_text):
     return found
 
 
-def main():
+def settling(point):
+    """The 500 us run from power-down entry: its current and data at the last point."""
+    contents = [sequence.pattern(address) for address in range(sequence.WORDS)]
+    supplies, pins = current_na(point)
+    return {"idd_settling_na": supplies + pins, "pins_settling_na": pins,
+            "cells_lost_settling": cells_lost(point, contents, point["v(vdda)"]),
+            "vddp_settling_mv": point["v(xdut.vddp)"] * 1e3}
+
+
+def main(arguments):
     try:
         folder = run_folder()
         log = folder / "run.log"
         if not log.is_file():
             raise MeasureError(f"{log}: no such file")
-        values = figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
-                         log.read_text(errors="replace"))
+        if arguments == ["settling"]:
+            values = settling(read_last_point(folder / "standby_settling.raw"))
+        elif arguments:
+            raise MeasureError(f"unknown arguments {arguments}")
+        else:
+            values = figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
+                             log.read_text(errors="replace"))
     except (MeasureError, KeyError) as error:
         print(f"standby post: {error}", file=sys.stderr)
         return 1
@@ -59,4 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

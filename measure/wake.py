@@ -1,4 +1,5 @@
-"""Figures of the wake bench: two releases from the settled power-down state."""
+"""Figures of the wake benches, each a release from the settled power-down state: 'late' releases PD
+just after a CLK rise and reads, 'edge' releases it at the port rule's limit and writes first."""
 
 import os
 import sys
@@ -8,20 +9,23 @@ from .macro import read_cycles, wake_cycles, wrong
 from .waves import MeasureError, read_table, run_folder
 
 
-def figures(table, vdd):
-    edge = read_cycles(sequence.wake("edge"), table, vdd, "edge_")
-    late_plan = sequence.wake("late")
-    late = read_cycles(late_plan, table, vdd, "late_")
-    return {
-        "wake_cycles": wake_cycles(late, late_plan),
-        "first_write_errors": wrong(edge, ("first",), both=False),
-        "bits_lost": wrong(edge, ("final",), both=False) + wrong(late, ("final",), both=False),
-    }
+def figures(scenario, table, vdd):
+    plan = sequence.wake(scenario)
+    results = read_cycles(plan, table, vdd)
+    found = {"bits_lost": wrong(results, ("final",), both=False)}
+    if scenario == "late":
+        found["wake_cycles"] = wake_cycles(results, plan)
+    else:
+        found["first_write_errors"] = wrong(results, ("first",), both=False)
+    return found
 
 
-def main():
+def main(arguments):
     try:
-        values = figures(read_table(run_folder() / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
+        if len(arguments) != 1 or arguments[0] not in ("late", "edge"):
+            raise MeasureError(f"give the scenario, late or edge, not {arguments}")
+        folder = run_folder()
+        values = figures(arguments[0], read_table(folder / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError) as error:
         print(f"wake post: {error}", file=sys.stderr)
         return 1
@@ -30,4 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -48,3 +48,17 @@ def test_a_missing_vector_fails():
     del broken["i(v.xharness.vsense_pd)"]
     with pytest.raises(KeyError):
         standby.figures(broken, point(1, 1), "")
+
+
+def test_settling_counts_pins_and_data():
+    found = standby.settling(point(150, 40, pin_na=5, flip=(0, 0)))
+    assert found["idd_settling_na"] == pytest.approx(195)
+    assert found["cells_lost_settling"] == 1
+    assert found["vddp_settling_mv"] == pytest.approx(200)
+
+
+def test_unknown_arguments_fail(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert standby.main(["hourly"]) == 1
+    assert standby.main(["settling"]) == 1

@@ -182,81 +182,29 @@ C {lab_pin.sym} 2120 -270 0 0 {name=l81 lab=VDDP}
 C {lab_pin.sym} 2120 -300 0 0 {name=l82 lab=VDD}
 T {w 9u: 27 nA off at ff_hot, droop at ss_cold} 2160 -340 0 0 0.2 0.2 {}
 
-T {VDDP decap, 1.4 pF at ss_cold} -20 500 0 0 0.3 0.3 {}
-T {eleven gates of 5 x 2 um keep VDDP under 2 pF with 0.5 pF of periphery. l 2u keeps the channel fast for a 0.5 ns load step.} -20 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MD1 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 700 0 0 {name=l83 lab=VDDP}
-C {lab_pin.sym} 20 670 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 20 730 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 20 700 0 0 {name=l86 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MD2 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 700 0 0 {name=l87 lab=VDDP}
-C {lab_pin.sym} 320 670 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 320 730 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 320 700 0 0 {name=l90 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MD3 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 700 0 0 {name=l91 lab=VDDP}
-C {lab_pin.sym} 620 670 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 620 730 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 620 700 0 0 {name=l94 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MD4 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 700 0 0 {name=l95 lab=VDDP}
-C {lab_pin.sym} 920 670 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 920 730 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} 920 700 0 0 {name=l98 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MD5 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 700 0 0 {name=l99 lab=VDDP}
-C {lab_pin.sym} 1220 670 0 0 {name=l100 lab=VSS}
-C {lab_pin.sym} 1220 730 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 1220 700 0 0 {name=l102 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MD6 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 700 0 0 {name=l103 lab=VDDP}
-C {lab_pin.sym} 1520 670 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 1520 730 0 0 {name=l105 lab=VSS}
-C {lab_pin.sym} 1520 700 0 0 {name=l106 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MD7 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 700 0 0 {name=l107 lab=VDDP}
-C {lab_pin.sym} 1820 670 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 1820 730 0 0 {name=l109 lab=VSS}
-C {lab_pin.sym} 1820 700 0 0 {name=l110 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MD8 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2080 700 0 0 {name=l111 lab=VDDP}
-C {lab_pin.sym} 2120 670 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} 2120 730 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 2120 700 0 0 {name=l114 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MD9 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2380 700 0 0 {name=l115 lab=VDDP}
-C {lab_pin.sym} 2420 670 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} 2420 730 0 0 {name=l117 lab=VSS}
-C {lab_pin.sym} 2420 700 0 0 {name=l118 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=MD10 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2680 700 0 0 {name=l119 lab=VDDP}
-C {lab_pin.sym} 2720 670 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 2720 730 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} 2720 700 0 0 {name=l122 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MD11 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2980 700 0 0 {name=l123 lab=VDDP}
-C {lab_pin.sym} 3020 670 0 0 {name=l124 lab=VSS}
-C {lab_pin.sym} 3020 730 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 3020 700 0 0 {name=l126 lab=VSS}
+T {VDDP decap, 1.47 pF} -20 500 0 0 0.3 0.3 {}
+T {three MIM plates of 18 x 18 um over the periphery, in place of 1.4 pF of NMOS gates, whose drain and source on one node stalled ngspice} -20 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CD1
+model=cap_cmim
+w=18.0e-6
+l=18.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 670 0 0 {name=ld1 lab=VDDP}
+C {lab_pin.sym} 0 730 0 0 {name=ld2 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 700 0 0 {name=CD2
+model=cap_cmim
+w=18.0e-6
+l=18.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 670 0 0 {name=ld3 lab=VDDP}
+C {lab_pin.sym} 300 730 0 0 {name=ld4 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CD3
+model=cap_cmim
+w=18.0e-6
+l=18.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 670 0 0 {name=ld5 lab=VDDP}
+C {lab_pin.sym} 600 730 0 0 {name=ld6 lab=VSS}
