@@ -48,5 +48,7 @@ let wlmax = 0.5 * (wlmax + v(xdut.wl15) + abs(wlmax - v(xdut.wl15)))
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.pchb) v(xdut.le) v(xdut.wen) wlmax v(vtn) v(vtp)
+* quit, or batch mode runs the .tran card a second time
+quit
 .endc
 .end

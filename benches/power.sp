@@ -35,5 +35,7 @@ print active_uw
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* quit, or batch mode runs the .tran card a second time
+quit
 .endc
 .end

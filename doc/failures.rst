@@ -27,18 +27,36 @@ which converges by gmin stepping, then releases the cells in a 20 ns transient a
 The same ``.ic`` data now starts the macro, power and wake benches. At tt the bench gives 3.2 nA with no
 cell lost.
 
-Whole-macro runs stopped by the VDDP decap
--------------------------------------------
+Whole-macro runs stopped by "timestep too small"
+------------------------------------------------
 
 With the project-wide ``reltol=1e-4`` and a TMAX of 200 ps, 100 ns of the macro bench took 53 s at tt,
 so the 2.15 us run would have taken about 19 minutes. At ``reltol=1e-3`` the run took half the points,
 but it stopped with "timestep too small" at times between 21 ns and 813 ns that moved with every change
 of stop time, tolerances or bench drivers. ``rshunt``, a raised ``gmin``, looser ``abstol`` and
 ``vntol``, a larger ``itl4``, first-order integration and a stronger CLK driver each moved the stop and
-none removed it. The node that ngspice named was always the first internal node of the netlist, so
-the bench drivers were moved after the macro in the deck, and the named node moved into the header.
+none removed it. The node that ngspice named was always the first internal node of the netlist, so the
+bench drivers were moved after the macro in the deck, and the named node moved into the header.
 Replacing the header's eleven NMOS decap gates (drain, source and bulk on VSS) by linear capacitors
-cleared the stop in a run that had failed at 31 ns. The decap is now three MIM capacitors of 18 by 18 um
-(1.47 pF against 1.4 pF of gates), which sit above the periphery in the upper metals and also remove the
-gates' tunnelling current from VDDP. The whole-macro transients run at ``reltol=1e-3`` with a TMAX of
-500 ps.
+cleared a stop at 31 ns. The decap is now three MIM capacitors of 18 by 18 um (1.47 pF against 1.4 pF
+of gates), which sit above the periphery in the upper metals and also take the gates' tunnelling
+current off VDDP. At ``reltol=1e-3`` the run still stopped at 835 ns, so the whole-macro benches keep
+``reltol=1e-4`` and set ``trtol=20``, which loosens the truncation-error control alone and takes the
+run from 2700 to 2000 points per 250 ns.
+
+Every transient ran twice
+-------------------------
+
+The whole-macro decks hold a ``.tran`` card and a control block that runs it. In batch mode ngspice
+ran the card once more after the control block ended, which doubled every run and left a second set of
+measures. The first ``.meas param`` of the power bench then read "failed" on the second pass. Each
+control block now ends with ``quit``, and the power figure is computed in the control block.
+
+Slow solver in the settled power-down state
+-------------------------------------------
+
+The first-write bench, which releases PD from the settled power-down state 5 ns before a write, ran out
+of its 20 minutes at tt. Over its first 40 ns it spent 67 ms an iteration against 13 ms in the other
+wake bench, with the same devices, because the default Sparse solver reorders and fills the matrix when
+the collapsed periphery leaves small pivots. With ``.options klu`` the same 40 ns took 12 s against
+86 s. Every bench now uses KLU, which the project avoids only for ``.noise``, and no bench runs one.

@@ -94,8 +94,8 @@ stimulus of the whole-macro benches is typed out by `measure/sequence.py` into `
 figures are read from each run by the `measure` package, which has its own tests in `tests/`.
 
 The schematics carry junction areas (shared diffusions at half a contacted one in the bitcell) and
-estimated wire loads in the kit's `cparasitic`. The whole-macro transients run at ngspice's default
-reltol with gmin raised to 10 pS, and the other benches at reltol 1e-4, as `doc/failures.rst` explains.
+estimated wire loads in the kit's `cparasitic`. Every bench runs at reltol 1e-4 with the KLU solver, and the
+whole-macro transients loosen trtol to 20, for the reasons given in the Design failures document.
 
 ## Documents
 
