@@ -13,9 +13,6 @@ xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
 + d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pd_source
 + clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
 
-* trtol 20 loosens the truncation-error control alone, which takes the run from 2700 to 2000
-* points per 250 ns; a looser reltol stopped it with 'timestep too small'
-.options trtol=20
 .tran 20p {tstop} 0 500p
 
 * ten cycles after the first, macro supplies only

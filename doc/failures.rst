@@ -41,8 +41,10 @@ Replacing the header's eleven NMOS decap gates (drain, source and bulk on VSS) b
 cleared a stop at 31 ns. The decap is now three MIM capacitors of 18 by 18 um (1.47 pF against 1.4 pF
 of gates), which sit above the periphery in the upper metals and also take the gates' tunnelling
 current off VDDP. At ``reltol=1e-3`` the run still stopped at 835 ns, so the whole-macro benches keep
-``reltol=1e-4`` and set ``trtol=20``, which loosens the truncation-error control alone and takes the
-run from 2700 to 2000 points per 250 ns.
+``reltol=1e-4``. A ``trtol`` of 20 took the run from 2700 to 2000 points per 250 ns and passed at tt,
+but stopped at 794 ns at ss_cold, and so did ``rshunt``, a raised ``gmin``, ``reltol=5e-5`` and
+``trtol`` of 10 and 40. With ngspice's own ``trtol`` and the KLU solver (below), the macro bench ran
+through at ss_cold in 10.3 minutes, and the benches now use those settings.
 
 Every transient ran twice
 -------------------------
