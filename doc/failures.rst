@@ -42,8 +42,8 @@ cleared a stop at 31 ns. The decap is now three MIM capacitors of 18 by 18 um (1
 of gates), which sit above the periphery in the upper metals and also take the gates' tunnelling
 current off VDDP. At ``reltol=1e-3`` the run still stopped at 835 ns, so the whole-macro benches keep
 ``reltol=1e-4``. A ``trtol`` of 20 took the run from 2700 to 2000 points per 250 ns and passed at tt,
-but stopped at 794 ns at ss_cold, and so did ``rshunt``, a raised ``gmin``, ``reltol=5e-5`` and
-``trtol`` of 10 and 40. With ngspice's own ``trtol`` and the KLU solver (below), the macro bench ran
+but stopped at 794 ns at ss_cold. Runs that added ``rshunt``, a raised ``gmin`` or ``reltol=5e-5`` to
+it, or that set ``trtol`` to 10 or 40, stopped between 172 ns and 794 ns. With ngspice's own ``trtol`` and the KLU solver (below), the macro bench ran
 through at ss_cold in 10.3 minutes, and the benches now use those settings.
 
 Every transient ran twice
@@ -59,6 +59,6 @@ Slow solver in the settled power-down state
 
 The first-write bench, which releases PD from the settled power-down state 5 ns before a write, ran out
 of its 20 minutes at tt. Over its first 40 ns it spent 67 ms an iteration against 13 ms in the other
-wake bench, with the same devices, because the default Sparse solver reorders and fills the matrix when
-the collapsed periphery leaves small pivots. With ``.options klu`` the same 40 ns took 12 s against
+wake bench, with the same devices and about as many iterations, which points at the factorization of
+the default Sparse solver rather than at the device models. With ``.options klu`` the same 40 ns took 12 s against
 86 s. Every bench now uses KLU, which the project avoids only for ``.noise``, and no bench runs one.
