@@ -1,21 +1,14 @@
-import os
 import sys
-from pathlib import Path
 
-from measure.margins import MeasureError, butterfly_file, write_file
+from .margins import butterfly_file, write_file
+from .waves import post, run_folder
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        rsnm = butterfly_file(folder / "butterfly.dat")
-        write = write_file(folder / "write.dat")
-    except MeasureError as error:
-        print(f"bitcell: {error}", file=sys.stderr)
-        return 1
-    print(f"rsnm_mv = {rsnm * 1000:.2f}")
-    print(f"write_margin_mv = {write * 1000:.2f}")
-    return 0
+    def compute():
+        folder = run_folder()
+        return {"rsnm_mv": butterfly_file(folder / "butterfly.dat") * 1000, "write_margin_mv": write_file(folder / "write.dat") * 1000}
+    return post("bitcell", compute)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 from . import readout, sequence
 from .race import race_margins
-from .waves import MeasureError, read_table, run_folder
+from .waves import MeasureError, post, read_table, run_folder
 
 BEFORE_PD = ("read", "hold")
 
@@ -86,18 +86,8 @@ def figures(table, vdd, plan=None):
     }
 
 
-def report(values):
-    return "\n".join(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in values.items())
-
-
 def main():
-    try:
-        table = read_table(run_folder() / "macro.dat")
-        print(report(figures(table, float(os.environ["SIGNOFF_VDD"]))))
-    except (MeasureError, KeyError) as error:
-        print(f"macro post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("macro", lambda: figures(read_table(run_folder() / "macro.dat"), float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -3,13 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .waves import MeasureError
+
 # gaps under 0.1 mV count as touching, so a stable point at the very end of a
 # sweep still bounds its lobe and a lost lobe still reads 0 instead of failing
 TOUCH = 1e-4
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_columns(path, names):

@@ -5,18 +5,14 @@ import sys
 
 from . import sequence
 from .macro import read_cycles, wrong
-from .waves import MeasureError, read_table, run_folder
+from .waves import post, read_table, run_folder
 
 
 def main():
-    try:
-        table = read_table(run_folder() / "power.dat")
-        results = read_cycles(sequence.power(), table, float(os.environ["SIGNOFF_VDD"]))
-    except (MeasureError, KeyError) as error:
-        print(f"power post: {error}", file=sys.stderr)
-        return 1
-    print(f"errors = {wrong(results, ('power',), both=False)}")
-    return 0
+    def compute():
+        results = read_cycles(sequence.power(), read_table(run_folder() / "power.dat"), float(os.environ["SIGNOFF_VDD"]))
+        return {"errors": wrong(results, ("power",), both=False)}
+    return post("power", compute)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 import sys
 
 from . import sequence
-from .waves import MeasureError, read_last_point, run_folder
+from .waves import MeasureError, post, read_last_point, run_folder
 
 PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
 
@@ -53,23 +53,18 @@ def settling(point):
 
 
 def main(arguments):
-    try:
+    def compute():
         folder = run_folder()
         log = folder / "run.log"
         if not log.is_file():
             raise MeasureError(f"{log}: no such file")
         if arguments == ["settling"]:
-            values = settling(read_last_point(folder / "standby_settling.raw"))
-        elif arguments:
+            return settling(read_last_point(folder / "standby_settling.raw"))
+        if arguments:
             raise MeasureError(f"unknown arguments {arguments}")
-        else:
-            values = figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
-                             log.read_text(errors="replace"))
-    except (MeasureError, KeyError) as error:
-        print(f"standby post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {value:.6g}" for name, value in values.items()))
-    return 0
+        return figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
+                       log.read_text(errors="replace"))
+    return post("standby", compute)
 
 
 if __name__ == "__main__":

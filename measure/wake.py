@@ -6,7 +6,7 @@ import sys
 
 from . import sequence
 from .macro import read_cycles, wake_cycles, wrong
-from .waves import MeasureError, read_table, run_folder
+from .waves import MeasureError, post, read_table, run_folder
 
 
 def figures(scenario, table, vdd):
@@ -21,16 +21,11 @@ def figures(scenario, table, vdd):
 
 
 def main(arguments):
-    try:
+    def compute():
         if len(arguments) != 1 or arguments[0] not in ("late", "edge"):
             raise MeasureError(f"give the scenario, late or edge, not {arguments}")
-        folder = run_folder()
-        values = figures(arguments[0], read_table(folder / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
-    except (MeasureError, KeyError) as error:
-        print(f"wake post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {value}" for name, value in values.items()))
-    return 0
+        return figures(arguments[0], read_table(run_folder() / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
+    return post("wake", compute)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -100,3 +101,15 @@ def read_last_point(path):
     if not all(map(math.isfinite, values)):
         raise MeasureError(f"{path}: a value that is not finite")
     return dict(zip(names, values))
+
+
+def post(bench, compute):
+    """Run a bench's measurement and print its figures as 'name = value'; 1 when it can't be measured."""
+    try:
+        values = compute()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{bench} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
