@@ -32,9 +32,11 @@ macro: all
 signoff: all
 	signoff run signoff/tisram.toml
 
-# too long for CI: 500 us from power-down entry at ff_hot, against the standby bench's figure
+# records outside CI at ff_hot: 500 us from power-down entry against the standby bench's
+# figure, and each leaf's leakage with VDDP collapsed
 records: all
 	signoff sim records/tisram.toml standby_settling --corner ff_hot
+	signoff sim records/tisram.toml leakage --corner ff_hot
 
 # what CI runs: unit tests, then every configuration whole, then the open items
 check: all test

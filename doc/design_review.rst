@@ -42,12 +42,14 @@ the design and the bench or test that covers it. Bench rows run at every corner 
        with PD high and every cell held by .ic, followed by a short transient with the cells released and
        checked for their data.
      - standby bench (pd_current, project row standby_cells). The 500 us transient at ff_hot runs outside
-       CI and is recorded in the README.
+       CI (``make records``) and ended at 181.7 nA, equal to the operating point. At ss_cold and sf_cold
+       the operating point does not converge, and those rows are pending.
    * - 5
      - The power-down budget left out the Q drivers.
      - high
      - Q is a NOR2 on VDD with the power-down signal as its second input, sized from a leakage sweep.
-     - standby bench, and the per-leaf leakage at ff_hot recorded in the README against idd_na.
+     - standby bench, and the per-leaf leakage at ff_hot (``make records``) recorded in the README against
+       idd_na.
    * - 6
      - The CPU budget did not close, and ngspice's default TMAX is the print step.
      - medium

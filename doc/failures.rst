@@ -62,3 +62,14 @@ of its 20 minutes at tt. Over its first 40 ns it spent 67 ms an iteration agains
 wake bench, with the same devices and about as many iterations, which points at the factorization of
 the default Sparse solver rather than at the device models. With ``.options klu`` the same 40 ns took 12 s against
 86 s. Every bench now uses KLU, which the project avoids only for ``.noise``, and no bench runs one.
+
+Power-down operating point at -20 C (open)
+------------------------------------------
+
+At ss_cold and sf_cold the operating point with PD high does not converge. Gmin stepping, source
+stepping and the transient fallback all fail, with KLU or Sparse, a raised ``itl1``, more gmin and
+source steps, ``abstol=1e-15``, ``rshunt=1e15``, a raised ``gmin`` and a ``.nodeset`` of VDDP. At that
+temperature the collapsed periphery is held only by femtoampere leakage. The standby, wake and
+first-write benches start from that point, so they give no figure there, and the benches refuse a
+point reached by the fallback. The rows stand in the pending list. The macro bench, which enters
+power-down from the awake state, covers power-down and wake-up at those corners.

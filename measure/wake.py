@@ -6,7 +6,7 @@ import sys
 
 from . import sequence
 from .macro import read_cycles, wake_cycles, wrong
-from .waves import MeasureError, post, read_table, run_folder
+from .waves import MeasureError, post, read_table, run_folder, settled_start
 
 
 def figures(scenario, table, vdd):
@@ -24,7 +24,9 @@ def main(arguments):
     def compute():
         if len(arguments) != 1 or arguments[0] not in ("late", "edge"):
             raise MeasureError(f"give the scenario, late or edge, not {arguments}")
-        return figures(arguments[0], read_table(run_folder() / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
+        folder = run_folder()
+        settled_start(folder)
+        return figures(arguments[0], read_table(folder / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
     return post("wake", compute)
 
 

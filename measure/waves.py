@@ -113,3 +113,15 @@ def post(bench, compute):
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def settled_start(folder):
+    """The run log of a bench that starts from an operating point; its transient fallback is refused,
+    because it leaves latches and floating nodes unsettled."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    text = log.read_text(errors="replace")
+    if "transient op" in text.lower():
+        raise MeasureError("an operating point was reached only through ngspice's transient fallback")
+    return text

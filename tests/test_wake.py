@@ -60,3 +60,4 @@ def test_a_missing_clock_and_a_wrong_scenario_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert wake.main(["early"]) == 1
     assert wake.main(["late"]) == 1
+

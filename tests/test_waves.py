@@ -1,6 +1,6 @@
 import pytest
 
-from measure.waves import MeasureError, read_last_point, read_table
+from measure.waves import MeasureError, read_last_point, read_table, settled_start
 
 TABLE = " time v(clk) v(q0)\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n"
 
@@ -64,3 +64,13 @@ def test_garbled_operating_point_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_last_point(path)
+
+
+def test_settled_start_refuses_the_transient_fallback(tmp_path):
+    with pytest.raises(MeasureError):
+        settled_start(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    assert "completed" in settled_start(tmp_path)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        settled_start(tmp_path)

@@ -29,7 +29,83 @@ SPICE (`spice/`). The Makefile netlists the leaves into `build/`.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with estimated wire loads and no extracted layout, in the
+run `signoff run signoff/tisram.toml` of 2026-12-25 (the commit that added this table), except where a
+row names `make records`. The worst corner is given with the limit of the specification or of the
+project's own row.
+
+| Row | Figure | Worst corner | Limit | Status |
+|---|---|---|---|---|
+| function_tt (macro.errors) | 0 bits | tt | 0 | met |
+| function (macro.errors) | 0 bits | all five | 0 | met |
+| read_access (macro.read_access_ns) | 1.17 ns | ss_cold | at most 5 ns with the extracted column | met on the schematic; the extracted column is not built |
+| wake_cycles (macro) | 1 cycle | all five | at most 3 | met |
+| bits_lost (macro) | 0 bits | all five | 0 | met |
+| rsnm, mean minus 3 sigma | 93.3 mV | ff_hot | at least 50 mV | met |
+| write_margin, mean minus 3 sigma | 325.8 mV | ss_cold | at least 200 mV | met |
+| rsnm_4sigma_mv (stretch) | 82.6 mV (mean 125.5 mV, sigma 10.7 mV) | ff_hot | at least 40 mV | met |
+| pd_current (standby.idd_na) | 181.7 nA | ff_hot | at most 250 nA | met at tt, ff_hot and fs_hot; no figure at ss_cold and sf_cold |
+| active_power | 32.0 uW | tt | at most 80 uW | met |
+| pch_off_margin_ps (project) | 92.9 ps | ff_hot | at least 0 | met |
+| pch_on_margin_ps (project) | 272.0 ps | ff_hot | at least 100 | met |
+| pd_wl_peak_mv (project) | 6.2 mV | sf_cold | at most 100 | met |
+| wake_cycles_settled, bits_lost_settled (project) | 1 cycle, 0 bits | four corners | 3, 0 | no figure at ss_cold |
+| first_write, bits_lost_first_write (project) | 0 bits, 0 bits | three corners | 0, 0 | no figure at ss_cold and sf_cold |
+| standby_cells (project) | 0 cells | three corners | 0 | no figure at ss_cold and sf_cold |
+| power_function (project) | 0 bits | tt | 0 | met |
+| model_agreement, selftest and flow rows | | | | not built |
+
+At -20 C the power-down operating point does not converge, so the standby, wake and first-write
+benches give no figure at ss_cold (and the standby and first-write benches none at sf_cold). The macro
+bench enters power-down, sleeps 1 us and wakes at those corners as at the others, with no bit lost and
+one cycle to the first correct read. These rows stand in `signoff/pending`.
+
+| Corner | Read access | Power-down current | pch_off / pch_on margin |
+|---|---|---|---|
+| tt | 0.68 ns | 3.2 nA | 150 / 409 ps |
+| ss_cold | 1.17 ns | no figure | 275 / 685 ps |
+| ff_hot | 0.46 ns | 181.7 nA | 93 / 272 ps |
+| sf_cold | 0.88 ns | no figure | 203 / 468 ps |
+| fs_hot | 0.91 ns | 46.2 nA | 192 / 576 ps |
+
+The power-down current counts VDD, VDDA and every input pin, and is the worse of inputs high and inputs
+low (181.7 nA and 181.1 nA at ff_hot, of which 0.8 nA enters through the pins). VDDP settles at 225 mV
+at ff_hot. A 500 us transient from power-down entry at ff_hot (`make records`) ends at 181.7 nA with
+VDDP at 225 mV and no cell lost, the same as the operating point to four digits.
+
+Each leaf's own leakage at ff_hot (`make records`, each leaf alone with VDDP held at 0 V and the
+bitlines at 0 V) bounds the macro's figure from above:
+
+| Leaf | Count | Each | Total |
+|---|---|---|---|
+| bitcell | 128 | 1.95 nA | 249.8 nA |
+| header | 1 | 32.2 nA | 32.2 nA |
+| row_driver | 16 | 0.03 nA | 0.6 nA |
+| read_buffer | 8 | 0.60 nA | 4.8 nA |
+| precharge | 8 | 0.01 nA | 0.1 nA |
+| write_driver | 8 | 0.004 nA | 0.03 nA |
+| input_latch | 14 | 0.08 nA | 1.1 nA |
+| predecoder | 2 | 0.03 nA | 0.07 nA |
+| control | 1 | 0.51 nA | 0.5 nA |
+| sum | | | 289.2 nA |
+
+The sum is 289 nA against 181.7 nA for the settled macro. The difference is the array: with both
+bitlines at 0 V a cell storing 1 leaks through its access device at full drain voltage, while in the
+settled state the bitlines float at 37 mV (ff_hot, wake bench), which gives those devices a negative
+gate-source voltage.
+
+The full run took 97 CPU minutes and 16.6 minutes of wall time on 8 cores. Each bench at each corner,
+in minutes (wall time of its single-threaded ngspice):
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| macro | 10.7 | 11.0 | 10.1 | 10.9 | 10.0 |
+| bitcell (100 samples) | 1.5 | 1.5 | 1.3 | 1.2 | 1.4 |
+| standby | 1.0 | 2.1 | 0.4 | 2.7 | 0.3 |
+| wake | The macro from the settled power-down state, PD released 0.5 ns after a CLK rise with CE and WE high, then reads until the word is right and every word read |
+| first_write | The macro from the settled power-down state, PD released 5 ns before the first rise, which writes, then that word and every other read back |
+| first_write | 3.2 | 1.6 | 3.0 | 6.3 | 2.9 |
+| power | 1.7 | | | | |
 
 ## Ports
 
@@ -86,7 +162,8 @@ CI prints that list.
 | standby | The whole macro in power-down with CLK low, every cell held by `.ic` through the operating point, then released for 20 ns. Current into VDD, VDDA and every input pin, inputs high and inputs low |
 | wake | Two macros from the settled power-down state: one released 5 ns before a rise that writes, one released 0.5 ns after a rise that reads |
 | power | Eleven cycles alternating a write of a word's complement with a read of the complementary address |
-| leakage | Each leaf alone at its power-down bias with VDDP at 0 V |
+| leakage | Each leaf alone at its power-down bias with VDDP at 0 V (`make records`, at ff_hot, outside CI) |
+| standby_settling | The macro for 500 us from power-down entry (`make records`, at ff_hot, outside CI) |
 
 Every bench feeds the inputs through sg13g2_buf_1 cells on a bench supply of its own and loads each Q
 with 10 fF of the kit's wire load and one sg13g2_inv_1. VDD and VDDA have their own sources. The
