@@ -139,6 +139,7 @@ the CLK rise of the first access, and that cycle may already write.
 | `make macro` | Builds the netlists and runs the macro bench at the typical corner, printing its figures |
 | `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
+`make records` runs the two records kept outside CI at ff_hot (about one minute).
 `make test` runs the unit tests alone. `make check` is the part of `.ci/run` after the installation.
 
 ## Sign-off
