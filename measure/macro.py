@@ -10,16 +10,10 @@ from .waves import MeasureError, post, read_table, run_folder
 BEFORE_PD = ("read", "hold")
 
 
-def columns(prefix=""):
-    pins = [f"v({prefix}q{bit})" for bit in range(sequence.BITS)]
-    return {"clk": f"v({prefix}clk)", "q": pins}
-
-
-def read_cycles(plan, table, vdd, prefix=""):
+def read_cycles(plan, table, vdd):
     """Per cycle: measured edges, the word on Q at CLK fall and just before the next rise, and the access time."""
-    names = columns(prefix)
-    time, clk = table["time"], table[names["clk"]]
-    pins = [table[name] for name in names["q"]]
+    time, clk = table["time"], table["v(clk)"]
+    pins = [table[f"v(q{bit})"] for bit in range(sequence.BITS)]
     edges = readout.clock_edges(time, clk, plan.cycles, vdd)
     found = []
     for index, (cycle, (rise, fall)) in enumerate(zip(plan.cycles, edges)):

@@ -224,22 +224,22 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-def initial_data(contents, instance="xdut"):
+def initial_data(contents):
     """.ic of every cell. ngspice holds these nodes through the operating point, which a
     .nodeset does not, and a failed .nodeset leaves the cells at mid-supply."""
     lines = []
     for row, word in enumerate(contents):
         for bit in range(BITS):
             value = word >> bit & 1
-            cell = f"{instance}.xcolumn{bit}.xcell{row}"
+            cell = f"xdut.xcolumn{bit}.xcell{row}"
             # one node a line, because ngspice rejects a line that ends in a substituted parameter
             lines.append(f".ic v({cell}.q)={_array(value)}")
             lines.append(f".ic v({cell}.qb)={_array(1 - value)}")
     return lines
 
 
-def cell_saves(instance="xdut"):
-    nodes = [f"v({instance}.xcolumn{bit}.xcell{row}.{side})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
+def cell_saves():
+    nodes = [f"v(xdut.xcolumn{bit}.xcell{row}.{side})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
@@ -247,22 +247,18 @@ def _array(bit):
     return "{vdd_array}" if bit else "0"
 
 
-def stimulus(sequence, prefix="", instance="xdut"):
-    """Sources named v<prefix><pin>_source on nodes <prefix><pin>_source, and the array's initial data."""
-    lines = [pwl(prefix + name, pin_edges) for name, pin_edges in edges(sequence).items()]
-    return lines + initial_data(sequence.contents, instance)
+def stimulus(sequence):
+    """Sources named v<pin>_source on nodes <pin>_source, and the array's initial data."""
+    lines = [pwl(name, pin_edges) for name, pin_edges in edges(sequence).items()]
+    return lines + initial_data(sequence.contents)
 
 
 def decks():
-    """The include file of each bench: the stimulus of its sequences and the stop time."""
+    """The include file of each bench: the stimulus of its sequence and the stop time."""
     found = {}
-    for name, parts in {"macro": [(macro(), "", "xdut")], "power": [(power(), "", "xdut")],
-                        "wake": [(wake("late"), "", "xdut")], "first_write": [(wake("edge"), "", "xdut")]}.items():
-        lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(max(part[0].stop for part in parts))}"]
-        for sequence, prefix, instance in parts:
-            lines += stimulus(sequence, prefix, instance)
+    for name, plan in {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge")}.items():
+        lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(plan.stop)}", *stimulus(plan)]
         if name == "power":
-            plan = parts[0][0]
             lines.append(f".param power_from={_picoseconds(plan.cycles[1].rise)} power_to={_picoseconds(plan.stop)}")
         found[name] = "\n".join(lines) + "\n"
     found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",

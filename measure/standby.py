@@ -3,7 +3,7 @@
 import sys
 
 from . import sequence
-from .waves import MeasureError, post, read_last_point, run_folder
+from .waves import MeasureError, post, read_last_point, read_log, refuse_fallback, run_folder
 
 PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
 
@@ -28,8 +28,7 @@ def cells_lost(point, contents, vdd_array):
 
 
 def figures(high, low, log_text):
-    if "transient op" in log_text.lower():
-        raise MeasureError("an operating point was reached only through ngspice's transient fallback")
+    refuse_fallback(log_text)
     contents = [sequence.pattern(address) for address in range(sequence.WORDS)]
     found = {}
     for name, point in (("high", high), ("low", low)):
@@ -55,15 +54,13 @@ def settling(point):
 def main(arguments):
     def compute():
         folder = run_folder()
-        log = folder / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log}: no such file")
+        log_text = read_log(folder)
         if arguments == ["settling"]:
             return settling(read_last_point(folder / "standby_settling.raw"))
         if arguments:
             raise MeasureError(f"unknown arguments {arguments}")
         return figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
-                       log.read_text(errors="replace"))
+                       log_text)
     return post("standby", compute)
 
 

@@ -115,13 +115,21 @@ def post(bench, compute):
     return 0
 
 
-def settled_start(folder):
-    """The run log of a bench that starts from an operating point; its transient fallback is refused,
-    because it leaves latches and floating nodes unsettled."""
+def read_log(folder):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no such file")
-    text = log.read_text(errors="replace")
-    if "transient op" in text.lower():
+    return log.read_text(errors="replace")
+
+
+def refuse_fallback(log_text):
+    """ngspice's transient fallback for a failed operating point leaves latches and floating nodes unsettled."""
+    if "transient op" in log_text.lower():
         raise MeasureError("an operating point was reached only through ngspice's transient fallback")
+
+
+def settled_start(folder):
+    """The run log of a bench that starts from an operating point, refused if that point is a fallback."""
+    text = read_log(folder)
+    refuse_fallback(text)
     return text
