@@ -94,7 +94,7 @@ bitlines at 0 V a cell storing 1 leaks through its access device at full drain v
 settled state the bitlines float at 37 mV (ff_hot, wake bench), which gives those devices a negative
 gate-source voltage.
 
-The full run took 97 CPU minutes and 16.6 minutes of wall time on 8 cores. Each bench at each corner,
+The full run took 97 CPU minutes and 16.6 minutes of wall time on 8 cores. The last `.ci/run` in a fresh clone took 133 CPU minutes and 23.4 minutes, with every bench about a third slower than below (the macro bench 14.4 minutes at both tt and ss_cold), so the 12-minute aim for the macro bench at ss_cold was met in two whole runs (11.0 and 11.2 minutes) and missed in that one. Each bench at each corner,
 in minutes (wall time of its single-threaded ngspice):
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
