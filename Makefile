@@ -7,12 +7,18 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 
 .PHONY: all netlists stimulus test macro signoff check records clean
 
 all: netlists stimulus
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/column/column.spice
+
+# the column with its leaves in one file, the schematic that LVS and the column bench read
+build/column/column.spice: $(COLUMN_LEAVES:%=build/xschem/%.spice) spice/column.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 stimulus: build/bench/macro.spice
 
