@@ -1,14 +1,11 @@
 tisram standby bench
-.include ../spice/tisram.spice
-.include harness.spice
 .include ../build/bench/standby.spice
 .include powerdown.spice
-.param vdd=1.2 vdd_array=1.2 level=1
+.param vdd=1.2 vdd_array=1.2 level=1 collapsed=0
 
-* macro supplies apart from the bench supply, so that no bench cell is counted
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdd_array}
-vbench vbench 0 {vdd}
+.if (collapsed == 1)
+.include ../build/bench/collapsed.spice
+.endif
 
 * power-down from the start
 vpd_source pd_source 0 {vdd}
@@ -16,14 +13,27 @@ vpd_source pd_source 0 {vdd}
 * The settled power-down state is the operating point with every cell held by .ic, which
 * converges where a .nodeset falls back to mid-supply cells. A short transient then lets the
 * cells go, and the last point is read.
+* Below 0 C that point is held by femtoamperes and does not converge. There the bench reads the
+* collapsed periphery instead, started without an operating point (uic) from the cells' and the PD
+* path's .ic with VDDP, the bitlines and the rest of the periphery at 0 V. The header and the access
+* devices leak most in that state, so its figure is an upper bound.
 .control
 set num_threads=1
 set filetype=ascii
-tran 100p 20n 0 1n
+set start = ""
+if $temp < 0
+  alterparam collapsed=1
+  reset
+  set start = uic
+  echo collapsed_start = 1
+else
+  echo collapsed_start = 0
+end
+tran 100p 20n 0 1n $start
 write standby_high.raw
 alterparam level=0
 reset
-tran 100p 20n 0 1n
+tran 100p 20n 0 1n $start
 write standby_low.raw
 .endc
 .end

@@ -1,14 +1,7 @@
 tisram standby settling, 500 us from power-down entry
-.include ../spice/tisram.spice
-.include harness.spice
 .include ../build/bench/standby.spice
 .include powerdown.spice
 .param vdd=1.2 vdd_array=1.2 level=1
-
-* macro supplies apart from the bench supply, so that no bench cell is counted
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdd_array}
-vbench vbench 0 {vdd}
 
 * power-down entry at 10 ns
 vpd_source pd_source 0 pwl(0 0 10n 0 10.05n {vdd})

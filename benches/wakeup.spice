@@ -1,0 +1,22 @@
+* PD is high from the start, and the periphery starts fully collapsed, the state after a long sleep
+* at any temperature and the hardest one to recover from. The transient skips the operating point
+* (uic), which does not converge at -20 C, and starts from the cells' and the PD path's .ic with
+* every other node of the periphery, VDDP and the bitlines at 0 V.
+.include ../build/bench/collapsed.spice
+.include dut.spice
+.param vdd=1.2 vdd_array=1.2
+
+.tran 20p {tstop} 0 500p uic
+.meas tran vddp_asleep find v(xdut.vddp) at=1n
+.meas tran bitline_asleep find v(xdut.xcolumn0.bl) at=1n
+
+.control
+set num_threads=1
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.vddp) v(xdut.xcolumn0.bl)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* quit, or batch mode runs the .tran card a second time
+quit
+.endc
