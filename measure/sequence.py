@@ -15,7 +15,15 @@ RAMP = 50e-12
 FIRST_RISE = 20e-9
 PD_AFTER_RISE = 0.5e-9
 RELEASE_BEFORE_RISE = 5e-9
+# column bench sources, which lead its pins by about 0.1 ns of driver delay. The macro at tt has PCHB
+# high 0.07 ns after the CLK rise, the word line at half supply 0.24 ns after the rise and 0.30 ns
+# after the fall, and PCHB low 0.77 ns after the fall
+WORD_LINE_AFTER = 0.2e-9
+PRECHARGE_AFTER = 0.7e-9
 ASLEEP = 1e-6
+STOPPED_HIGH = 40e-9
+SHORT_SLEEP = 100e-9
+WINDOW_WORD = 5
 INPUTS = ["ce", "we", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
 
 
@@ -38,10 +46,11 @@ class Cycle:
     phase: str = ""
     expect: int = None      # Q from this CLK fall to the next rise; None is not checked
     access: bool = False    # a read whose access time counts
+    high: float = HIGH      # CLK high time; longer where the clock stops high
 
     @property
     def fall(self):
-        return self.rise + HIGH
+        return self.rise + self.high
 
 
 @dataclasses.dataclass
@@ -158,7 +167,7 @@ def power():
 
 
 def wake(scenario):
-    """From the settled power-down state: 'edge' releases PD at the port rule's limit and writes first,
+    """From the fully collapsed power-down state: 'edge' releases PD at the port rule's limit and writes first,
     'late' releases PD just after a CLK rise and reads."""
     start = [pattern(address) for address in range(WORDS)]
     memory, cycles = Memory(start), []
@@ -184,6 +193,88 @@ def wake(scenario):
     else:
         raise ValueError(f"no wake scenario {scenario!r}")
     return Sequence(f"wake_{scenario}", cycles, start, [(0.0, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+
+
+def column():
+    """The column alone: a checkerboard written over its complement and read, then the complement written
+    and read in the opposite order, so that every write flips its cell and every read flips Q."""
+    start = [1 - (row & 1) for row in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    for row in range(WORDS):
+        cycles.append(_write(rise(), row, row & 1, memory, "write", check=False))
+    for row in range(WORDS):
+        cycles.append(_read(rise(), row, memory, "read"))
+    for row in range(WORDS):
+        cycles.append(_write(rise(), row, 1 - (row & 1), memory, "write"))
+    for row in reversed(range(WORDS)):
+        cycles.append(_read(rise(), row, memory, "read"))
+    return Sequence("column", cycles, start, [], cycles[-1].rise + PERIOD, glitches=False)
+
+
+def column_edges(sequence):
+    """(time, level) edges of the column's inputs, placed about the CLK edges as the control block and the
+    row drivers place them at tt."""
+    found = {"pchb": [(0.0, 0)], "le": [(0.0, 0)], "wen": [(0.0, 0)], "pdc": [(0.0, 0)]}
+    found |= {f"wl{row}": [(0.0, 0)] for row in range(WORDS)}
+    found["d"] = [(0.0, sequence.cycles[0].data & 1)]
+    for cycle in sequence.cycles:
+        found["d"].append((cycle.rise - SETUP, cycle.data & 1))
+        found["pchb"] += [(cycle.rise, 1), (cycle.fall + PRECHARGE_AFTER, 0)]
+        for pin in (f"wl{cycle.address}", "wen" if cycle.we else "le"):
+            found[pin] += [(cycle.rise + WORD_LINE_AFTER, 1), (cycle.fall + WORD_LINE_AFTER, 0)]
+    return found
+
+
+def column_stimulus(sequence):
+    """The column's sources, its cells, and its read latch at the complement of the first read, so that
+    every read moves Q."""
+    lines = [pwl(name, pin_edges) for name, pin_edges in column_edges(sequence).items()]
+    first = next(cycle.expect for cycle in sequence.cycles if cycle.ce and not cycle.we)
+    lines.append(f".ic v(xcolumn.xread.latch)={_supply(1 - first)}")
+    for row, bit in enumerate(sequence.contents):
+        lines.append(f".ic v(xcolumn.xcell{row}.q)={_array(bit)}")
+        lines.append(f".ic v(xcolumn.xcell{row}.qb)={_array(1 - bit)}")
+    return lines
+
+
+def stopped_high():
+    """A read whose clock stops high, PD raised while it is high, then every word read after a short sleep."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    stopped = _read(FIRST_RISE, 3, memory, "stopped")
+    stopped.high = STOPPED_HIGH
+    entered = stopped.rise + PD_AFTER_RISE
+    release = stopped.fall + SHORT_SLEEP
+    first = release + RELEASE_BEFORE_RISE
+    cycles = [stopped]
+    for address in pair_order():
+        cycles.append(_read(first + (len(cycles) - 1) * PERIOD, address, memory, "final"))
+    return Sequence("stopped_high", cycles, start, [(entered, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+
+
+def pd_window():
+    """A write of every bit's complement whose CLK rise comes with a PD rise at the offset pd_offset, then a
+    read of that word and of its complementary address after a short sleep. PD's edges are left to the deck."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    write = _write(FIRST_RISE, WINDOW_WORD, complement(start[WINDOW_WORD]), memory, "window", check=False)
+    release = write.fall + SHORT_SLEEP
+    cycles = [write]
+    for address in (WINDOW_WORD, WORDS - 1 - WINDOW_WORD):
+        cycles.append(_read(release + RELEASE_BEFORE_RISE + (len(cycles) - 1) * PERIOD, address, memory, "window"))
+    return Sequence("pd_window", cycles, start, [], cycles[-1].rise + PERIOD, release=release)
+
+
+def pd_window_source(plan):
+    """PD rising at the write's CLK rise plus pd_offset, a deck parameter, and falling at the release."""
+    rise, release = plan.cycles[0].rise, plan.release
+    points = ["0", "0", f"{{{rise:.6g}+pd_offset}}", "0", f"{{{rise + RAMP:.6g}+pd_offset}}", "{vdd}",
+              _picoseconds(release), "{vdd}", _picoseconds(release + RAMP), "0"]
+    return f"vpd_source pd_source 0 pwl({' '.join(points)})"
 
 
 def edges(sequence):
@@ -238,6 +329,23 @@ def initial_data(contents):
     return lines
 
 
+def collapsed_start():
+    """.ic of the periphery after a long sleep, for a transient that skips the operating point (uic): VDDP
+    and every bitline at 0 V, and the always-on PD path in power-down with CLK low. Nodes left out start
+    at 0 V, as the whole periphery does."""
+    lines = [".ic v(xdut.vddp)=0"]
+    for bit in range(BITS):
+        lines += [f".ic v(xdut.xcolumn{bit}.{side})=0" for side in ("bl", "blb")]
+    always_on = {"xdut.xheader.clk_b": 1, "xdut.xheader.pd_n": 0, "xdut.xheader.pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
+                 "xdut.xheader.header_gate": 1}
+    lines += [f".ic v({node})={_supply(level)}" for node, level in always_on.items()]
+    return lines
+
+
+def _supply(bit):
+    return "{vdd}" if bit else "0"
+
+
 def cell_saves():
     nodes = [f"v(xdut.xcolumn{bit}.xcell{row}.{side})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
@@ -256,13 +364,21 @@ def stimulus(sequence):
 def decks():
     """The include file of each bench: the stimulus of its sequence and the stop time."""
     found = {}
-    for name, plan in {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge")}.items():
+    plans = {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
+             "stopped_high": stopped_high(), "pd_window": pd_window()}
+    for name, plan in plans.items():
         lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(plan.stop)}", *stimulus(plan)]
+        if name == "pd_window":
+            lines = [line for line in lines if not line.startswith("vpd_source")] + [pd_window_source(plan)]
         if name == "power":
             lines.append(f".param power_from={_picoseconds(plan.cycles[1].rise)} power_to={_picoseconds(plan.stop)}")
         found[name] = "\n".join(lines) + "\n"
+    plan = column()
+    found["column"] = "\n".join(["* column stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(plan.stop)}",
+                                  *column_stimulus(plan)]) + "\n"
     found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
+    found["collapsed"] = "\n".join(["* collapsed periphery, written by measure/sequence.py", *collapsed_start()]) + "\n"
     return found
 
 

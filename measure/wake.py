@@ -1,4 +1,4 @@
-"""Figures of the wake benches, each a release from the settled power-down state: 'late' releases PD
+"""Figures of the wake benches, each a release from the fully collapsed power-down state: 'late' releases PD
 just after a CLK rise and reads, 'edge' releases it at the port rule's limit and writes first."""
 
 import os

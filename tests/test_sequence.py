@@ -93,3 +93,38 @@ def test_pwl_keeps_edges_apart_late_in_a_long_run():
 def test_pwl_rejects_overlapping_edges():
     with pytest.raises(ValueError):
         sequence.pwl("clk", [(0.0, 0), (1e-9, 1), (1.02e-9, 0)])
+
+
+def test_column_flips_every_cell_it_writes_and_q_in_every_read():
+    plan = sequence.column()
+    cells = list(plan.contents)
+    reads = []
+    for cycle in plan.cycles:
+        if cycle.we:
+            assert cycle.data != cells[cycle.address]
+            cells[cycle.address] = cycle.data
+        else:
+            assert cycle.expect == cells[cycle.address]
+            reads.append(cycle.expect)
+    assert len(reads) == 32 and all(first != second for first, second in zip(reads, reads[1:]))
+    assert sorted(cycle.address for cycle in plan.cycles if not cycle.we) == sorted(list(range(16)) * 2)
+
+
+def test_column_word_line_opens_after_precharge_is_off_and_closes_before_it_is_on():
+    plan = sequence.column()
+    found = sequence.column_edges(plan)
+    cycle = plan.cycles[20]
+    assert (cycle.rise, 1) in found["pchb"]
+    assert (cycle.fall + 0.7e-9, 0) in found["pchb"]
+    assert (cycle.rise + 0.2e-9, 1) in found[f"wl{cycle.address}"]
+    assert (cycle.fall + 0.2e-9, 0) in found[f"wl{cycle.address}"]
+    assert (cycle.rise + 0.2e-9, 1) in found["le"] and len(found["wen"]) == 1 + 2 * 32
+
+
+def test_column_read_latch_starts_at_the_complement_of_the_first_read():
+    plan = sequence.column()
+    first = next(cycle for cycle in plan.cycles if not cycle.we)
+    text = sequence.decks()["column"]
+    assert first.expect == 0 and ".ic v(xcolumn.xread.latch)={vdd}" in text
+    assert len(re.findall(r"^\.ic v\(xcolumn\.xcell\d+\.q\)", text, re.M)) == 16
+    assert ".ic v(xcolumn.xcell0.q)={vdd_array}" in text and ".ic v(xcolumn.xcell1.q)=0" in text
