@@ -1,9 +1,8 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError
+from .waves import MeasureError, read_table
 
 # gaps under 0.1 mV count as touching, so a stable point at the very end of a
 # sweep still bounds its lobe and a lost lobe still reads 0 instead of failing
@@ -11,32 +10,12 @@ TOUCH = 1e-4
 
 
 def read_columns(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    header = [word.lower() for word in lines[0]]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)} (header: {' '.join(lines[0])})")
-
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(words)} fields, the header {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {' '.join(words)[:80]}") from None
-    table = np.array(rows, dtype=float).reshape(-1, len(header))
-    if len(table) < 10:
-        raise MeasureError(f"{path} holds {len(table)} points, too few for a sweep")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds values that are not finite")
-    return [table[:, header.index(name.lower())] for name in names]
+    """The named columns of a DC sweep, in that order."""
+    columns = read_table(path, names, scale=None)
+    count = len(columns[names[0].lower()])
+    if count < 10:
+        raise MeasureError(f"{path} holds {count} points, too few for a sweep")
+    return [columns[name.lower()] for name in names]
 
 
 def _rotated(q, qb):

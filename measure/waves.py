@@ -19,30 +19,34 @@ def run_folder():
     return Path(folder)
 
 
-def read_table(path, names=()):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by lower-case name."""
+def read_table(path, names=(), scale="time"):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by lower-case name. The first
+    column is the scale: time for a transient, v-sweep or the swept source for a DC sweep, any with None."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").split("\n")
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
     header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line is not a header starting with time")
+    if scale and header[0].lower() != scale:
+        raise MeasureError(f"{path}: the first line is not a header starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} fields, the header has {len(header)}")
         try:
-            row = [float(word) for word in line.split()]
+            row = [float(word) for word in words]
         except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(header) or not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}:{number}: {len(row)} finite values expected {len(header)}")
+            raise MeasureError(f"{path}:{number}: not numeric") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: values not finite")
         rows.append(row)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     if absent := [name for name in names if name.lower() not in columns]:
