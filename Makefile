@@ -2,6 +2,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
@@ -9,9 +10,9 @@ LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 
-.PHONY: all netlists stimulus test macro signoff check records clean
+.PHONY: all netlists stimulus test macro signoff check records pd-window crossings clean
 
-all: netlists stimulus
+all: netlists stimulus build/layout/column.gds
 
 netlists: $(NETLISTS) build/column/column.spice
 
@@ -21,6 +22,10 @@ build/column/column.spice: $(COLUMN_LEAVES:%=build/xschem/%.spice) spice/column.
 	cat $^ > $@
 
 stimulus: build/bench/macro.spice
+
+# the drawn column; KLayout's Python module draws it
+build/layout/column.gds: layout/column.py layout/periphery.py
+	$(PYTHON_EXE) layout/column.py $@
 
 build/bench/macro.spice: measure/sequence.py
 	$(PYTHON) -m measure.sequence $(@D)
@@ -45,6 +50,27 @@ signoff: all
 records: all
 	signoff sim records/tisram.toml standby_settling --corner ff_hot
 	signoff sim records/tisram.toml leakage --corner ff_hot
+
+# PD's setup and hold about the CLK rise of a write, outside CI: PD rises from 0.6 ns before to 0.1 ns
+# after the rise in 50 ps steps, and the word read back must be the old one or the new one
+PD_OFFSETS := $(shell seq -s, -600e-12 50e-12 100e-12)
+pd-window: all
+	@mkdir -p build/records
+	signoff sim records/tisram.toml pd_window --corner ss_cold,ff_hot --at pd_offset=$(PD_OFFSETS) | tee build/records/pd_window.txt
+
+# each block's shortest bench at the crossings of supply, temperature, process and passives, outside
+# CI; the whole macro at the first two
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
+crossings: all
+	@mkdir -p build/records
+	{ for bench in header decoder control bitcell; do \
+	    signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
+	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold; } 2>&1 | tee build/records/crossings.txt
+
+# LU.b and the space beside wide metal on the drawn column, measured by the project's own script
+.PHONY: rules
+rules:
+	$(PYTHON) layout/rules.py build/layout/column.gds column
 
 # what CI runs: unit tests, then every configuration whole, then the open items
 check: all test

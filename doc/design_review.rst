@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan
-and the specification added five cases (R1 to R5). Each finding is listed with its failing case, the fix in
+and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
+added findings 11 to 15 and 19, and three cases of its own (R6 to R8). Each finding is listed with its failing case, the fix in
 the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
@@ -34,7 +35,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
        selected cell.
      - high
      - PD must fall 5 ns before a CLK rise, and the header and precharge recover VDDP in that time.
-     - wake bench from the settled power-down state (project rows wake_cycles_settled, bits_lost_settled).
+     - wake bench from the fully collapsed power-down state (project rows wake_cycles_collapsed,
+       bits_lost_collapsed).
    * - 4
      - The standby figure included bench cells and was read before VDDP had settled.
      - high
@@ -42,8 +44,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
        with PD high and every cell held by .ic, followed by a short transient with the cells released and
        checked for their data.
      - standby bench (pd_current, project row standby_cells). The 500 us transient at ff_hot runs outside
-       CI (``make records``) and ended at 181.7 nA, equal to the operating point. At ss_cold and sf_cold
-       the operating point does not converge, and those rows are pending.
+       CI (``make records``) and ended at 181.7 nA, equal to the operating point. Below 0 C the operating
+       point does not converge, and the bench takes the collapsed start of finding 13.
    * - 5
      - The power-down budget left out the Q drivers.
      - high
@@ -84,7 +86,7 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - high
      - Power-down is latched on the always-on side while CLK is low, so a release takes effect only once CLK
        is low, with precharge on.
-     - wake bench, release 0.5 ns after a CLK rise (wake_cycles_settled, bits_lost_settled).
+     - wake bench, release 0.5 ns after a CLK rise (wake_cycles_collapsed, bits_lost_collapsed).
    * - R2
      - Input pins at the supply in power-down feed the collapsed periphery through a transmission-gate latch.
      - high
@@ -110,3 +112,66 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - No hold-off is built. The first cycle that the PD rule permits may access, and the wake bench writes
        in it.
      - wake bench, write in the first permitted cycle read back (project row first_write).
+   * - 11
+     - With the clock stopped high after a read, a PD rise is never taken: the header stays on, the word
+       line stays high and Q is not forced low.
+     - medium
+     - The port rules say that the clock stops low and that PD acts from the next CLK fall. "PD may rise
+       at any time" is withdrawn.
+     - stopped_high bench at ff_hot: CLK stopped high for 40 ns after a read, PD raised, then CLK falls.
+       PD was taken 553 ps after the fall, and no bit was lost (project rows stopped_pd_taken,
+       stopped_bits_lost, stopped_q_low).
+   * - 12
+     - A PD rise a few hundred ps before the CLK rise of a write could cut CLKE, the word line and WEN into
+       a runt, so each bit flips or not according to its mismatch.
+     - high
+     - PD is a synchronous input with a setup of 0.3 ns and a hold of -0.1 ns about the CLK rise, given in
+       the README's port rules. The window lies inside the other inputs', so the PD path is unchanged.
+     - ``make pd-window`` (outside CI) at ss_cold and ff_hot, PD from 0.6 ns before to 0.1 ns after the
+       rise in 50 ps steps: every step left the old word or the new one, never a mix.
+   * - 13
+     - At -20 C the power-down operating point does not converge, so standby, wake and first write had no
+       figure there, and the macro bench's 1 us asleep barely discharges VDDP, so its wake figures there
+       say nothing about a collapsed periphery.
+     - high
+     - The wake and first-write benches start from the fully collapsed state at every corner (VDDP and the
+       16 bitlines at 0 V by ``.ic`` with the cells, then ``uic``). Below 0 C the standby bench takes the
+       same start and prints ``collapsed_start = 1``, and its figure there is an upper bound.
+     - wake, first_write and standby benches at every corner (wake_cycles_collapsed,
+       bits_lost_collapsed, first_write, bits_lost_first_write, pd_current, standby_cells). The claim in
+       the Design failures document was corrected.
+   * - 14
+     - The CPU budget would not close once the column, co-simulation, model and faults were added.
+     - high
+     - Every new bench was timed at one corner before it joined CI, and the README keeps the table of runs.
+     - the closing note's CPU and wall time of ``.ci/run`` in a fresh clone.
+   * - 15
+     - A falling BLB or a neighbouring column's bitline couples onto the floating BL that the read senses.
+     - high
+     - BL and BLB each run between supply lines on Metal2, and the column's outer tracks are supplies.
+     - column bench on the extracted column: read-one margin, held to at least 100 mV by a project row.
+   * - 19
+     - The drawn leaves carried estimated wire loads, which LVS refuses.
+     - low
+     - The wire loads were removed from the bitcell, the only drawn leaf that had them.
+     - the column configuration's lvs.
+   * - R6
+     - The header leaked 32.2 nA at ff_hot against the plan's 30 nA.
+     - low
+     - The header PMOS is 0.14 um long instead of 0.13 um. The decap was then cut from 1.47 to 0.89 pF to
+       keep VDDP's recovery within the plan's 3 ns.
+     - leakage record (``make records``): the header leaks 22.8 nA at ff_hot. Header bench: recovery
+       2.8 ns at ss_cold.
+   * - R7
+     - The leaf figures of the first cut (VDDP recovery, droop, inrush, the read path) came from scratch
+       benches that were not kept, run with the old NMOS decap.
+     - medium
+     - Each block has its shortest bench in ``benches/``: header (recovery from 0 V, inrush, droop),
+       decoder (CLKE to word line), control (precharge races and the PD latch) and column.
+     - ``make crossings`` and the README's tables, each figure with its run.
+   * - R8
+     - The two wake decks differed only in their title and include, every whole-macro deck repeated the
+       supply, macro and harness lines, and two readers parsed the same tables.
+     - low
+     - Shared includes (``benches/dut.spice``, ``benches/wakeup.spice``) and one table reader.
+     - the unit tests and every whole-macro bench.

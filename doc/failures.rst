@@ -63,13 +63,29 @@ wake bench, with the same devices and about as many iterations, which points at 
 the default Sparse solver rather than at the device models. With ``.options klu`` the same 40 ns took 12 s against
 86 s. Every bench now uses KLU, which the project avoids only for ``.noise``, and no bench runs one.
 
-Power-down operating point at -20 C (open)
-------------------------------------------
+Power-down operating point at -20 C
+-----------------------------------
 
 At ss_cold and sf_cold the operating point with PD high does not converge. Gmin stepping, source
 stepping and the transient fallback all fail, with KLU or Sparse, a raised ``itl1``, more gmin and
 source steps, ``abstol=1e-15``, ``rshunt=1e15``, a raised ``gmin`` and a ``.nodeset`` of VDDP. At that
 temperature the collapsed periphery is held only by femtoampere leakage. The standby, wake and
-first-write benches start from that point, so they give no figure there, and the benches refuse a
-point reached by the fallback. The rows stand in the pending list. The macro bench, which enters
-power-down from the awake state, covers power-down and wake-up at those corners.
+first-write benches started from that point and gave no figure there.
+
+The first cut claimed that the macro bench, which enters power-down from the awake state, covered
+power-down and wake-up at those corners. That claim was wrong: in its 1 us asleep VDDP barely
+discharges at -20 C, so its wake_cycles and bits_lost there say nothing about waking a collapsed
+periphery. The wake and first-write benches now start at every corner from the fully collapsed state
+(VDDP and all 16 bitlines at 0 V with the cells and the power-down latch set by ``.ic``) and skip the
+operating point with ``uic``. That is the hardest state to recover from and needs no settled point. Below
+0 C the standby bench takes the same collapsed start and says so in its output (``collapsed_start =
+1``). Its figure there is an upper bound, because the header and the access devices leak most with VDDP
+and the bitlines at 0 V.
+
+VDDP recovery slower than planned
+---------------------------------
+
+The header bench, which releases PD with VDDP and 16 bitlines at 0 V, gave 3.6 ns to 90% at ss_cold
+against the plan's 3 ns, with the header lengthened to 0.14 um for its leakage and the 1.47 pF MIM decap.
+The decap plates were cut from 18 to 14 um square (0.89 pF). Recovery is now 2.8 ns at ss_cold and
+the droop when eight bitlines are restored from 0 V is 65 mV there (99 mV at ff_hot).

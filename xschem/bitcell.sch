@@ -10,8 +10,6 @@ T {pull-down, twice the access W for read margin} 140 -60 0 0 0.2 0.2 {}
 T {pull-down, twice the access W for read margin} 180 -60 0 0 0.2 0.2 {}
 T {access, L 0.18 um: read margin over leakage} -160 90 0 0 0.2 0.2 {}
 T {access, L 0.18 um: read margin over leakage} 480 90 0 0 0.2 0.2 {}
-T {Wire loads assume a cell pitch of 2.0 um along the word line and 2.5 um along the bitlines,
-at about 0.2 fF per um of wire. Remove them once the column is drawn and extracted.} -140 260 0 0 0.25 0.25 {}
 T {Pull-up L of 0.4 um and access L of 0.18 um come from leakage and margin sweeps at ff_hot.
 Q is the BL side, so Q = 1 keeps BL high on a read.} -140 320 0 0 0.25 0.25 {}
 N 120 -70 120 -50 {lab=Q}
@@ -37,10 +35,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.0255p
-ad=0.0255p
-ps=0.49u
-pd=0.49u
+as=0.0585p
+ad=0.1005p
+ps=0.78u
+pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNL
@@ -50,10 +48,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.051p
-ad=0.051p
-ps=0.64u
-pd=0.64u
+as=0.153p
+ad=0.07425p
+ps=1.32u
+pd=0.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -100 0 1 {name=MPR
@@ -63,10 +61,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.0255p
-ad=0.0255p
-ps=0.49u
-pd=0.49u
+as=0.0585p
+ad=0.1005p
+ps=0.78u
+pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 1 {name=MNR
@@ -76,10 +74,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.051p
-ad=0.051p
-ps=0.64u
-pd=0.64u
+as=0.153p
+ad=0.07425p
+ps=1.32u
+pd=0.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 150 0 1 {name=MAL
@@ -89,10 +87,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.0255p
-ad=0.0255p
-ps=0.49u
-pd=0.49u
+as=0.07425p
+ad=0.0555p
+ps=0.92u
+pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 150 0 0 {name=MAR
@@ -102,10 +100,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.0255p
-ad=0.0255p
-ps=0.49u
-pd=0.49u
+as=0.07425p
+ad=0.0555p
+ps=0.92u
+pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -160 0 0 {name=l1 sig_type=std_logic lab=VDDA}
@@ -128,27 +126,6 @@ C {lab_pin.sym} 160 -50 0 1 {name=l23 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 320 -50 0 0 {name=l24 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 40 -50 0 0 {name=l25 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 440 -50 0 1 {name=l26 sig_type=std_logic lab=Q}
-C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=CBL
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 680 -100 0 0 {name=CBLB
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 760 -100 0 0 {name=CWL
-model=cparasitic
-C=0.4f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 -130 0 0 {name=l17 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 680 -130 0 0 {name=l18 sig_type=std_logic lab=BLB}
-C {lab_pin.sym} 760 -130 0 0 {name=l19 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 600 -70 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 -70 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -70 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {iopin.sym} -140 -200 0 1 {name=p1 lab=BL}
 C {iopin.sym} -140 -170 0 1 {name=p2 lab=BLB}
 C {ipin.sym} -140 -140 0 0 {name=p3 lab=WL}

@@ -23,10 +23,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.136p
-ad=0.136p
-ps=1.48u
-pd=1.48u
+as=0.082p
+ad=0.142p
+ps=0.81u
+pd=1.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -100 0 1 {name=MPBLB
@@ -36,10 +36,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.136p
-ad=0.136p
-ps=1.48u
-pd=1.48u
+as=0.082p
+ad=0.142p
+ps=0.81u
+pd=1.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 140 0 0 {name=MPEQ
@@ -49,10 +49,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.068p
-ad=0.068p
-ps=1.08u
-pd=1.08u
+as=0.155p
+ad=0.155p
+ps=1.85u
+pd=1.85u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -160 0 0 {name=l1 sig_type=std_logic lab=VDDP}

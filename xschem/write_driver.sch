@@ -31,9 +31,9 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.204p
+as=0.272p
 ad=0.204p
-ps=1.88u
+ps=1.6u
 pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
@@ -44,10 +44,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.38p
+ad=0.272p
+ps=1.76u
+pd=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 1 {name=MNBLB
@@ -57,9 +57,9 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.204p
+as=0.272p
 ad=0.204p
-ps=1.88u
+ps=1.6u
 pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
@@ -70,10 +70,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.38p
+ad=0.272p
+ps=1.76u
+pd=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPINV
@@ -83,10 +83,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
+as=0.111p
+ad=0.111p
+ps=1.34u
+pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNINV
@@ -96,10 +96,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
+as=0.1005p
+ad=0.1005p
+ps=1.34u
+pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=BL}

@@ -1,0 +1,66 @@
+import argparse
+
+import klayout.db as db
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.collections import PolyCollection
+
+# layer, colour, opacity, from the bottom up
+LAYERS = [
+    ("NWell", (31, 0), "#e8d9a8", 0.6),
+    ("pSD", (14, 0), "#f2b8c6", 0.35),
+    ("Activ", (1, 0), "#3a9a3a", 0.8),
+    ("GatPoly", (5, 0), "#d33030", 0.8),
+    ("Metal1", (8, 0), "#3060d0", 0.45),
+    ("Metal2", (10, 0), "#8040c0", 0.45),
+    ("Metal3", (30, 0), "#20a0a0", 0.35),
+    ("Metal4", (50, 0), "#c07020", 0.45),
+]
+
+
+def outlines(layout, cell, number):
+    """Merged polygons of one layer as point lists in um, turned so that the column lies on its side."""
+    index = layout.find_layer(*number)
+    if index is None:
+        return []
+    width = cell.dbbox().right
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    shapes = []
+    for polygon in region.each():
+        for part in polygon.decompose_trapezoids():
+            points = [(point.y * layout.dbu, width - point.x * layout.dbu) for point in part.each_point()]
+            shapes.append(points)
+    return shapes
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw a GDS cell's main layers into a PNG")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--cell", default="column")
+    parser.add_argument("--dpi", type=int, default=110)
+    arguments = parser.parse_args()
+
+    layout = db.Layout()
+    layout.read(arguments.gds)
+    cell = layout.cell(arguments.cell)
+    box = cell.dbbox()
+
+    figure, axes = plt.subplots(figsize=(14, 14 * box.width() / box.height() + 0.9))
+    for name, number, colour, alpha in LAYERS:
+        shapes = outlines(layout, cell, number)
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
+    axes.set_xlim(box.bottom, box.top)
+    axes.set_ylim(0.0, box.width())
+    axes.set_aspect("equal")
+    axes.set_xlabel("height along the bitlines (um), precharge at the right")
+    axes.set_yticks([0.0, box.width()])
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.6), ncol=len(LAYERS), frameon=False, fontsize=8)
+    figure.savefig(arguments.png, dpi=arguments.dpi, bbox_inches="tight")
+
+
+if __name__ == "__main__":
+    main()

@@ -127,10 +127,28 @@ language cannot name a node that holds brackets.
 
 CE, WE, A and D pass through latches that are open while precharge is on and close at the CLK rise.
 The macro bench switches them 0.5 ns before and 0.3 ns after each rise, and drives the complement of
-the next value in between. PD may rise at any time and may fall at any time. It is latched on the
-always-on side while CLK is low, so a rise during a write takes effect after that write, and a release
-while CLK is high takes effect at the next CLK fall, with precharge on. PD must fall at least 5 ns before
-the CLK rise of the first access, and that cycle may already write.
+the next value in between. PD is latched on the always-on side while CLK is low, so it acts only from a
+CLK fall. A rise during a write takes effect after that write, and a release while CLK is high takes
+effect at the next CLK fall, with precharge on. The clock must therefore stop low, as a clock gate leaves
+it. With the clock stopped high a PD rise is not taken until CLK falls, and until then the header stays
+on and Q is not forced low. PD is a synchronous input with a setup and hold time about the CLK rise,
+given below. PD must fall at least 5 ns before the CLK rise of the first access, and that cycle may
+already write.
+
+| Input | Setup before CLK rise | Hold after CLK rise |
+|---|---|---|
+| CE, WE, A, D | 0.5 ns | 0.3 ns |
+| PD | 0.3 ns | -0.1 ns |
+
+A PD rise at least 0.3 ns before a CLK rise drops that cycle, and a PD rise from 0.1 ns before the CLK
+rise onwards lets the cycle complete (a negative hold). In between, the cycle may go either way.
+
+The PD figures come from `make pd-window` (schematic, outside CI), which raises PD from 0.6 ns before
+to 0.1 ns after the CLK rise of a write in 50 ps steps and reads the word back. A PD rise 0.25 ns or
+more before the rise dropped the write at ss_cold (0.15 ns at ff_hot), and a rise 0.2 ns or less
+before it completed the write (0.1 ns at ff_hot). No step left a mixed word, and the word line stayed
+below 6 mV in every dropped write. The window between those steps lies inside the other inputs' setup
+and hold window, so the PD path was left as it is.
 
 ## Commands
 
