@@ -65,7 +65,12 @@ crossings: all
 	@mkdir -p build/records
 	{ for bench in header decoder control bitcell; do \
 	    signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
+	  signoff sim records/column_crossings.toml column --corner $(CROSSINGS) || exit 1; \
 	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold; } 2>&1 | tee build/records/crossings.txt
+
+# the column's layout for the documents, drawn from its GDS
+doc/column.png: build/layout/column.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # LU.b and the space beside wide metal on the drawn column, measured by the project's own script
 .PHONY: rules
@@ -73,7 +78,7 @@ rules:
 	$(PYTHON) layout/rules.py build/layout/column.gds column
 
 # what CI runs: unit tests, then every configuration whole, then the open items
-check: all test
+check: all test rules
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; exit $$status

@@ -7,8 +7,8 @@
 .param vdd=1.2 vdd_array=1.2
 
 .tran 20p {tstop} 0 500p uic
-.meas tran vddp_asleep find v(xdut.vddp) at=1n
-.meas tran bitline_asleep find v(xdut.xcolumn0.bl) at=1n
+.meas tran vddp_asleep find v(xdut.vddp) at=2n
+.meas tran bitline_asleep find v(xdut.xcolumn0.bl) at=2n
 
 .control
 set num_threads=1

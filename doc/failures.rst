@@ -89,3 +89,15 @@ The header bench, which releases PD with VDDP and 16 bitlines at 0 V, gave 3.6 n
 against the plan's 3 ns, with the header lengthened to 0.14 um for its leakage and the 1.47 pF MIM decap.
 The decap plates were cut from 18 to 14 um square (0.89 pF). Recovery is now 2.8 ns at ss_cold and
 the droop when eight bitlines are restored from 0 V is 65 mV there (99 mV at ff_hot).
+
+Collapsed start not collapsed once the column was extracted
+------------------------------------------------------------
+
+With the extracted column in the macro, the wake bench at tt reported BL at 399 mV and VDDP at 85 mV
+1 ns after a start that sets both to 0 V. Under ``uic`` every node without an ``.ic`` starts at 0 V,
+the supplies included, so their step at the first time point coupled the floating bitlines up through
+the wiring that the extraction adds beside them. With ``.ic`` on the supplies the bitlines stayed low, but
+VDDP rose to 158 mV within 300 ps, because the devices' internal nodes also start at 0 V and the header
+conducts until they settle. The collapsed start now sets the supplies and the PD pin by ``.ic`` and holds
+VDDP at 0 V through a bench switch for the first nanosecond. At tt VDDP is then 0.1 mV and BL 0.04 mV
+at 1.5 ns (wake bench, extracted column).

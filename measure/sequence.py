@@ -315,6 +315,12 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
+def cell_node(bit, row, side):
+    """A cell's node in the macro. The column is simulated from its extracted netlist, which is flat, so
+    its cells' nodes are named xcellN_q there."""
+    return f"xdut.xcolumn{bit}.xcell{row}_{side}"
+
+
 def initial_data(contents):
     """.ic of every cell. ngspice holds these nodes through the operating point, which a
     .nodeset does not, and a failed .nodeset leaves the cells at mid-supply."""
@@ -322,10 +328,9 @@ def initial_data(contents):
     for row, word in enumerate(contents):
         for bit in range(BITS):
             value = word >> bit & 1
-            cell = f"xdut.xcolumn{bit}.xcell{row}"
             # one node a line, because ngspice rejects a line that ends in a substituted parameter
-            lines.append(f".ic v({cell}.q)={_array(value)}")
-            lines.append(f".ic v({cell}.qb)={_array(1 - value)}")
+            lines.append(f".ic v({cell_node(bit, row, 'q')})={_array(value)}")
+            lines.append(f".ic v({cell_node(bit, row, 'qb')})={_array(1 - value)}")
     return lines
 
 
@@ -333,12 +338,22 @@ def collapsed_start():
     """.ic of the periphery after a long sleep, for a transient that skips the operating point (uic): VDDP
     and every bitline at 0 V, and the always-on PD path in power-down with CLK low. Nodes left out start
     at 0 V, as the whole periphery does."""
-    lines = [".ic v(xdut.vddp)=0"]
+    # the supplies too, because a node left out starts at 0 V under uic, and the supplies' step at the
+    # first time point would couple the floating bitlines up through the extracted wiring
+    # PD's pin as well: the bench buffer's output would start low, and the PD latch, open with CLK low,
+    # would turn the header on for the buffer's delay
+    lines = [".ic v(vdd)={vdd}", ".ic v(vdda)={vdd_array}", ".ic v(vbench)={vdd}", ".ic v(pd)={vdd}",
+             ".ic v(xdut.vddp)=0"]
     for bit in range(BITS):
         lines += [f".ic v(xdut.xcolumn{bit}.{side})=0" for side in ("bl", "blb")]
     always_on = {"xdut.xheader.clk_b": 1, "xdut.xheader.pd_n": 0, "xdut.xheader.pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
                  "xdut.xheader.header_gate": 1}
     lines += [f".ic v({node})={_supply(level)}" for node, level in always_on.items()]
+
+    # VDDP is held at 0 V for the first nanosecond, because the devices' internal nodes start at 0 V under
+    # uic and turn the header on for about 300 ps before they settle
+    lines += ["vhold_vddp hold_vddp 0 pwl(0 1 1n 1 1.05n 0)", "shold_vddp xdut.vddp 0 hold_vddp 0 hold_switch",
+              ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return lines
 
 
@@ -347,7 +362,7 @@ def _supply(bit):
 
 
 def cell_saves():
-    nodes = [f"v(xdut.xcolumn{bit}.xcell{row}.{side})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
+    nodes = [f"v({cell_node(bit, row, side)})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 

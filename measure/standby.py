@@ -20,8 +20,7 @@ def cells_lost(point, contents, vdd_array):
     lost = 0
     for row, word in enumerate(contents):
         for bit in range(sequence.BITS):
-            cell = f"v(xdut.xcolumn{bit}.xcell{row}"
-            difference = point[f"{cell}.q)"] - point[f"{cell}.qb)"]
+            difference = point[f"v({sequence.cell_node(bit, row, 'q')})"] - point[f"v({sequence.cell_node(bit, row, 'qb')})"]
             if (difference if word >> bit & 1 else -difference) < vdd_array / 2:
                 lost += 1
     return lost

@@ -80,7 +80,7 @@ def test_wake_late_releases_while_clk_is_high():
 def test_stimulus_sets_every_cell():
     text = sequence.decks()["standby"]
     assert len(re.findall(r"^\.ic", text, re.M)) == 256
-    assert len(re.findall(r"xcell\d+\.q\)", " ".join(re.findall(r"^\.save.*", text, re.M)))) == 128
+    assert len(re.findall(r"xcell\d+_q\)", " ".join(re.findall(r"^\.save.*", text, re.M)))) == 128
     with pytest.raises(ValueError):
         sequence.wake("never")
 
