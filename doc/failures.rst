@@ -101,3 +101,16 @@ VDDP rose to 158 mV within 300 ps, because the devices' internal nodes also star
 conducts until they settle. The collapsed start now sets the supplies and the PD pin by ``.ic`` and holds
 VDDP at 0 V through a bench switch for the first nanosecond. At tt VDDP is then 0.1 mV and BL 0.04 mV
 at 1.5 ns (wake bench, extracted column).
+
+Macro run stopped at fs_hot with the extracted column
+-----------------------------------------------------
+
+The first CI run with eight extracted columns stopped the macro bench at fs_hot with "timestep too small"
+at 794.7 ns, 4.7 ns after the CLK fall that takes PD, while the periphery collapses. The planted header
+fault stopped the standby bench at sf_cold the same way at 7.0 ns, so that fault gave no figure there and
+did not count as caught. Each case was repeated on a run cut short at 810 ns (the macro) or on the
+whole standby bench with one option changed. A raised ``itl4``, ``reltol=5e-5``, ``abstol=1e-11``,
+``gmin=1e-13``, ``rshunt=1e14``, ``vntol=1e-7``, and ideal capacitors in place of the header's MIM
+decap all stopped at the same time point. ``chgtol`` of 1e-15 or 1e-16, first-order integration and a
+``trtol`` of 3 or 5 all ran through. ``chgtol=1e-16`` took the macro bench past 19 minutes, and
+``trtol=5`` cost 9% over the first 810 ns. The macro's configuration now sets ``trtol=5``.
