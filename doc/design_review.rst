@@ -119,8 +119,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - The port rules say that the clock stops low and that PD acts from the next CLK fall. "PD may rise
        at any time" is withdrawn.
      - stopped_high bench at ff_hot: CLK stopped high for 40 ns after a read, PD raised, then CLK falls.
-       PD was taken 553 ps after the fall, and no bit was lost (project rows stopped_pd_taken,
-       stopped_bits_lost, stopped_q_low).
+       PD was taken 700 ps after the fall, Q went low and no bit was lost (project rows
+       stopped_pd_taken, stopped_bits_lost, stopped_q_low).
    * - 12
      - A PD rise a few hundred ps before the CLK rise of a write could cut CLKE, the word line and WEN into
        a runt, so each bit flips or not according to its mismatch.
@@ -138,8 +138,9 @@ the design and the bench or test that covers it. Bench rows run at every corner 
        16 bitlines at 0 V by ``.ic`` with the cells, then ``uic``). Below 0 C the standby bench takes the
        same start and prints ``collapsed_start = 1``, and its figure there is an upper bound.
      - wake, first_write and standby benches at every corner (wake_cycles_collapsed,
-       bits_lost_collapsed, first_write, bits_lost_first_write, pd_current, standby_cells). The claim in
-       the Design failures document was corrected.
+       bits_lost_collapsed, first_write, bits_lost_first_write, pd_current, standby_cells), each met
+       at every corner. The power-down current from the collapsed start is 8.7 nA at ss_cold and
+       12.6 nA at sf_cold. The claim in the Design failures document was corrected.
    * - 14
      - The CPU budget would not close once the column, co-simulation, model and faults were added.
      - high
@@ -149,7 +150,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - A falling BLB or a neighbouring column's bitline couples onto the floating BL that the read senses.
      - high
      - BL and BLB each run between supply lines on Metal2, and the column's outer tracks are supplies.
-     - column bench on the extracted column: read-one margin, held to at least 100 mV by a project row.
+     - column bench on the extracted column: the read-one margin, held to at least 100 mV by a project
+       row, is 497 mV at its worst corner (sf_cold).
    * - 19
      - The drawn leaves carried estimated wire loads, which LVS refuses.
      - low
