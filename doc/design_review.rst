@@ -125,8 +125,8 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - A PD rise a few hundred ps before the CLK rise of a write could cut CLKE, the word line and WEN into
        a runt, so each bit flips or not according to its mismatch.
      - high
-     - PD is a synchronous input with a setup of 0.3 ns and a hold of -0.1 ns about the CLK rise, given in
-       the README's port rules. The window lies inside the other inputs', so the PD path is unchanged.
+     - PD is a synchronous input with a setup of 0.3 ns and a hold of -0.05 ns about the CLK rise, given
+       in the README's port rules. The window lies inside the other inputs', so the PD path is unchanged.
      - ``make pd-window`` (outside CI) at ss_cold and ff_hot, PD from 0.6 ns before to 0.1 ns after the
        rise in 50 ps steps: every step left the old word or the new one, never a mix.
    * - 13

@@ -173,17 +173,19 @@ already write.
 | Input | Setup before CLK rise | Hold after CLK rise |
 |---|---|---|
 | CE, WE, A, D | 0.5 ns | 0.3 ns |
-| PD | 0.3 ns | -0.1 ns |
+| PD | 0.3 ns | -0.05 ns |
 
-A PD rise at least 0.3 ns before a CLK rise drops that cycle, and a PD rise from 0.1 ns before the CLK
-rise onwards lets the cycle complete (a negative hold). In between, the cycle may go either way.
+A PD rise at least 0.3 ns before a CLK rise drops that cycle with its word line held low, and a PD rise
+from 0.05 ns before the CLK rise onwards lets the cycle complete (a negative hold). In between, the
+cycle may go either way.
 
-The PD figures come from `make pd-window` (schematic, outside CI), which raises PD from 0.6 ns before
-to 0.1 ns after the CLK rise of a write in 50 ps steps and reads the word back. A PD rise 0.25 ns or
-more before the rise dropped the write at ss_cold (0.15 ns at ff_hot), and a rise 0.2 ns or less
-before it completed the write (0.1 ns at ff_hot). No step left a mixed word, and the word line stayed
-below 6 mV in every dropped write. The window between those steps lies inside the other inputs' setup
-and hold window, so the PD path was left as it is.
+The PD figures come from `make pd-window` (outside CI, at commit 44a9c86, extracted), which raises PD
+from 0.6 ns before to 0.1 ns after the CLK rise of a write in 50 ps steps and reads the word back. At
+ss_cold a PD rise 0.25 ns or more before the CLK rise dropped the write with the word line below 3 mV.
+At 0.2 and 0.15 ns before, the word line fired (to 954 mV) but the old word stayed. From 0.1 ns before onwards the write completed. At ff_hot the word line
+stayed low down to 0.15 ns before the rise, fired without the write at 0.1 ns, and the write completed
+from 0.05 ns before. No step left a mixed word. The window lies inside the other inputs' setup and hold
+window, so the PD path was left as it is.
 
 ## Commands
 
