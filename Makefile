@@ -2,7 +2,8 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
+# the layout scripts need KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
@@ -70,12 +71,12 @@ crossings: all
 
 # the column's layout for the documents, drawn from its GDS
 doc/column.png: build/layout/column.gds layout/plot.py
-	$(PYTHON) layout/plot.py $< $@
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # LU.b and the space beside wide metal on the drawn column, measured by the project's own script
 .PHONY: rules
 rules:
-	$(PYTHON) layout/rules.py build/layout/column.gds column
+	$(PYTHON_EXE) layout/rules.py build/layout/column.gds column
 
 # what CI runs: unit tests, then every configuration whole, then the open items
 check: all test rules

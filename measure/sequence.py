@@ -234,7 +234,7 @@ def column_stimulus(sequence):
     every read moves Q."""
     lines = [pwl(name, pin_edges) for name, pin_edges in column_edges(sequence).items()]
     first = next(cycle.expect for cycle in sequence.cycles if cycle.ce and not cycle.we)
-    lines.append(f".ic v(xcolumn.xread.latch)={_supply(1 - first)}")
+    lines.append(f".ic v(xcolumn.xread.latch)={_level(1 - first)}")
     for row, bit in enumerate(sequence.contents):
         lines.append(f".ic v(xcolumn.xcell{row}.q)={_array(bit)}")
         lines.append(f".ic v(xcolumn.xcell{row}.qb)={_array(1 - bit)}")
@@ -348,17 +348,13 @@ def collapsed_start():
         lines += [f".ic v(xdut.xcolumn{bit}.{side})=0" for side in ("bl", "blb")]
     always_on = {"xdut.xheader.clk_b": 1, "xdut.xheader.pd_n": 0, "xdut.xheader.pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
                  "xdut.xheader.header_gate": 1}
-    lines += [f".ic v({node})={_supply(level)}" for node, level in always_on.items()]
+    lines += [f".ic v({node})={_level(level)}" for node, level in always_on.items()]
 
     # VDDP is held at 0 V for the first nanosecond, because the devices' internal nodes start at 0 V under
     # uic and turn the header on for about 300 ps before they settle
     lines += ["vhold_vddp hold_vddp 0 pwl(0 1 1n 1 1.05n 0)", "shold_vddp xdut.vddp 0 hold_vddp 0 hold_switch",
               ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return lines
-
-
-def _supply(bit):
-    return "{vdd}" if bit else "0"
 
 
 def cell_saves():
