@@ -31,7 +31,7 @@ SPICE (`spice/`). The Makefile netlists the leaves into `build/`. One bitline co
 write driver and read buffer below, 3.05 by 51.13 um (155.9 um2). Every whole-macro bench simulates
 eight copies of its extracted netlist (capacitance only).
 
-![the drawn column, precharge at the right](doc/column.png)
+![the drawn column, precharge at the right, drawn from its GDS by `make doc/column.png`](doc/column.png)
 
 ## Results
 
@@ -82,9 +82,9 @@ bitlines at 0 V, the cells and the power-down latch set by `.ic`, then 20 ns of 
 there is an upper bound, because the header and the access devices leak most in that state. The wake
 and first-write benches start from the same collapsed state at every corner.
 
-A 500 us transient from power-down entry at ff_hot (`make records`, extracted) ends at 175.1 nA with
+A 500 us transient from power-down entry at ff_hot (`make records` at commit 08ab53f, extracted) ends at 175.1 nA with
 VDDP at 191 mV and no cell lost, against 175.1 nA from the operating point. Each leaf's own
-leakage at ff_hot (`make records`, schematic, each leaf alone with VDDP and the bitlines at 0 V) bounds
+leakage at ff_hot (`make records` at commit 08ab53f, schematic, each leaf alone with VDDP and the bitlines at 0 V) bounds
 the macro's figure from above:
 
 | Leaf | Count | Each | Total |
@@ -262,7 +262,8 @@ on Metal2 the full height, each between two supply lines (VSS, BL, VDDA, BLB, VS
 outer tracks are VSS, so eight columns abut with supplies between their bitlines. The word lines enter
 on Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD,
 with substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
-precharge from the bottom periphery on two Metal4 straps.
+precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
+commit e4406e7.
 
 | Check | Result |
 |---|---|
