@@ -35,8 +35,8 @@ eight copies of its extracted netlist (capacitance only).
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit e4406e7 on 2026-12-25, unless a
-row names another run. "Extracted" means a whole-macro bench with eight extracted columns and the rest of
+The figures below come from `.ci/run` in a fresh clone of commit db3c637 on 2026-12-25, unless a
+row names another run. An earlier run of commit e4406e7 gave the same figures. "Extracted" means a whole-macro bench with eight extracted columns and the rest of
 the macro from its schematics, or the column bench on the extracted column alone. "Schematic" means a
 bench of schematic leaves only. The limit is the specification's or, where marked, the project's own.
 
@@ -127,20 +127,20 @@ the control block with the columns' periphery alone, gives 99 and 251 ps there.
 
 ### Runs and CPU time
 
-The CI run took 149 CPU minutes and 22.3 minutes of wall time on 8 cores. Each bench at each
+The CI run of db3c637 took 151 CPU minutes and 22.5 minutes of wall time on 8 cores. Each bench at each
 corner, in minutes of its single-threaded ngspice runs, taken from the times of each run's files (the
-bitcell and column rows add their samples). The three planted faults took 2.2 minutes of wall time more.
+bitcell and column rows add their samples). The three planted faults took 2.0 minutes of wall time more.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 12.4 | 12.5 | 12.3 | 12.5 | 11.9 |
-| wake | 3.8 | 3.8 | 3.7 | 3.7 | 3.7 |
-| first_write | 4.0 | 4.0 | 3.6 | 3.6 | 3.5 |
-| standby | 1.4 | 0.2 | 0.3 | 0.2 | 0.3 |
-| bitcell (100 samples) | 1.3 | 1.1 | 1.2 | 1.2 | 1.2 |
-| column (4 samples at three corners) | 1.4 | 6.6 | 6.3 | 6.4 | 1.3 |
-| stopped_high | | | 3.5 | | |
-| power | 1.8 | | | | |
+| macro | 12.6 | 12.8 | 12.6 | 12.7 | 12.0 |
+| wake | 3.7 | 3.8 | 3.9 | 4.4 | 4.1 |
+| first_write | 3.9 | 3.7 | 3.6 | 3.7 | 3.6 |
+| standby | 1.5 | 0.2 | 0.4 | 0.2 | 0.3 |
+| bitcell (100 samples) | 1.0 | 1.2 | 1.1 | 1.1 | 1.1 |
+| column (4 samples at three corners) | 1.4 | 6.9 | 7.2 | 7.0 | 1.2 |
+| stopped_high | | | 3.7 | | |
+| power | 1.9 | | | | |
 
 ## Ports
 
@@ -263,7 +263,7 @@ outer tracks are VSS, so eight columns abut with supplies between their bitlines
 on Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD,
 with substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
 precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
-commit e4406e7.
+commit db3c637.
 
 | Check | Result |
 |---|---|
