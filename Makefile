@@ -7,11 +7,12 @@ PYTHON_EXE ?= $(PYTHON)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 
-.PHONY: all netlists stimulus test macro signoff check records pd-window crossings clean
+.PHONY: all netlists stimulus test macro signoff check records pd-window input-window crossings clean
 
 all: netlists stimulus build/layout/column.gds
 
@@ -28,7 +29,7 @@ stimulus: build/bench/macro.spice
 build/layout/column.gds: layout/column.py layout/periphery.py
 	$(PYTHON_EXE) layout/column.py $@
 
-build/bench/macro.spice: measure/sequence.py
+build/bench/macro.spice: measure/sequence.py measure/window.py
 	$(PYTHON) -m measure.sequence $(@D)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
@@ -57,7 +58,16 @@ records: all
 PD_OFFSETS := $(shell seq -s, -600e-12 50e-12 100e-12)
 pd-window: all
 	@mkdir -p build/records
-	signoff sim records/tisram.toml pd_window --corner ss_cold,ff_hot --at pd_offset=$(PD_OFFSETS) | tee build/records/pd_window.txt
+	signoff sim records/tisram.toml pd_window --corner $(CORNERS) --at pd_offset=$(PD_OFFSETS) | tee build/records/pd_window.txt
+
+# setup and hold of CE, WE, A and D at every corner, outside CI: the inputs of a write and a read hold
+# their values only from input_setup before to input_hold after the CLK rise, one limit stepped at a time
+SETUPS := $(shell seq -s, 0 100e-12 400e-12)
+HOLDS := $(shell seq -s, 0 100e-12 400e-12)
+input-window: all
+	@mkdir -p build/records
+	{ signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_setup=$(SETUPS) || exit 1; \
+	  signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_hold=$(HOLDS); } 2>&1 | tee build/records/input_window.txt
 
 # each block's shortest bench at the crossings of supply, temperature, process and passives, outside
 # CI; the whole macro at the first two
@@ -86,3 +96,11 @@ check: all test rules
 
 clean:
 	rm -rf build spec
+
+# the self-test's Icarus benches, and its stock OpenROAD flow (about one CPU minute)
+.PHONY: selftest flow
+selftest:
+	signoff sim signoff/tisram.toml selftest
+
+flow:
+	signoff sim signoff/tisram.toml flow

@@ -114,3 +114,33 @@ whole standby bench with one option changed. A raised ``itl4``, ``reltol=5e-5``,
 decap all stopped at the same time point. ``chgtol`` of 1e-15 or 1e-16, first-order integration and a
 ``trtol`` of 3 or 5 all ran through. ``chgtol=1e-16`` took the macro bench past 19 minutes, and
 ``trtol=5`` cost 9% over the first 810 ns. The macro's configuration now sets ``trtol=5``.
+
+Unknown inputs reported where there were none
+---------------------------------------------
+
+The behavioural macro of the logic benches reported an unknown CE, WE or A at a CLK rise with every bit
+known. In Icarus 13, ``$isunknown`` on a concatenation returned 1 for ``{ce, we, a}`` at 1, 1, 0. The
+model now detects an unknown by reduction, ``(^x) === 1'bx``.
+
+Stuck Q bits alone missed a skipped compare
+-------------------------------------------
+
+A self-test that skipped the compare of the last word passed the normal run and both stuck-bit runs of
+the selftest bench, because a stuck bit spoils several words. The bench also flips one bit of word 0 and
+one of word 15 in the behavioural array between write and read. With those runs it catches a compare
+of either nibble alone, an off-by-one word count, swapped nibbles and a pass that reset leaves set.
+
+Asynchronous reset that never fired
+-----------------------------------
+
+The first selftest bench declared ``rst_n`` at 0 from time zero, which gives no falling edge, so the
+self-test's asynchronous reset did not act before the first CLK rise and the behavioural macro saw an
+unknown CE. ``rst_n`` now starts at 1 and falls at 1 ns.
+
+Slow detailed routing of the self-test
+--------------------------------------
+
+The first flow run placed the clk pin on the right edge beside the power ring's via stack, which left one
+Metal3 spacing violation that the detailed router took 20 iterations (218 of 259 CPU seconds) to clear.
+The pins are now constrained to the top and bottom edges, and routing takes 14 CPU seconds with no
+violation (68 CPU seconds for the whole flow).

@@ -374,6 +374,7 @@ def stimulus(sequence):
 
 def decks():
     """The include file of each bench: the stimulus of its sequence and the stop time."""
+    from . import window
     found = {}
     plans = {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
              "stopped_high": stopped_high(), "pd_window": pd_window()}
@@ -390,6 +391,7 @@ def decks():
     found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     found["collapsed"] = "\n".join(["* collapsed periphery, written by measure/sequence.py", *collapsed_start()]) + "\n"
+    found["input_window"] = window.deck()
     return found
 
 
