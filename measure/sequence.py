@@ -167,8 +167,8 @@ def power():
 
 
 def wake(scenario):
-    """From the fully collapsed power-down state: 'edge' releases PD at the port rule's limit and writes first,
-    'late' releases PD just after a CLK rise and reads."""
+    """From the fully collapsed power-down state: 'edge' releases PD at the port rule's limit, writes and reads
+    back, 'late' releases PD just after a CLK rise and reads. The bench then checks every cell's nodes."""
     start = [pattern(address) for address in range(WORDS)]
     memory, cycles = Memory(start), []
 
@@ -179,8 +179,6 @@ def wake(scenario):
         release = FIRST_RISE - RELEASE_BEFORE_RISE
         cycles.append(_write(rise(), 3, complement(memory.words[3]), memory, "first", check=False))
         cycles.append(_read(rise(), 3, memory, "first"))
-        for address in pair_order():
-            cycles.append(_read(rise(), address, memory, "final"))
     elif scenario == "late":
         release = FIRST_RISE + PD_AFTER_RISE
         ignored = Cycle(rise(), ce=1, we=1, address=12, data=0x00, phase="asleep")
@@ -188,8 +186,6 @@ def wake(scenario):
         cycles.append(ignored)
         for _ in range(2):
             cycles.append(_read(rise(), 12, memory, "wake"))
-        for address in pair_order():
-            cycles.append(_read(rise(), address, memory, "final"))
     else:
         raise ValueError(f"no wake scenario {scenario!r}")
     return Sequence(f"wake_{scenario}", cycles, start, [(0.0, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
@@ -382,6 +378,8 @@ def decks():
         lines = [f"* {name} stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(plan.stop)}", *stimulus(plan)]
         if name == "pd_window":
             lines = [line for line in lines if not line.startswith("vpd_source")] + [pd_window_source(plan)]
+        if name in ("wake", "first_write"):
+            lines += cell_saves()
         if name == "power":
             lines.append(f".param power_from={_picoseconds(plan.cycles[1].rise)} power_to={_picoseconds(plan.stop)}")
         found[name] = "\n".join(lines) + "\n"

@@ -6,13 +6,22 @@ import sys
 
 from . import sequence
 from .macro import read_cycles, wake_cycles, wrong
-from .waves import MeasureError, post, read_table, run_folder, settled_start
+from .standby import cells_lost
+from .waves import MeasureError, post, read_printed, read_table, run_folder, settled_start
 
 
-def figures(scenario, table, vdd):
+def final_contents(plan):
+    """The array after every cycle of the plan, as the port rules say."""
+    memory = sequence.Memory(plan.contents)
+    for cycle in plan.cycles:
+        memory.clock(cycle, cycle.rise < plan.release)
+    return memory.words
+
+
+def figures(scenario, table, cells, vdd):
     plan = sequence.wake(scenario)
     results = read_cycles(plan, table, vdd)
-    found = {"bits_lost": wrong(results, ("final",), both=False)}
+    found = {"bits_lost": cells_lost(cells, final_contents(plan), cells["v(vdda)"])}
     if scenario == "late":
         found["wake_cycles"] = wake_cycles(results, plan)
     else:
@@ -26,7 +35,8 @@ def main(arguments):
             raise MeasureError(f"give the scenario, late or edge, not {arguments}")
         folder = run_folder()
         settled_start(folder)
-        return figures(arguments[0], read_table(folder / "wake.dat"), float(os.environ["SIGNOFF_VDD"]))
+        return figures(arguments[0], read_table(folder / "wake.dat"), read_printed(folder / "cells.txt"),
+                       float(os.environ["SIGNOFF_VDD"]))
     return post("wake", compute)
 
 

@@ -107,6 +107,29 @@ def read_last_point(path):
     return dict(zip(names, values))
 
 
+def read_printed(path):
+    """{lower-case vector name: value} from the lines that ngspice's print writes for one point of
+    each vector, "v(node)[last] = 1.08e+00", with the index dropped from the name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            number_value = float(value)
+        except ValueError:
+            number_value = math.nan
+        if not equals or not math.isfinite(number_value):
+            raise MeasureError(f"{path}:{number}: not a printed value: {line!r}")
+        found[name.strip().split("[")[0].lower()] = number_value
+    if not found:
+        raise MeasureError(f"{path}: empty")
+    return found
+
+
 def post(bench, compute):
     """Run a bench's measurement and print its figures as 'name = value'; 1 when it can't be measured."""
     try:

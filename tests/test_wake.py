@@ -27,35 +27,67 @@ def table(plan, corrupt=None):
     return found
 
 
+def cells(plan, flipped=()):
+    """Every cell's two nodes at the end of a good run, with the (row, bit) cells in flipped the wrong way."""
+    found = {"v(vdda)": VDD}
+    for row, word in enumerate(wake.final_contents(plan)):
+        for bit in range(sequence.BITS):
+            value = (word >> bit & 1) ^ ((row, bit) in flipped)
+            found[f"v({sequence.cell_node(bit, row, 'q')})"] = VDD * value
+            found[f"v({sequence.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
+    return found
+
+
 def test_a_good_release_just_after_a_rise():
-    found = wake.figures("late", table(sequence.wake("late")), VDD)
+    plan = sequence.wake("late")
+    found = wake.figures("late", table(plan), cells(plan), VDD)
     assert found == {"bits_lost": 0, "wake_cycles": 1}
 
 
 def test_a_good_first_write():
-    found = wake.figures("edge", table(sequence.wake("edge")), VDD)
+    plan = sequence.wake("edge")
+    found = wake.figures("edge", table(plan), cells(plan), VDD)
     assert found == {"bits_lost": 0, "first_write_errors": 0}
+
+
+def test_the_first_write_is_kept_in_the_final_contents():
+    plan = sequence.wake("edge")
+    write = plan.cycles[0]
+    assert wake.final_contents(plan)[write.address] == write.data
+    assert wake.final_contents(plan)[write.address] != plan.contents[write.address]
+
+
+def test_the_write_while_asleep_is_not_in_the_final_contents():
+    plan = sequence.wake("late")
+    assert wake.final_contents(plan) == plan.contents
+
+
+def test_flipped_cells_are_counted_and_a_missing_cell_fails():
+    plan = sequence.wake("late")
+    assert wake.figures("late", table(plan), cells(plan, {(0, 0), (15, 7)}), VDD)["bits_lost"] == 2
+    missing = cells(plan)
+    del missing[f"v({sequence.cell_node(3, 9, 'qb')})"]
+    with pytest.raises(KeyError):
+        wake.figures("late", table(plan), missing, VDD)
 
 
 def test_a_first_write_that_was_dropped_is_counted():
     plan = sequence.wake("edge")
     readback = next(index for index, cycle in enumerate(plan.cycles) if cycle.phase == "first" and not cycle.we)
-    assert wake.figures("edge", table(plan, corrupt=readback), VDD)["first_write_errors"] == 1
+    assert wake.figures("edge", table(plan, corrupt=readback), cells(plan), VDD)["first_write_errors"] == 1
 
 
-def test_a_slow_wake_counts_cycles_and_a_lost_bit_counts_once():
+def test_a_slow_wake_counts_cycles():
     plan = sequence.wake("late")
     first_read = next(index for index, cycle in enumerate(plan.cycles) if cycle.phase == "wake")
-    assert wake.figures("late", table(plan, corrupt=first_read), VDD)["wake_cycles"] == 2
-    last = len(plan.cycles) - 1
-    assert wake.figures("late", table(plan, corrupt=last), VDD)["bits_lost"] == 1
+    assert wake.figures("late", table(plan, corrupt=first_read), cells(plan), VDD)["wake_cycles"] == 2
 
 
 def test_a_missing_clock_and_a_wrong_scenario_fail(monkeypatch, tmp_path):
     broken = table(sequence.wake("late"))
     broken["v(clk)"] = np.zeros_like(broken["time"])
     with pytest.raises(MeasureError):
-        wake.figures("late", broken, VDD)
+        wake.figures("late", broken, cells(sequence.wake("late")), VDD)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert wake.main(["early"]) == 1

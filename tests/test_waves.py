@@ -1,6 +1,6 @@
 import pytest
 
-from measure.waves import MeasureError, read_last_point, read_table, settled_start
+from measure.waves import MeasureError, read_last_point, read_printed, read_table, settled_start
 
 TABLE = " time v(clk) v(q0)\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n"
 
@@ -74,3 +74,22 @@ def test_settled_start_refuses_the_transient_fallback(tmp_path):
     (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(MeasureError):
         settled_start(tmp_path)
+
+
+def test_printed_values_by_name(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("v(vdda)[last] = 1.080000e+00\nv(xdut.xcolumn0.xcell3_q)[last] = -2.500000e-03\n\n")
+    assert read_printed(path) == {"v(vdda)": 1.08, "v(xdut.xcolumn0.xcell3_q)": -2.5e-3}
+
+
+def test_printed_values_missing_empty_or_garbled_fail(tmp_path):
+    path = tmp_path / "cells.txt"
+    with pytest.raises(MeasureError):
+        read_printed(path)
+    path.write_text("\n")
+    with pytest.raises(MeasureError):
+        read_printed(path)
+    for garbled in ("v(vdda)[last] 1.08\n", "v(vdda)[last] = nan\n", "Error: no such vector v(x)\n"):
+        path.write_text(garbled)
+        with pytest.raises(MeasureError):
+            read_printed(path)
