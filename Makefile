@@ -14,7 +14,7 @@ COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 
 .PHONY: all netlists stimulus test macro signoff check records pd-window input-window crossings clean
 
-all: netlists stimulus build/layout/column.gds
+all: netlists stimulus build/layout/column.gds cosim
 
 netlists: $(NETLISTS) build/column/column.spice
 
@@ -97,6 +97,21 @@ check: all test rules
 clean:
 	rm -rf build spec
 
+# the self-test as a Verilator library for d_cosim
+# vlnggen names the library after a .v source (".so" with none) and exits 0 when the build fails,
+# so the library is renamed and its presence is the check
+COSIM_SOURCES := rtl/selftest.sv benches/cosim_top.sv
+
+.PHONY: cosim
+cosim: build/cosim/selftest.so
+
+build/cosim/selftest.so: $(COSIM_SOURCES)
+	rm -rf $(@D)/verilator
+	mkdir -p $(@D)/verilator
+	cd $(@D)/verilator && ngspice vlnggen -- --top-module cosim_top $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $(@D)/verilator/.so || { cat $(@D)/verilator/vlnggen.log; exit 1; }
+	mv $(@D)/verilator/.so $@
+
 # the self-test's Icarus benches, and its stock OpenROAD flow (about one CPU minute)
 .PHONY: selftest flow
 selftest:
@@ -104,3 +119,28 @@ selftest:
 
 flow:
 	signoff sim signoff/tisram.toml flow
+
+# the model's datasheet curves, outside CI: its terms and DC margins at tt over the supply and
+# temperature grid, beside the read deck of the model bench and the bitcell bench's 100 samples at the
+# five corners, all run here. signoff empties a bench's run folder on every call, so each supply's runs
+# are copied out before the next
+CURVE_SUPPLIES := 1.08 1.2 1.32
+CURVE_TEMPERATURES := -20,27,85
+
+.PHONY: curves
+curves: all
+	rm -rf build/curves && mkdir -p build/curves
+	for supply in $(CURVE_SUPPLIES); do \
+	  signoff sim records/model.toml model_terms --corner tt --at vdd=$$supply --at vdd_array=$$supply \
+	    --at temp=$(CURVE_TEMPERATURES) || exit 1; \
+	  cp -r build/signoff/tisram-model.sim.model_terms/spec/model_terms build/curves/terms_$$supply || exit 1; \
+	  signoff sim records/model.toml model_margins --corner tt --at vdd=$$supply --at vdd_array=$$supply \
+	    --at temp=$(CURVE_TEMPERATURES) || exit 1; \
+	  cp -r build/signoff/tisram-model.sim.model_margins/spec/model_margins build/curves/margins_$$supply || exit 1; \
+	done
+	signoff sim records/model.toml model --corner $(CORNERS)
+	cp -r build/signoff/tisram-model.sim.model/spec/model build/curves/model
+	signoff sim records/model.toml bitcell --corner $(CORNERS) --samples 100 --at vdd=1.08 --at vdd_array=1.08
+	cp -r build/signoff/tisram-model.sim.bitcell build/curves/bitcell
+	$(PYTHON) -m model.curves --terms build/curves/terms_* --margins build/curves/margins_* \
+	  --model build/curves/model --bitcell build/curves/bitcell --out doc

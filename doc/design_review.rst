@@ -152,6 +152,41 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - BL and BLB each run between supply lines on Metal2, and the column's outer tracks are supplies.
      - column bench on the extracted column: the read-one margin, held to at least 100 mV by a project
        row, is 497 mV at its worst corner (sf_cold).
+   * - 16
+     - The model's delay terms meet at seams that do not line up, and its bitline capacitance leaves out
+       the devices, so a pass within 15% could be cancellation.
+     - medium
+     - The bitline term starts at the word line's threshold crossing, taken in the macro's first read
+       with the level of VDDP and of BL at that moment, because VDDP sags by about 55 mV under the
+       access. The cell's current follows the word line's rise from there (its current against the word
+       line at BL halfway to the trip point, a DC sweep), and must remove C_BL times the swing to the
+       trip point of the inverter on that VDDP. C_BL is the charge drawn from BL of the extracted column
+       with all its devices between those two levels. The read-out is timed from the trip point, with a
+       BL ramp of I_read / C_BL into the Q load.
+     - model bench (model_agreement) at every corner, each term printed beside the read deck's own
+       crossings: 4.0% at tt, 3.3% at ss_cold, 4.0% at ff_hot, 2.1% at sf_cold and 10.0% at fs_hot,
+       the model short at each, and each term within 9% of its crossing. At fs_hot the deck's worst read
+       is a 1, whose Q rises 65 ps after the slowest 0, a path the model leaves out. Unit tests of the
+       equations with known answers.
+   * - 17
+     - A bitcell fault caught by rsnm reruns only the bitcell bench, so no model figure is shown to move.
+     - medium
+     - The model's margins are a DC-only command bench (model_margins) with project rows on its read
+       margin (at least 50 mV) and write margin (at least 200 mV) at mean minus 3 sigma. The bitcell
+       fault has a second entry, pull_up_short_model, against the write row, because the short pull-ups
+       raise the read margin.
+     - the faults check. With the fault the model's write margin at sf_cold falls from 331.9 to
+       185.3 mV.
+   * - 18
+     - A sigma from threshold mismatch alone leaves every device's spread low.
+     - medium
+     - Each of the six devices is shifted by plus and minus one sigma of delvto, factuo, dw and dl in
+       turn (the kit's values, scaled by area as its mismatch library scales them) in the bitcell bench's
+       own DC decks. The sensitivities add in quadrature for each lobe of the butterfly, and the smaller
+       lobe's mean and sigma follow from the two lobes' joint spread.
+     - goal model_sigma_ratio, the model's worst sigma over the bitcell bench's worst, within 0.8 to
+       1.2. The model gives 10.7 to 10.9 mV at the five corners against 10.7 mV from 100 samples
+       (ff_hot), and 92.5 mV at mean minus 3 sigma at ff_hot against 93.3 mV.
    * - 19
      - The drawn leaves carried estimated wire loads, which LVS refuses.
      - low

@@ -144,3 +144,54 @@ The first flow run placed the clk pin on the right edge beside the power ring's 
 Metal3 spacing violation that the detailed router took 20 iterations (218 of 259 CPU seconds) to clear.
 The pins are now constrained to the top and bottom edges, and routing takes 14 CPU seconds with no
 violation (68 CPU seconds for the whole flow).
+
+Write margins of every shifted cell in one sweep
+------------------------------------------------
+
+The model's margin bench first placed all 49 shifted write cells in one DC sweep. When the first cell
+flipped, gmin stepping solved the whole circuit again and pushed every cell near its own flip point onto
+the written branch, so most shifts read the nominal flip point and the write margin's sigma came out at
+8.8 mV instead of 21.4 mV. Each shift now has a sweep of its own, with the shift applied by ``alter``
+between sweeps in one ngspice run.
+
+Read-delay model 22.9% short at tt
+----------------------------------
+
+The first cut of the model took I_read with the word line and BL at VDD, C_BL between VDD and V_trip,
+and V_trip on VDD, and came out 22.9% short of the read deck at tt. Traced against the deck's own
+crossings, the bitline term was 0.22 ns against 0.35 ns. During the access VDDP sags by about 55 mV, so
+the word line tops out near 1.13 V and the read inverter trips lower, BL starts about 30 mV above VDD
+after the precharge and word line edges couple onto it, the cell's current falls as BL falls, and the
+word line takes about 0.1 ns from its threshold to its top while the cell draws little. The model now
+takes VDDP and BL at the word line's threshold crossing, the trip point on that VDDP, C_BL from that BL
+level to the trip point, I_read with the word line at VDDP and BL halfway through its swing, and the
+time for the cell's current, following the word line's rise, to remove that charge. The error is 4.0% at
+tt and at most 10.0% (fs_hot).
+
+Singular-matrix warning taken as a failure
+------------------------------------------
+
+The model's log check first treated ngspice's "singular matrix" warning as fatal, and ``make curves``
+stopped at tt, 1.08 V, 27 and 85 C, where ngspice had solved the operating point by gmin stepping. The
+check now accepts the warning. A failed operating point is still refused by the transient fallback check
+and by the checks on the data.
+
+Verilator library named ".so"
+-----------------------------
+
+``ngspice vlnggen`` names the library after a ``.v`` source, so with SystemVerilog sources alone it wrote
+a hidden file called ``.so``, and it exits 0 when the Verilator build fails. The Makefile builds in a
+scratch folder, checks that the library is there and renames it.
+
+Time step control lowered by the XSPICE devices
+-----------------------------------------------
+
+With the d_cosim and bridge instances in the co-simulation deck, ngspice set ``trtol`` to 1 for the whole
+circuit, which gave 67% more time points over the first 100 ns than the configured 5. The deck's control
+block sets ``xtrtol`` to the configured ``trtol``, which ngspice then keeps.
+
+Comparison taken as output redirection
+--------------------------------------
+
+In ngspice's control language ``let x = a > b`` writes a file named ``b`` instead of comparing. The
+co-simulation deck compares with ``gt`` and ``and``.

@@ -353,6 +353,28 @@ def collapsed_start():
     return lines
 
 
+def read_latch_node(bit):
+    """The read latch of one column in the macro, in the extracted netlist's flat names."""
+    return f"xdut.xcolumn{bit}.xread_latch"
+
+
+def model_read(addresses=(0, WORDS - 1, 0), first_rise=5e-9):
+    """Reads of complementary words for the model bench, with every column's read latch set to the
+    complement of the first word read, so that every read moves every Q bit."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+    for address in addresses:
+        cycles.append(_read(first_rise + len(cycles) * PERIOD, address, memory, "read"))
+    return Sequence("model_read", cycles, start, [], cycles[-1].fall)
+
+
+def model_stimulus(plan):
+    """The sources and initial data of a model deck, and the read latches at the complement of the first read."""
+    first = plan.cycles[0].expect
+    latches = [f".ic v({read_latch_node(bit)})={_level(1 - (first >> bit & 1))}" for bit in range(BITS)]
+    return stimulus(plan) + latches
+
+
 def cell_saves():
     nodes = [f"v({cell_node(bit, row, side)})" for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
@@ -390,6 +412,8 @@ def decks():
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     found["collapsed"] = "\n".join(["* collapsed periphery, written by measure/sequence.py", *collapsed_start()]) + "\n"
     found["input_window"] = window.deck()
+    found["cosim"] = "\n".join(["* cosim initial state, every word the complement of the self-test's, written by measure/sequence.py",
+                                 *initial_data([complement(pattern(address)) for address in range(WORDS)])]) + "\n"
     return found
 
 

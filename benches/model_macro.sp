@@ -1,0 +1,30 @@
+model: reads of the whole macro with the extracted column
+.include @HEADER@
+.include @NETLIST@
+.include @LEVELS@
+.include @HARNESS@
+.include @STIMULUS@
+
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd_array}
+vbench vbench 0 {vdd}
+
+xdut clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 pd vdd vdda 0 tisram
+xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
++ d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pd_source
++ clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
+xthresholds vtn vtp vdd 0 thresholds
+
+.tran 20p @STOP@ 0 @TMAX@
+
+.control
+set num_threads=1
+save @VECTORS@
+run
+set wr_singlescale
+set wr_vecnames
+wrdata @TABLE@ @VECTORS@
+quit
+.endc
+
+.end

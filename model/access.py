@@ -1,0 +1,272 @@
+"""The read-delay model at one corner: its terms from short simulations of their blocks, and a
+three-cycle read deck of the whole macro to hold it against."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from measure import readout, sequence
+from measure.column import trip_point
+from measure.margins import read_columns
+from measure.waves import MeasureError, crossings, first_between, last_between, read_table, value_at
+
+from . import equations
+from .spice import ROOT, SimulationError, environment, fill, printed, simulate, without_includes
+
+# the C_BL ramp takes about as long as a read's bitline swing
+CHARGE_RAMP = 0.5e-9
+CLOCK_FIRST_RISE = 1e-9
+CLOCK_AFTER_RISE = 1e-9
+CLOCK_TMAX = "20p"
+READOUT_AFTER_TRIP = 2e-9
+TERM_TMAX = "5p"
+# the macro bench's own step limit, so that the deck measures read access as that bench does
+DECK_TMAX = "500p"
+RAMP_START = 0.2e-9
+
+
+class Corner:
+    """The run's files and supply, from signoff's environment."""
+
+    def __init__(self, folder=None):
+        self.folder = Path(folder or environment("SIGNOFF_DIR"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+
+    def deck(self, template, **values):
+        return fill(template, header=self.header, netlist=self.netlist, **values)
+
+
+def read_current(corner, start):
+    """The cell's current into a 0 with BL halfway from its starting level to the trip point: at the word
+    line's full level (the periphery's supply at the read), and swept against the word line up to VDD."""
+    middle = (start.bitline + start.trip) / 2
+    deck = corner.deck("model_read_current.sp", word_line=f"{start.periphery:.6f}", bitline=f"{middle:.6f}", high=f"{start.bitline:.6f}")
+    values = printed(simulate(deck, corner.folder, "read_current"), ["read_current", "cell_low"])
+    if values["cell_low"] > corner.vdd / 2:
+        raise SimulationError(f"the read-current cell flipped (its 0 node at {values['cell_low']:.3f} V)")
+    if values["read_current"] <= 0:
+        raise SimulationError(f"the cell draws {values['read_current']:.3g} A from BL")
+    sweep = read_columns(corner.folder / "word_line.dat", ["v-sweep", "current"])
+    if abs(np.interp(start.periphery, *sweep) - values["read_current"]) > 5e-3 * values["read_current"]:
+        raise SimulationError("the word-line sweep misses the read current at the periphery's supply")
+    return values["read_current"], sweep
+
+
+def trip(corner, periphery):
+    """BL at which the read inverter, on the periphery's supply, passes half that supply."""
+    simulate(corner.deck("model_trip.sp", vddp=f"{periphery:.6f}"), corner.folder, "trip")
+    sweep = read_columns(corner.folder / "trip.dat", ["v-sweep", "v(xtrip.sense)"])
+    return trip_point(*sweep, periphery)
+
+
+def _picoseconds(seconds):
+    return f"{seconds * 1e12:.3f}p"
+
+
+def bitline_deck(corner, start, end, final, stop, measures):
+    return corner.deck("model_bitline.sp", vddp=f"{start.periphery:.6f}", high=f"{start.bitline:.6f}", start=_picoseconds(RAMP_START),
+                       end=_picoseconds(end), final=final, stop=_picoseconds(stop), tmax=TERM_TMAX, measures=measures)
+
+
+def bitline_charge(corner, start):
+    """Charge drawn from BL of the extracted column while a source pulls it from its starting level to the
+    trip point, over that swing: C_BL."""
+    end = RAMP_START + CHARGE_RAMP
+    measures = f"meas tran charge integ i(vbl) from={_picoseconds(RAMP_START)} to={_picoseconds(end)}\nprint charge"
+    deck = bitline_deck(corner, start, end, f"{start.trip:.6f}", end + 0.1e-9, measures)
+    charge = printed(simulate(deck, corner.folder, "bitline_charge"), ["charge"])["charge"]
+    if charge <= 0:
+        raise SimulationError(f"BL gave up {charge:.3g} C on its way down")
+    return charge / start.swing
+
+
+def readout_delay(corner, start, slope):
+    """BL falling at slope (V/s) from its starting level: its crossing of the trip point to Q at half supply."""
+    end = RAMP_START + start.bitline / slope
+    crossing = RAMP_START + start.swing / slope
+    measures = f"meas tran q_fall when v(q)={corner.vdd / 2:.6f} fall=1\nprint q_fall"
+    deck = bitline_deck(corner, start, end, "0", crossing + READOUT_AFTER_TRIP, measures)
+    fall = printed(simulate(deck, corner.folder, "readout"), ["q_fall"])["q_fall"]
+    if fall <= crossing:
+        raise SimulationError(f"Q fell at {fall * 1e9:.3f} ns, before BL reached the trip point at {crossing * 1e9:.3f} ns")
+    return fall - crossing
+
+
+def macro_deck(corner, name, plan, vectors, stop, tmax):
+    """A whole-macro deck: the hand-written levels without their includes, whose cells the netlist holds."""
+    levels = corner.folder / "levels.spice"
+    levels.write_text(without_includes(ROOT / "spice/decoder.spice") + without_includes(ROOT / "spice/tisram.spice"))
+    stimulus = corner.folder / f"{name}_stimulus.spice"
+    stimulus.write_text("\n".join(sequence.model_stimulus(plan)) + "\n")
+    table = f"{name}.dat"
+    deck = corner.deck("model_macro.sp", levels=levels, harness=ROOT / "benches/harness.spice", stimulus=stimulus,
+                       stop=_picoseconds(stop), tmax=tmax, vectors=" ".join(vectors), table=table)
+    simulate(deck, corner.folder, name)
+    return read_table(corner.folder / table, vectors)
+
+
+def word_line(address):
+    return f"v(xdut.wl{address})"
+
+
+def bitline(bit):
+    return f"v(xdut.xcolumn{bit}.bl)"
+
+
+class Start:
+    """The read at the word line's threshold crossing, where the clock term hands over to the bitline term:
+    the periphery's supply VDDP, which sags under the access current, and the level of a BL about to
+    discharge. The trip point follows from the first."""
+
+    def __init__(self, clock, threshold, periphery, bitline, word_line):
+        self.clock, self.threshold, self.periphery, self.bitline = clock, threshold, periphery, bitline
+        self.word_line = word_line
+        self.trip = None
+
+    @property
+    def swing(self):
+        return self.bitline - self.trip
+
+
+def clock_to_threshold(corner):
+    """CLK rise at half supply to the selected word line at the NMOS threshold, in the macro's first read,
+    with VDDP and the BL of a column reading 0 at that moment."""
+    plan = sequence.model_read(addresses=(0,), first_rise=CLOCK_FIRST_RISE)
+    cycle = plan.cycles[0]
+    zero = next(bit for bit in range(sequence.BITS) if not cycle.expect >> bit & 1)
+    vectors = ["v(clk)", word_line(cycle.address), "v(vtn)", "v(xdut.vddp)", bitline(zero)]
+    table = macro_deck(corner, "clock", plan, vectors, cycle.rise + CLOCK_AFTER_RISE, CLOCK_TMAX)
+    return clock_crossing(table, corner.vdd, cycle, bitline(zero))
+
+
+def clock_crossing(table, vdd, cycle, bitline_name):
+    time = table["time"]
+    rise = first_between(crossings(time, table["v(clk)"], vdd / 2, "rise"), cycle.rise - 1e-9, cycle.rise + 1e-9)
+    if rise is None:
+        raise MeasureError(f"CLK does not rise near {cycle.rise * 1e9:.2f} ns")
+    threshold = float(table["v(vtn)"][0])
+    on = first_between(crossings(time, table[word_line(cycle.address)], threshold, "rise"), rise, time[-1])
+    if on is None:
+        raise MeasureError(f"word line {cycle.address} never reaches the NMOS threshold ({threshold * 1e3:.0f} mV)")
+    after = time > on
+    word_line_wave = (np.concatenate(([0.0], time[after] - on)), np.concatenate(([threshold], table[word_line(cycle.address)][after])))
+    return Start(on - rise, threshold, value_at(time, table["v(xdut.vddp)"], on), value_at(time, table[bitline_name], on), word_line_wave)
+
+
+def deck_reads(table, plan, vdd, trip_level):
+    """Per read of the deck: read access as the macro bench defines it, the bits read wrong at CLK fall, and
+    the crossings of the slowest bit whose BL discharged: CLK rise, word line at Vtn, BL at the trip point,
+    and that bit's last Q crossing."""
+    time = table["time"]
+    pins = [table[f"v(q{bit})"] for bit in range(sequence.BITS)]
+    threshold = float(table["v(vtn)"][0])
+    edges = readout.clock_edges(time, table["v(clk)"], plan.cycles, vdd)
+    found = []
+    for cycle, (rise, fall) in zip(plan.cycles, edges):
+        word = readout.word_at(time, pins, fall, vdd)
+        access = readout.access_time(time, pins, rise, fall, vdd)
+        if access is None:
+            raise MeasureError(f"Q did not move in the read of word {cycle.address} at {cycle.rise * 1e9:.0f} ns")
+        on = first_between(crossings(time, table[word_line(cycle.address)], threshold, "rise"), rise, fall)
+        if on is None:
+            raise MeasureError(f"word line {cycle.address} does not reach Vtn in the read at {cycle.rise * 1e9:.0f} ns")
+        slowest = None
+        for bit in range(sequence.BITS):
+            if cycle.expect >> bit & 1:
+                continue
+            tripped = first_between(crossings(time, table[bitline(bit)], trip_level, "fall"), on, fall)
+            moved = last_between(np.concatenate([crossings(time, pins[bit], vdd / 2, edge) for edge in ("rise", "fall")]), rise, fall)
+            if tripped is None or moved is None:
+                raise MeasureError(f"bit {bit} of word {cycle.address}: BL never reached the trip point or Q never moved")
+            if slowest is None or moved > slowest[1]:
+                slowest = (tripped, moved)
+        if slowest is None:
+            raise MeasureError(f"word {cycle.address} holds no 0, so no bitline discharged")
+        tripped, moved = slowest
+        found.append({"address": cycle.address, "access": access, "wrong": readout.wrong_bits(word, cycle.expect),
+                      "clock": on - rise, "bitline": tripped - on, "readout": moved - tripped})
+    return found
+
+
+def read_deck(corner, trip_level):
+    plan = sequence.model_read()
+    addresses = sorted({cycle.address for cycle in plan.cycles})
+    vectors = ["v(clk)", "v(vtn)", *(f"v(q{bit})" for bit in range(sequence.BITS)), *map(word_line, addresses),
+               *map(bitline, range(sequence.BITS))]
+    # the deck stops just after the last CLK fall, where its last read is judged
+    table = macro_deck(corner, "read", plan, vectors, plan.stop + 0.2e-9, DECK_TMAX)
+    return deck_reads(table, plan, corner.vdd, trip_level)
+
+
+def cell_following(start, sweep):
+    """The cell's current at each point of the word line's rise after its threshold crossing."""
+    times, levels = start.word_line
+    word_line_levels, currents = sweep
+    return times, np.interp(levels, word_line_levels, np.maximum(currents, 0.0))
+
+
+def terms(corner):
+    start = clock_to_threshold(corner)
+    start.trip = trip(corner, start.periphery)
+    if start.swing <= 0:
+        raise SimulationError(f"BL starts at {start.bitline:.3f} V, below the trip point {start.trip:.3f} V")
+    current, sweep = read_current(corner, start)
+    capacitance = bitline_charge(corner, start)
+    readout_time = readout_delay(corner, start, current / capacitance)
+    times, currents = cell_following(start, sweep)
+    bitline_time = equations.following_time(capacitance * start.swing, times, currents)
+    return {"clock": start.clock, "capacitance": capacitance, "start": start.bitline, "trip": start.trip, "current": current,
+            "readout": readout_time, "threshold": start.threshold, "periphery": start.periphery, "bitline": bitline_time}
+
+
+def model_figures(found):
+    step = equations.bitline_time(found["capacitance"], found["start"], found["trip"], found["current"])
+    access = equations.read_access(found["clock"], found["bitline"], found["readout"])
+    return {
+        "clock_ns": found["clock"] * 1e9,
+        "bitline_ns": found["bitline"] * 1e9,
+        "bitline_step_ns": step * 1e9,
+        "readout_ns": found["readout"] * 1e9,
+        "model_access_ns": access * 1e9,
+        "read_current_ua": found["current"] * 1e6,
+        "bitline_ff": found["capacitance"] * 1e15,
+        "trip_mv": found["trip"] * 1e3,
+        "bitline_start_mv": found["start"] * 1e3,
+        "vddp_mv": found["periphery"] * 1e3,
+        "vtn_mv": found["threshold"] * 1e3,
+    }
+
+
+def agreement(model, reads):
+    """The model against the deck's worst read, and the crossings of the read whose bitline path is
+    slowest beside the model's terms. The worst read can be a 1, whose Q rises when the latch opens and
+    owes nothing to the bitline, so the slowest 0 is printed too."""
+    wrong = sum(read["wrong"] for read in reads)
+    if wrong:
+        raise MeasureError(f"the read deck read {wrong} bits wrong, so its read access means nothing")
+    worst = max(reads, key=lambda read: read["access"])
+    path = max(reads, key=lambda read: read["clock"] + read["bitline"] + read["readout"])
+    figures = dict(model)
+    figures |= {
+        "deck_clock_ns": path["clock"] * 1e9,
+        "deck_bitline_ns": path["bitline"] * 1e9,
+        "deck_readout_ns": path["readout"] * 1e9,
+        "deck_zero_ns": (path["clock"] + path["bitline"] + path["readout"]) * 1e9,
+        "deck_access_ns": worst["access"] * 1e9,
+        "deck_word": worst["address"],
+        "error_pct": equations.error_pct(model["model_access_ns"], worst["access"] * 1e9),
+    }
+    return figures
+
+
+def run(terms_only=False):
+    corner = Corner()
+    os.chdir(corner.folder)
+    found = terms(corner)
+    model = model_figures(found)
+    if terms_only:
+        return model
+    return agreement(model, read_deck(corner, found["trip"]))

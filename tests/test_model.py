@@ -1,0 +1,325 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import sequence
+from measure.waves import MeasureError
+from model import access, equations, margins
+from model.__main__ import main
+from model.spice import SimulationError, check_log, printed, spice_number, subcircuits
+
+BITCELL = """.subckt bitcell BL BLB WL VDDA VSS
+XMPL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.4u ng=1 m=1 as=0.0585p ad=0.1005p ps=0.78u pd=1.34u
+XMNL Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.153p ad=0.07425p ps=1.32u pd=0.92u
+XMAL BL WL Q VSS sg13_lv_nmos w=0.15u l=0.18u ng=1 m=1 as=0.07425p ad=0.0555p ps=0.92u pd=0.74u
+.ends bitcell
+"""
+
+MISMATCH = """* ngspice mismatch parameters
+.param sg13g2_lv_nmos_delvto_mm  = 0.0039
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_nmos_dl_mm      = 2e-9
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022
+.param sg13g2_lv_pmos_factuo_mm  = 0.0033
+.param sg13g2_lv_pmos_dw_mm      = 4e-9
+.param sg13g2_lv_pmos_dl_mm      = 2e-9
+"""
+
+
+# read access
+
+def test_bitline_time_known_answer():
+    # 20 fF over 0.6 V at 40 uA is 0.3 ns
+    assert equations.bitline_time(20e-15, 1.2, 0.6, 40e-6) == pytest.approx(0.3e-9, rel=1e-12)
+
+
+def test_bitline_time_refuses_a_trip_point_above_the_start():
+    with pytest.raises(ValueError):
+        equations.bitline_time(20e-15, 0.6, 1.2, 40e-6)
+    with pytest.raises(ValueError):
+        equations.bitline_time(20e-15, 1.2, 0.6, -40e-6)
+
+
+def test_read_access_adds_the_terms():
+    assert equations.read_access(0.25e-9, 0.35e-9, 0.2e-9) == pytest.approx(0.8e-9)
+
+
+def test_following_time_with_a_constant_current_is_charge_over_current():
+    times = np.linspace(0, 1e-9, 11)
+    assert equations.following_time(12e-15, times, np.full(11, 40e-6)) == pytest.approx(0.3e-9, rel=1e-9)
+
+
+def test_following_time_loses_half_the_ramp():
+    # a current rising linearly to 40 uA over 0.2 ns, then flat, takes tau / 2 longer than a step
+    times = np.linspace(0, 1e-9, 101)
+    currents = np.minimum(times / 0.2e-9, 1) * 40e-6
+    assert equations.following_time(12e-15, times, currents) == pytest.approx(0.3e-9 + 0.1e-9, rel=1e-6)
+
+
+def test_following_time_inside_the_ramp_and_past_the_waveform():
+    times = np.linspace(0, 0.2e-9, 21)
+    currents = times / 0.2e-9 * 40e-6
+    # 1 fC is reached inside the ramp, where charge = I0 t^2 / (2 tau)
+    assert equations.following_time(1e-15, times, currents) == pytest.approx(math.sqrt(2 * 1e-15 * 0.2e-9 / 40e-6), rel=1e-6)
+    # past the last sample the last current holds
+    assert equations.following_time(12e-15, times, currents) == pytest.approx(0.2e-9 + (12e-15 - 4e-15) / 40e-6, rel=1e-9)
+
+
+def test_following_time_refuses_bad_waveforms():
+    with pytest.raises(ValueError):
+        equations.following_time(1e-15, [0, 1e-9], [0, 0])
+    with pytest.raises(ValueError):
+        equations.following_time(1e-15, [1e-9, 0], [1e-6, 1e-6])
+    with pytest.raises(ValueError):
+        equations.following_time(1e-15, [0], [1e-6])
+
+
+def test_error_pct_is_a_distance_in_both_directions():
+    assert equations.error_pct(0.8, 1.0) == pytest.approx(20)
+    assert equations.error_pct(1.2, 1.0) == pytest.approx(20)
+    assert equations.error_pct(1.0, 0.8) == pytest.approx(25)
+    with pytest.raises(ValueError):
+        equations.error_pct(1.0, 0.0)
+
+
+def read(address, access_time, wrong=0, bitline=0.3e-9):
+    return {"address": address, "access": access_time, "wrong": wrong, "clock": 0.2e-9, "bitline": bitline, "readout": 0.2e-9}
+
+
+def test_agreement_takes_the_slower_read_in_either_order():
+    model = {"model_access_ns": 0.9}
+    for reads in ([read(0, 0.8e-9, bitline=0.4e-9), read(15, 1.0e-9)], [read(15, 1.0e-9), read(0, 0.8e-9, bitline=0.4e-9)]):
+        figures = access.agreement(model, reads)
+        assert figures["deck_access_ns"] == pytest.approx(1.0)
+        assert figures["deck_word"] == 15
+        assert figures["error_pct"] == pytest.approx(10)
+        # the bitline path is slowest in the other read
+        assert figures["deck_bitline_ns"] == pytest.approx(0.4)
+        assert figures["deck_zero_ns"] == pytest.approx(0.8)
+
+
+def test_agreement_refuses_a_deck_that_read_wrong():
+    with pytest.raises(MeasureError):
+        access.agreement({"model_access_ns": 0.9}, [read(0, 0.8e-9, wrong=1)])
+
+
+def clock_table(word_line_delay=0.3e-9, threshold=0.4, vdd=1.2):
+    time = np.linspace(0, 3e-9, 3001)
+    clk = np.clip((time - 1e-9) / 50e-12, 0, 1) * vdd
+    word_line = np.clip((time - 1e-9 - word_line_delay) / 100e-12, 0, 1) * vdd
+    return {"time": time, "v(clk)": clk, "v(xdut.wl0)": word_line, "v(vtn)": np.full_like(time, threshold),
+            "v(xdut.vddp)": np.full_like(time, 1.15), "v(xdut.xcolumn0.bl)": np.full_like(time, 1.22)}
+
+
+def test_clock_crossing_known_answer():
+    cycle = sequence.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
+    start = access.clock_crossing(clock_table(), 1.2, cycle, "v(xdut.xcolumn0.bl)")
+    # CLK is at half supply 25 ps after 1 ns; the word line passes 0.4 V a third of the way up its 100 ps ramp
+    assert start.clock == pytest.approx(0.3e-9 + 100e-12 / 3 - 25e-12, abs=2e-12)
+    assert start.periphery == pytest.approx(1.15)
+    assert start.bitline == pytest.approx(1.22)
+    assert start.word_line[0][0] == 0 and start.word_line[1][0] == pytest.approx(0.4)
+
+
+def test_clock_crossing_refuses_a_word_line_that_stays_low():
+    cycle = sequence.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
+    table = clock_table()
+    table["v(xdut.wl0)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        access.clock_crossing(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+
+
+def test_model_read_moves_every_bit():
+    plan = sequence.model_read()
+    words = [cycle.expect for cycle in plan.cycles]
+    assert words == [sequence.pattern(0), sequence.pattern(15), sequence.pattern(0)]
+    latches = [line for line in sequence.model_stimulus(plan) if "xread_latch" in line]
+    assert latches[0].endswith("={vdd}") and latches[7].endswith("=0")
+
+
+# margins
+
+def test_sensitivity_and_quadrature():
+    assert equations.sensitivity(0.110, 0.090) == pytest.approx(0.010)
+    assert equations.sensitivity(0.090, 0.110) == pytest.approx(-0.010)
+    assert equations.quadrature([0.003, 0.004]) == pytest.approx(0.005)
+
+
+def test_lower_of_two_independent_equal():
+    mean, sigma = equations.lower_of_two(0.0, 1.0, 0.0, 1.0, 0.0)
+    assert mean == pytest.approx(-1 / math.sqrt(math.pi))
+    assert sigma == pytest.approx(math.sqrt(1 - 1 / math.pi))
+
+
+def test_lower_of_two_picks_the_lower_in_either_order():
+    assert equations.lower_of_two(0.1, 0.01, 0.5, 0.01, 0.0) == pytest.approx((0.1, 0.01), rel=1e-6)
+    assert equations.lower_of_two(0.5, 0.01, 0.1, 0.01, 0.0) == pytest.approx((0.1, 0.01), rel=1e-6)
+
+
+def test_read_margin_of_opposed_lobes():
+    # one parameter moving the lobes by +10 and -10 mV: min(X, -X) about 0.2 V
+    statistics = equations.read_margin((0.2, 0.2), [(0.21, 0.19)], [(0.19, 0.21)])
+    assert statistics["mean"] == pytest.approx(0.2 - 0.01 * math.sqrt(2 / math.pi))
+    assert statistics["sigma"] == pytest.approx(0.01 * math.sqrt(1 - 2 / math.pi))
+    assert statistics["lobe_sigma"] == pytest.approx(0.01)
+    assert equations.three_sigma(statistics) == pytest.approx(statistics["mean"] - 3 * statistics["sigma"])
+
+
+def test_write_margin_statistics():
+    statistics = equations.write_margin(0.4, [0.406, 0.392], [0.394, 0.408])
+    assert statistics["mean"] == pytest.approx(0.4)
+    assert statistics["sigma"] == pytest.approx(0.01)
+    assert equations.three_sigma(statistics) == pytest.approx(0.37)
+    with pytest.raises(ValueError):
+        equations.write_margin(0.4, [0.41], [])
+
+
+def test_mismatch_sigmas_and_device_scaling(tmp_path):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(MISMATCH)
+    sigmas = margins.mismatch_sigmas(path)
+    cell_devices = margins.devices(BITCELL)
+    assert [(device.name, device.kind) for device in cell_devices] == [("xmpl", "pmos"), ("xmnl", "nmos"), ("xmal", "nmos")]
+    pull_down = cell_devices[1]
+    assert pull_down.sigma("delvto", sigmas) == pytest.approx(0.0039 / math.sqrt(0.3 * 0.13))
+    assert pull_down.sigma("dw", sigmas) == pytest.approx(4e-9)
+    shift = margins.Shift("xmnl_factuo_minus", pull_down, "factuo", -1)
+    assert shift.value(sigmas) == pytest.approx(1 - 0.005 / math.sqrt(0.3 * 0.13))
+    assert margins.Shift("xmnl_dl_plus", pull_down, "dl", 1).value(sigmas) == pytest.approx(0.13e-6 + 2e-9)
+
+
+def test_mismatch_sigmas_refuses_a_missing_parameter(tmp_path):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(MISMATCH.replace(".param sg13g2_lv_pmos_dl_mm      = 2e-9\n", ""))
+    with pytest.raises(SimulationError):
+        margins.mismatch_sigmas(path)
+
+
+def test_alter_names_the_kit_instance():
+    device = margins.devices(BITCELL)[0]
+    lines = margins.alter(["xa", "xb"], margins.Shift("x", device, "dw", 1), 0.154e-6)
+    assert lines == ["alter @n.xa.xmpl.nsg13_lv_pmos[w] = 1.54e-07", "alter @n.xb.xmpl.nsg13_lv_pmos[w] = 1.54e-07"]
+
+
+def test_devices_refuses_a_cell_without_devices():
+    with pytest.raises(SimulationError):
+        margins.devices(".subckt bitcell A B\nR1 A B 1k\n.ends\n")
+
+
+def test_spread_refuses_missing_sweeps(tmp_path):
+    with pytest.raises(MeasureError):
+        margins.spread(tmp_path, margins.shifts(margins.devices(BITCELL)))
+
+
+# simulation output
+
+def test_printed_reads_the_last_value():
+    log = "q_fall              =  6.3649970e-10\nq_fall = 6.3649970000e-10\nother = 2\n"
+    assert printed(log, ["q_fall", "other"]) == {"q_fall": pytest.approx(6.364997e-10), "other": 2.0}
+
+
+@pytest.mark.parametrize("log", ["", "charge = nan\n", "charge = 1.0e-15x\n", "current = 1\n"])
+def test_printed_refuses_missing_or_garbled_values(log):
+    with pytest.raises(SimulationError):
+        printed(log, ["charge"])
+
+
+@pytest.mark.parametrize("log", ["Error: no such vector q_fall\n", "doAnalyses: TRAN:  Timestep too small\n",
+                                 "Note: transient op failed, trying transient op\n"])
+def test_check_log_refuses_failures(log):
+    with pytest.raises(SimulationError):
+        check_log(log, "deck")
+
+
+def test_check_log_accepts_a_solved_operating_point():
+    log = "Warning: singular matrix:  check node xdut.xcolumn1.xcell15_q\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert check_log(log, "deck") == log
+
+
+def test_spice_numbers():
+    assert spice_number("0.15u") == pytest.approx(0.15e-6)
+    assert spice_number("74.24999f") == pytest.approx(74.24999e-15)
+    assert spice_number("2e-9") == pytest.approx(2e-9)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        spice_number("wide")
+
+
+def test_subcircuits_refuses_an_unclosed_cell():
+    assert set(subcircuits(BITCELL)) == {"bitcell"}
+    with pytest.raises(SimulationError):
+        subcircuits(BITCELL.replace(".ends bitcell\n", ""))
+
+
+def test_main_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["margins"]) == 1
+    assert main(["access"]) == 1
+    assert "SIGNOFF" in capsys.readouterr().err
+
+
+def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9, readout_delay=0.2e-9, one_delay=0.9e-9):
+    """A read deck's table with straight edges: CLK 50 ps ramps, word lines rising over 100 ps, each BL
+    that reads 0 falling at slope from the word line's 0.4 V crossing, its Q falling readout_delay after BL
+    passes trip_level, and Q of every 1 rising one_delay after CLK."""
+    time = np.arange(0, plan.stop + 0.2e-9, 1e-12)
+    columns = {"time": time, "v(vtn)": np.full_like(time, 0.4)}
+
+    def ramps(edges, ramp):
+        points = [(0.0, edges[0][1])]
+        for moment, level in edges[1:]:
+            points += [(moment, points[-1][1]), (moment + ramp, level)]
+        return np.interp(time, *zip(*points))
+
+    columns["v(clk)"] = ramps([(0, 0)] + [edge for cycle in plan.cycles for edge in ((cycle.rise, vdd), (cycle.fall, 0))], 50e-12)
+    for address in {cycle.address for cycle in plan.cycles}:
+        edges = [(0, 0)]
+        for cycle in plan.cycles:
+            if cycle.address == address:
+                edges += [(cycle.rise + 25e-12 + word_line_delay, vdd), (cycle.fall + 0.2e-9, 0)]
+        columns[f"v(xdut.wl{address})"] = ramps(edges, 100e-12)
+    on = word_line_delay + 100e-12 / 3
+    previous = plan.cycles[0].expect ^ 0xFF
+    for bit in range(8):
+        bitline, q = [(0.0, vdd)], [(0.0, float(previous >> bit & 1) * vdd)]
+        for cycle in plan.cycles:
+            start = cycle.rise + 25e-12 + on
+            if cycle.expect >> bit & 1:
+                q += [(cycle.rise + 25e-12 + one_delay - 5e-12, 0.0), (cycle.rise + 25e-12 + one_delay + 5e-12, vdd)]
+            else:
+                tripped = start + (vdd - trip_level) / slope
+                bitline += [(start, vdd), (start + vdd / slope, 0.0), (cycle.fall + 1e-9, 0.0), (cycle.fall + 1.1e-9, vdd)]
+                q += [(tripped + readout_delay - 5e-12, vdd), (tripped + readout_delay + 5e-12, 0.0)]
+        columns[f"v(xdut.xcolumn{bit}.bl)"] = np.interp(time, *zip(*bitline))
+        columns[f"v(q{bit})"] = np.interp(time, *zip(*q))
+    return columns
+
+
+def test_deck_reads_known_answer():
+    plan = sequence.model_read()
+    reads = access.deck_reads(deck_table(plan), plan, 1.2, 0.6)
+    assert len(reads) == 3
+    for found in reads:
+        assert found["wrong"] == 0
+        assert found["clock"] == pytest.approx(0.3e-9 + 100e-12 / 3, abs=3e-12)
+        assert found["bitline"] == pytest.approx(0.3e-9, abs=3e-12)
+        assert found["readout"] == pytest.approx(0.2e-9, abs=3e-12)
+        # the 1s rise 0.9 ns after the clock edge's start, after every 0 has fallen
+        assert found["access"] == pytest.approx(0.9e-9, abs=3e-12)
+
+
+def test_deck_reads_catches_a_slow_zero():
+    plan = sequence.model_read()
+    reads = access.deck_reads(deck_table(plan, readout_delay=0.5e-9), plan, 1.2, 0.6)
+    assert reads[0]["access"] == pytest.approx(0.3e-9 + 100e-12 / 3 + 0.3e-9 + 0.5e-9, abs=3e-12)
+
+
+def test_deck_reads_refuses_a_bitline_that_never_trips():
+    plan = sequence.model_read()
+    table = deck_table(plan)
+    table["v(xdut.xcolumn2.bl)"] = np.full_like(table["time"], 1.2)
+    with pytest.raises(MeasureError):
+        access.deck_reads(table, plan, 1.2, 0.6)
