@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan
 and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
-added findings 11 to 15 and 19, and three cases of its own (R6 to R8). Each finding is listed with its failing case, the fix in
-the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
+added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8).
+Each finding is listed with its failing case, the fix in the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +125,12 @@ the design and the bench or test that covers it. Bench rows run at every corner 
      - A PD rise a few hundred ps before the CLK rise of a write could cut CLKE, the word line and WEN into
        a runt, so each bit flips or not according to its mismatch.
      - high
-     - PD is a synchronous input with a setup of 0.3 ns and a hold of -0.05 ns about the CLK rise, given
-       in the README's port rules. The window lies inside the other inputs', so the PD path is unchanged.
-     - ``make pd-window`` (outside CI) at ss_cold and ff_hot, PD from 0.6 ns before to 0.1 ns after the
-       rise in 50 ps steps: every step left the old word or the new one, never a mix.
+     - PD is a synchronous input with a setup of 0.3 ns and a hold of 0.05 ns about the CLK rise, given
+       in the datasheet. The window lies inside the other inputs', so the PD path is unchanged.
+     - ``make pd-window`` (outside CI), PD stepped in 50 ps about the rise: from 0.6 ns before to 0.1 ns
+       after at ss_cold and ff_hot, where every step left the old word or the new one, and from 0.4 ns
+       before to 0.05 ns after at tt, sf_cold and fs_hot. At sf_cold a PD rise 0.05 ns before the CLK
+       rise left a mixed word, so the hold first stated as -0.05 ns became 0.05 ns.
    * - 13
      - At -20 C the power-down operating point does not converge, so standby, wake and first write had no
        figure there, and the macro bench's 1 us asleep barely discharges VDDP, so its wake figures there

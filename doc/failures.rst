@@ -195,3 +195,11 @@ Comparison taken as output redirection
 
 In ngspice's control language ``let x = a > b`` writes a file named ``b`` instead of comparing. The
 co-simulation deck compares with ``gt`` and ``and``.
+
+PD hold taken from two corners
+------------------------------
+
+The PD hold of -0.05 ns came from the PD window bench at ss_cold and ff_hot alone. Run at tt, sf_cold
+and fs_hot for the datasheet, a PD rise 0.05 ns before the CLK rise of a write left a word with some
+bits written and some not at sf_cold. The hold is now 0.05 ns, the PD window target runs at every
+corner, and the PD path is unchanged because the window still lies inside the other inputs'.
