@@ -7,9 +7,10 @@ tisram self-test co-simulation
 .param last_fall={first_rise + period / 2 + 32 * period}
 .param tstop={last_fall + 1n}
 
-* clock and reset
+* clock and reset. The Verilator model starts with every input at 0, so rst_n starts high and falls
+* to give the asynchronous reset its edge
 vclk_source clk_source 0 pulse(0 {vdd} {first_rise} 50p 50p {period / 2 - 50p} {period})
-vrst_n rst_n 0 pwl(0 0 500p 0 550p {vdd})
+vrst_n rst_n 0 pwl(0 {vdd} 200p {vdd} 250p 0 500p 0 550p {vdd})
 
 * the self-test, built by Verilator
 asense [clk_source rst_n q7 q6 q5 q4 q3 q2 q1 q0]
