@@ -10,7 +10,7 @@ Every figure below names its source. "Extracted" is a whole-macro bench with eig
 column's extracted netlist (capacitance only) and the rest of the macro from its schematics, or a bench
 of the extracted column alone. "Schematic" is a bench of schematic leaves only, and "model" is the
 Python read-delay and margin model. Unless a table says otherwise, the figures come from the CI run of
-commit ca6adcb (``.ci/run`` in a fresh clone).
+commit a537d01 (``.ci/run`` in a fresh clone).
 
 Block diagram
 -------------
@@ -225,13 +225,25 @@ Corner    Model        Read deck   Error   Terms: clock, bitline, read-out
 tt        0.865 ns     0.901 ns    4.0%    -3%, -3%, -6%
 ss_cold   1.517 ns     1.569 ns    3.3%    -6%, 0%, -5%
 ff_hot    0.597 ns     0.622 ns    4.0%    -2%, -4%, -7%
-sf_cold   1.154 ns     1.180 ns    2.1%    -3%, -1%, -3%
+sf_cold   1.155 ns     1.180 ns    2.1%    -3%, -1%, -3%
 fs_hot    1.084 ns     1.204 ns    10.0%   -5%, -2%, -8%
 ========= ============ =========== ======= ===================================
 
-Each term is given as its distance from the deck's own crossing times. The specification's limit is
-15%. At fs_hot the deck's slowest read is a 1, whose Q rises about 65 ps after the slowest 0 once the
-latch opens, a path that the model does not hold. The slowest 0 of the deck there is 1.139 ns.
+Each term is given as its distance from the deck's own crossing times. The simulated parameters were:
+
+========= ========= ========= ========== ========== ==========
+Corner    C_BL      I_read    V_trip     VDDP       V_BL
+========= ========= ========= ========== ========== ==========
+tt        19.1 fF   42.6 uA   612 mV     1145 mV    1233 mV
+ss_cold   19.6 fF   23.5 uA   546 mV     1037 mV    1115 mV
+ff_hot    19.2 fF   61.2 uA   687 mV     1255 mV    1350 mV
+sf_cold   19.5 fF   27.7 uA   584 mV     1035 mV    1114 mV
+fs_hot    19.4 fF   34.1 uA   518 mV     1031 mV    1108 mV
+========= ========= ========= ========== ========== ==========
+
+The specification's limit is 15%. At fs_hot the deck's slowest read is a 1, whose Q rises about 65 ps
+after the slowest 0 once the latch opens, a path that the model does not hold. The slowest 0 of the
+deck there is 1.139 ns.
 
 The margin model takes the mean of the read and write margins from the nominal butterfly and write sweep,
 and their sigma from plus and minus one sigma runs of each of the cell's six devices in each of the kit's
@@ -281,7 +293,7 @@ transistor macro (extracted)
 OpenROAD flow on sg13g2_stdcell, route violations           0
 Worst setup slack, slow and fast corners, 5% derate         3.96 ns
 Worst hold slack, slow and fast corners, 5% derate          0.18 ns
-Cells, die                                                  28 flip-flops, 58 gates, 119.55 um square
+Cells after synthesis, die                                  98 (28 flip-flops), 2144 um2, 119.55 um square
 =========================================================== ===================================
 
 The co-simulation drives the macro through the same bench buffers and Q loads as the other benches,

@@ -14,20 +14,30 @@ model is a Python package (`model/`).
 
 ## Runs and CPU time
 
-The CI run of db3c637 took 151 CPU minutes and 22.5 minutes of wall time on 8 cores. Each bench at each
-corner, in minutes of its single-threaded ngspice runs, taken from the times of each run's files (the
-bitcell and column rows add their samples). The three planted faults took 2.0 minutes of wall time more.
+The CI run of a537d01 (`.ci/run` in a fresh clone with an empty HOME) took 132 CPU minutes (7827 s user,
+116 s system) and 22.0 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
+single-threaded runs, taken from the times of each run's files (the bitcell and column rows add their
+samples). The four planted faults took 3.5 minutes of wall time more, and the column configuration's
+DRC, LVS and extraction a few seconds.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 12.6 | 12.8 | 12.6 | 12.7 | 12.0 |
-| wake | 3.7 | 3.8 | 3.9 | 4.4 | 4.1 |
-| first_write | 3.9 | 3.7 | 3.6 | 3.7 | 3.6 |
-| standby | 1.5 | 0.2 | 0.4 | 0.2 | 0.3 |
-| bitcell (100 samples) | 1.0 | 1.2 | 1.1 | 1.1 | 1.1 |
-| column (4 samples at three corners) | 1.4 | 6.9 | 7.2 | 7.0 | 1.2 |
-| stopped_high | | | 3.7 | | |
+| macro | 11.3 | 11.1 | 10.8 | 11.2 | 10.6 |
+| cosim | 4.5 | 4.7 | 4.4 | 4.4 | 4.2 |
+| model | 1.1 | 1.3 | 0.9 | 1.0 | 0.9 |
+| model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| wake | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 |
+| first_write | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
+| standby | 1.4 | 0.2 | 0.3 | 0.2 | 0.3 |
+| bitcell (100 samples) | 1.2 | 1.3 | 1.3 | 1.3 | 1.3 |
+| column (4 samples at three corners) | 1.2 | 5.5 | 5.6 | 5.7 | 1.0 |
+| stopped_high | | | 3.1 | | |
 | power | 1.9 | | | | |
+| flow | 0.9 | | | | |
+| selftest | 0.02 | | | | |
+
+The wake and first_write benches check every cell's nodes at the end of the run instead of reading
+every word back, which took them from about 4 minutes a corner to about 0.5.
 
 ## Commands
 
@@ -171,7 +181,7 @@ outer tracks are VSS, so eight columns abut with supplies between their bitlines
 on Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD,
 with substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
 precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
-commit db3c637.
+commit a537d01.
 
 | Check | Result |
 |---|---|
