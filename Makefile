@@ -29,7 +29,7 @@ stimulus: build/bench/macro.spice
 build/layout/column.gds: layout/column.py layout/periphery.py
 	$(PYTHON_EXE) layout/column.py $@
 
-build/bench/macro.spice: measure/sequence.py measure/window.py
+build/bench/macro.spice: measure/sequence.py
 	$(PYTHON) -m measure.sequence $(@D)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder

@@ -273,6 +273,40 @@ def pd_window_source(plan):
     return f"vpd_source pd_source 0 pwl({' '.join(points)})"
 
 
+def input_window():
+    """Write the complement of one word and read it back, with the inputs held only inside a window about
+    each rise, then read the complementary address in full."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    write = _write(FIRST_RISE, WINDOW_WORD, complement(start[WINDOW_WORD]), memory, "window", check=False)
+    read = _read(write.rise + PERIOD, WINDOW_WORD, memory, "window")
+    other = _read(read.rise + PERIOD, WORDS - 1 - WINDOW_WORD, memory, "window")
+    return Sequence("input_window", [write, read, other], start, [], other.rise + PERIOD)
+
+
+def input_window_sources(plan):
+    """One PWL source a pin. In the first two cycles each input holds its value only from the rise less
+    input_setup to the rise plus input_hold, deck parameters, and its complement outside; the last cycle
+    keeps the bench's own setup and hold."""
+    lines = [pwl(name, pin_edges) for name, pin_edges in edges(plan).items() if name in ("clk", "pd")]
+    last = plan.cycles[-1]
+    for pin in INPUTS:
+        levels = [plan.inputs(cycle)[pin] for cycle in plan.cycles]
+        moments = []
+        for index, cycle in enumerate(plan.cycles[:-1]):
+            moments.append((f"{cycle.rise:.6g}-input_setup", levels[index]))
+            moments.append((f"{cycle.rise:.6g}+input_hold", 1 - levels[index]))
+        moments.append((f"{last.rise - SETUP:.6g}", levels[-1]))
+        points, level = ["0", _level(1 - levels[0])], 1 - levels[0]
+        for moment, new in moments:
+            if new == level:
+                continue
+            points += [f"{{{moment}}}", _level(level), f"{{{moment}+{RAMP:.6g}}}", _level(new)]
+            level = new
+        lines.append(f"v{pin}_source {pin}_source 0 pwl({' '.join(points)})")
+    return lines
+
+
 def edges(sequence):
     """(time, level) edges of every input pin, CLK and PD included."""
     found = {"clk": [(0.0, 0)], "pd": [(0.0, 0)] if not sequence.pd or sequence.pd[0][0] > 0 else []}
@@ -392,7 +426,6 @@ def stimulus(sequence):
 
 def decks():
     """The include file of each bench: the stimulus of its sequence and the stop time."""
-    from . import window
     found = {}
     plans = {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
              "stopped_high": stopped_high(), "pd_window": pd_window()}
@@ -411,7 +444,9 @@ def decks():
     found["standby"] = "\n".join(["* standby initial state, written by measure/sequence.py",
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     found["collapsed"] = "\n".join(["* collapsed periphery, written by measure/sequence.py", *collapsed_start()]) + "\n"
-    found["input_window"] = window.deck()
+    plan = input_window()
+    found["input_window"] = "\n".join(["* input window stimulus, written by measure/sequence.py", f".param tstop={_picoseconds(plan.stop)}",
+                                        *input_window_sources(plan), *initial_data(plan.contents)]) + "\n"
     found["cosim"] = "\n".join(["* cosim initial state, every word the complement of the self-test's, written by measure/sequence.py",
                                  *initial_data([complement(pattern(address)) for address in range(WORDS)])]) + "\n"
     return found
