@@ -157,8 +157,9 @@ The power-down current counts VDD, VDDA and every input pin, inputs high or low,
 the settled state with PD high. At ss_cold and sf_cold that operating point does not converge, and the
 figure comes from the fully collapsed state (VDDP and the bitlines at 0 V), which bounds it from above,
 because the header and the access devices leak most there. A 500 us run from power-down entry at ff_hot
-ends at the same 175.1 nA (``make records``). Inrush and droop are taken when the precharge restores eight
-bitlines from 0 V with the header on (header bench, schematic, with an estimate of the bitlines' load).
+ends at the same 175.1 nA (``make records`` at commit 08ab53f, extracted). Inrush and droop are taken when
+the precharge restores eight bitlines from 0 V with the header on (header bench, schematic, with an
+estimate of the bitlines' load, run on the benches of commit ee05ec2).
 
 Margins
 -------
