@@ -10,7 +10,7 @@ Every figure below names its source. "Extracted" is a whole-macro bench with eig
 column's extracted netlist (capacitance only) and the rest of the macro from its schematics, or a bench
 of the extracted column alone. "Schematic" is a bench of schematic leaves only, and "model" is the
 Python read-delay and margin model. Unless a table says otherwise, the figures come from the CI run of
-commit a537d01 (``.ci/run`` in a fresh clone).
+commit 74f9e1e (``.ci/run`` in a fresh clone).
 
 Block diagram
 -------------

@@ -14,26 +14,26 @@ model is a Python package (`model/`).
 
 ## Runs and CPU time
 
-The CI run of a537d01 (`.ci/run` in a fresh clone with an empty HOME) took 132 CPU minutes (7827 s user,
-116 s system) and 22.0 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
+The CI run of 74f9e1e (`.ci/run` in a fresh clone with an empty HOME) took 135 CPU minutes (7982 s user,
+126 s system) and 22.8 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
 single-threaded runs, taken from the times of each run's files (the bitcell and column rows add their
-samples). The four planted faults took 3.5 minutes of wall time more, and the column configuration's
+samples). The four planted faults took 3.9 minutes of wall time more, and the column configuration's
 DRC, LVS and extraction a few seconds.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 11.3 | 11.1 | 10.8 | 11.2 | 10.6 |
-| cosim | 4.5 | 4.7 | 4.4 | 4.4 | 4.2 |
-| model | 1.1 | 1.3 | 0.9 | 1.0 | 0.9 |
+| macro | 11.5 | 11.1 | 10.9 | 11.3 | 10.9 |
+| cosim | 4.5 | 4.8 | 4.4 | 4.6 | 4.3 |
+| model | 1.1 | 1.2 | 0.8 | 0.9 | 0.9 |
 | model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| wake | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 |
-| first_write | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
+| wake | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
+| first_write | 0.5 | 0.5 | 0.5 | 0.5 | 0.4 |
 | standby | 1.4 | 0.2 | 0.3 | 0.2 | 0.3 |
-| bitcell (100 samples) | 1.2 | 1.3 | 1.3 | 1.3 | 1.3 |
-| column (4 samples at three corners) | 1.2 | 5.5 | 5.6 | 5.7 | 1.0 |
-| stopped_high | | | 3.1 | | |
+| bitcell (100 samples) | 1.2 | 1.3 | 1.5 | 1.3 | 1.4 |
+| column (4 samples at three corners) | 1.2 | 5.8 | 5.6 | 5.6 | 1.1 |
+| stopped_high | | | 3.3 | | |
 | power | 1.9 | | | | |
-| flow | 0.9 | | | | |
+| flow | 1.0 | | | | |
 | selftest | 0.02 | | | | |
 
 The wake and first_write benches check every cell's nodes at the end of the run instead of reading
@@ -181,7 +181,7 @@ outer tracks are VSS, so eight columns abut with supplies between their bitlines
 on Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD,
 with substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
 precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
-commit a537d01.
+commit 74f9e1e.
 
 | Check | Result |
 |---|---|
