@@ -29,8 +29,8 @@ stimulus: build/bench/macro.spice
 build/layout/column.gds: layout/column.py layout/periphery.py
 	$(PYTHON_EXE) layout/column.py $@
 
-build/bench/macro.spice: measure/sequence.py
-	$(PYTHON) -m measure.sequence $(@D)
+build/bench/macro.spice: stimulus/plans.py stimulus/sources.py
+	$(PYTHON) -m stimulus $(@D)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -5,7 +5,9 @@ import sys
 
 import numpy as np
 
-from . import sequence
+
+from stimulus import plans
+
 from .margins import read_columns
 from .readout import BEFORE_RISE
 from .waves import MeasureError, crossings, first_between, post, read_table, run_folder, settled_start, value_at
@@ -88,7 +90,7 @@ def lowest_one(time, bitline, results):
 
 
 def figures(table, sweep, vdd, plan=None):
-    plan = plan or sequence.column()
+    plan = plan or plans.column()
     if table["time"][-1] < plan.stop - BEFORE_RISE:
         raise MeasureError(f"the run stops at {table['time'][-1] * 1e9:.1f} ns, before the plan's end")
     results = read_cycles(plan, table, vdd)
@@ -110,7 +112,7 @@ def main():
     def compute():
         folder = run_folder()
         settled_start(folder)
-        table = read_table(folder / "column.dat", ["v(q)", BITLINE, *(f"v(wl{row})" for row in range(sequence.WORDS))])
+        table = read_table(folder / "column.dat", ["v(q)", BITLINE, *(f"v(wl{row})" for row in range(plans.WORDS))])
         sweep = read_columns(folder / "trip.dat", ["v-sweep", SENSE])
         return figures(table, sweep, float(os.environ["SIGNOFF_VDD"]))
     return post("column", compute)

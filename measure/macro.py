@@ -3,7 +3,9 @@
 import os
 import sys
 
-from . import readout, sequence
+from stimulus import plans
+
+from . import readout
 from .race import race_margins
 from .waves import MeasureError, post, read_table, run_folder
 
@@ -13,11 +15,11 @@ BEFORE_PD = ("read", "hold")
 def read_cycles(plan, table, vdd):
     """Per cycle: measured edges, the word on Q at CLK fall and just before the next rise, and the access time."""
     time, clk = table["time"], table["v(clk)"]
-    pins = [table[f"v(q{bit})"] for bit in range(sequence.BITS)]
+    pins = [table[f"v(q{bit})"] for bit in range(plans.BITS)]
     edges = readout.clock_edges(time, clk, plan.cycles, vdd)
     found = []
     for index, (cycle, (rise, fall)) in enumerate(zip(plan.cycles, edges)):
-        following = edges[index + 1][0] if index + 1 < len(edges) else min(fall + sequence.HIGH, time[-1])
+        following = edges[index + 1][0] if index + 1 < len(edges) else min(fall + plans.HIGH, time[-1])
         at_fall = readout.word_at(time, pins, fall, vdd)
         before_next = readout.word_at(time, pins, following - readout.BEFORE_RISE, vdd)
         access = readout.access_time(time, pins, rise, fall, vdd) if cycle.access else None
@@ -53,7 +55,7 @@ def wake_cycles(results, plan):
 
 
 def figures(table, vdd, plan=None):
-    plan = plan or sequence.macro()
+    plan = plan or plans.macro()
     results = read_cycles(plan, table, vdd)
     access, measured, reads = access_figures(results, (*BEFORE_PD, "final"))
     vtn, pchb_level = float(table["v(vtn)"][0]), float(table["v(vtp)"][0])

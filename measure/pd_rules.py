@@ -5,7 +5,9 @@ import sys
 
 import numpy as np
 
-from . import readout, sequence
+from stimulus import plans
+
+from . import readout
 from .macro import read_cycles, wrong
 from .waves import MeasureError, crossings, post, read_table, run_folder
 
@@ -13,14 +15,14 @@ OLD, NEW, MIXED = 0, 1, 2
 
 
 def stopped_figures(table, vdd):
-    plan = sequence.stopped_high()
+    plan = plans.stopped_high()
     results = read_cycles(plan, table, vdd)
     stopped = results[0]
     time = table["time"]
     taken = crossings(time, table["v(xdut.pdc)"], vdd / 2, "rise")
     if not taken.size:
         raise MeasureError("PDC never rose, so PD was never taken")
-    pins = [table[f"v(q{bit})"] for bit in range(sequence.BITS)]
+    pins = [table[f"v(q{bit})"] for bit in range(plans.BITS)]
     middle = (stopped["fall"] + plan.release) / 2
     return {
         "stopped_errors": readout.wrong_bits(stopped["at_fall"], stopped["cycle"].expect),
@@ -36,7 +38,7 @@ def window_state(word, old, new):
 
 
 def window_figures(table, vdd):
-    plan = sequence.pd_window()
+    plan = plans.pd_window()
     results = read_cycles(plan, table, vdd)
     write, again, other = results
     old = plan.contents[write["cycle"].address]

@@ -3,14 +3,16 @@
 import os
 import sys
 
-from . import sequence
+
+from stimulus import plans
+
 from .macro import read_cycles, wrong
 from .waves import post, read_table, run_folder
 
 
 def main():
     def compute():
-        results = read_cycles(sequence.power(), read_table(run_folder() / "power.dat"), float(os.environ["SIGNOFF_VDD"]))
+        results = read_cycles(plans.power(), read_table(run_folder() / "power.dat"), float(os.environ["SIGNOFF_VDD"]))
         return {"errors": wrong(results, ("power",), both=False)}
     return post("power", compute)
 

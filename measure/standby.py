@@ -2,7 +2,9 @@
 
 import sys
 
-from . import sequence
+
+from stimulus import plans, sources
+
 from .waves import MeasureError, post, read_last_point, read_log, refuse_fallback, run_folder
 
 PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
@@ -19,8 +21,8 @@ def cells_lost(point, contents, vdd_array):
     """Cells whose two nodes no longer differ by half the array supply in the stored direction."""
     lost = 0
     for row, word in enumerate(contents):
-        for bit in range(sequence.BITS):
-            difference = point[f"v({sequence.cell_node(bit, row, 'q')})"] - point[f"v({sequence.cell_node(bit, row, 'qb')})"]
+        for bit in range(plans.BITS):
+            difference = point[f"v({sources.cell_node(bit, row, 'q')})"] - point[f"v({sources.cell_node(bit, row, 'qb')})"]
             if (difference if word >> bit & 1 else -difference) < vdd_array / 2:
                 lost += 1
     return lost
@@ -28,7 +30,7 @@ def cells_lost(point, contents, vdd_array):
 
 def figures(high, low, log_text):
     refuse_fallback(log_text)
-    contents = [sequence.pattern(address) for address in range(sequence.WORDS)]
+    contents = [plans.pattern(address) for address in range(plans.WORDS)]
     found = {}
     for name, point in (("high", high), ("low", low)):
         supplies, pins = current_na(point)
@@ -43,7 +45,7 @@ def figures(high, low, log_text):
 
 def settling(point):
     """The 500 us run from power-down entry: its current and data at the last point."""
-    contents = [sequence.pattern(address) for address in range(sequence.WORDS)]
+    contents = [plans.pattern(address) for address in range(plans.WORDS)]
     supplies, pins = current_na(point)
     return {"idd_settling_na": supplies + pins, "pins_settling_na": pins,
             "cells_lost_settling": cells_lost(point, contents, point["v(vdda)"]),

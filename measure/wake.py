@@ -4,7 +4,9 @@ just after a CLK rise and reads, 'edge' releases it at the port rule's limit and
 import os
 import sys
 
-from . import sequence
+
+from stimulus import plans
+
 from .macro import read_cycles, wake_cycles, wrong
 from .standby import cells_lost
 from .waves import MeasureError, post, read_printed, read_table, run_folder, settled_start
@@ -12,14 +14,14 @@ from .waves import MeasureError, post, read_printed, read_table, run_folder, set
 
 def final_contents(plan):
     """The array after every cycle of the plan, as the port rules say."""
-    memory = sequence.Memory(plan.contents)
+    memory = plans.Memory(plan.contents)
     for cycle in plan.cycles:
         memory.clock(cycle, cycle.rise < plan.release)
     return memory.words
 
 
 def figures(scenario, table, cells, vdd):
-    plan = sequence.wake(scenario)
+    plan = plans.wake(scenario)
     results = read_cycles(plan, table, vdd)
     found = {"bits_lost": cells_lost(cells, final_contents(plan), cells["v(vdda)"])}
     if scenario == "late":

@@ -4,14 +4,16 @@ window about the CLK rise."""
 import os
 import sys
 
-from . import readout, sequence
+from stimulus import plans
+
+from . import readout
 from .macro import read_cycles
 from .pd_rules import window_state
 from .waves import post, read_table, run_folder
 
 
 def figures(table, vdd):
-    found = sequence.input_window()
+    found = plans.input_window()
     write, again, other = read_cycles(found, table, vdd)
     return {
         "word_state": window_state(again["at_fall"], found.contents[write["cycle"].address], write["cycle"].data),

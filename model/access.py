@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import readout, sequence
+from measure import readout
 from measure.column import trip_point
 from measure.margins import read_columns
 from measure.waves import MeasureError, crossings, first_between, last_between, read_table, value_at
+from stimulus import plans, sources
 
 from . import equations
 from .spice import ROOT, SimulationError, environment, fill, printed, simulate, without_includes
@@ -100,7 +101,7 @@ def macro_deck(corner, name, plan, vectors, stop, tmax):
     levels = corner.folder / "levels.spice"
     levels.write_text(without_includes(ROOT / "spice/decoder.spice") + without_includes(ROOT / "spice/tisram.spice"))
     stimulus = corner.folder / f"{name}_stimulus.spice"
-    stimulus.write_text("\n".join(sequence.model_stimulus(plan)) + "\n")
+    stimulus.write_text("\n".join(sources.model_stimulus(plan)) + "\n")
     table = f"{name}.dat"
     deck = corner.deck("model_macro.sp", levels=levels, harness=ROOT / "benches/harness.spice", stimulus=stimulus,
                        stop=_picoseconds(stop), tmax=tmax, vectors=" ".join(vectors), table=table)
@@ -134,9 +135,9 @@ class Start:
 def clock_to_threshold(corner):
     """CLK rise at half supply to the selected word line at the NMOS threshold, in the macro's first read,
     with VDDP and the BL of a column reading 0 at that moment."""
-    plan = sequence.model_read(addresses=(0,), first_rise=CLOCK_FIRST_RISE)
+    plan = plans.model_read(addresses=(0,), first_rise=CLOCK_FIRST_RISE)
     cycle = plan.cycles[0]
-    zero = next(bit for bit in range(sequence.BITS) if not cycle.expect >> bit & 1)
+    zero = next(bit for bit in range(plans.BITS) if not cycle.expect >> bit & 1)
     vectors = ["v(clk)", word_line(cycle.address), "v(vtn)", "v(xdut.vddp)", bitline(zero)]
     table = macro_deck(corner, "clock", plan, vectors, cycle.rise + CLOCK_AFTER_RISE, CLOCK_TMAX)
     return clock_crossing(table, corner.vdd, cycle, bitline(zero))
@@ -161,7 +162,7 @@ def deck_reads(table, plan, vdd, trip_level):
     the crossings of the slowest bit whose BL discharged: CLK rise, word line at Vtn, BL at the trip point,
     and that bit's last Q crossing."""
     time = table["time"]
-    pins = [table[f"v(q{bit})"] for bit in range(sequence.BITS)]
+    pins = [table[f"v(q{bit})"] for bit in range(plans.BITS)]
     threshold = float(table["v(vtn)"][0])
     edges = readout.clock_edges(time, table["v(clk)"], plan.cycles, vdd)
     found = []
@@ -174,7 +175,7 @@ def deck_reads(table, plan, vdd, trip_level):
         if on is None:
             raise MeasureError(f"word line {cycle.address} does not reach Vtn in the read at {cycle.rise * 1e9:.0f} ns")
         slowest = None
-        for bit in range(sequence.BITS):
+        for bit in range(plans.BITS):
             if cycle.expect >> bit & 1:
                 continue
             tripped = first_between(crossings(time, table[bitline(bit)], trip_level, "fall"), on, fall)
@@ -192,10 +193,10 @@ def deck_reads(table, plan, vdd, trip_level):
 
 
 def read_deck(corner, trip_level):
-    plan = sequence.model_read()
+    plan = plans.model_read()
     addresses = sorted({cycle.address for cycle in plan.cycles})
-    vectors = ["v(clk)", "v(vtn)", *(f"v(q{bit})" for bit in range(sequence.BITS)), *map(word_line, addresses),
-               *map(bitline, range(sequence.BITS))]
+    vectors = ["v(clk)", "v(vtn)", *(f"v(q{bit})" for bit in range(plans.BITS)), *map(word_line, addresses),
+               *map(bitline, range(plans.BITS))]
     # the deck stops just after the last CLK fall, where its last read is judged
     table = macro_deck(corner, "read", plan, vectors, plan.stop + 0.2e-9, DECK_TMAX)
     return deck_reads(table, plan, corner.vdd, trip_level)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import column, sequence
+from measure import column
 from measure.waves import MeasureError
+from stimulus import plans
 
 VDD = 1.2
 TRIP = 0.6
@@ -11,7 +12,7 @@ RAMP = 100e-12
 WORD_LINE = 0.3e-9
 READ = 0.4e-9
 HIGH_BITLINE = 1.25
-PLAN = sequence.column()
+PLAN = plans.column()
 READS = [index for index, cycle in enumerate(PLAN.cycles) if cycle.ce and not cycle.we]
 ONES = [index for index in READS if PLAN.cycles[index].expect == 1]
 
@@ -32,7 +33,7 @@ def run(q_delay=None, q_extra=(), bitline_extra=(), stuck=(), step=STEP):
     stays put in the stuck reads."""
     q_delay = q_delay or {}
     time = np.arange(0.0, PLAN.stop + step / 2, step)
-    lines = {row: [] for row in range(sequence.WORDS)}
+    lines = {row: [] for row in range(plans.WORDS)}
     q_changes, bitline_changes = list(q_extra), list(bitline_extra)
     for index, cycle in enumerate(PLAN.cycles):
         up, down = cycle.rise + WORD_LINE, cycle.fall + WORD_LINE

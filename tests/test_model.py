@@ -3,11 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from measure import sequence
 from measure.waves import MeasureError
 from model import access, equations, margins
 from model.__main__ import main
 from model.spice import SimulationError, check_log, printed, spice_number, subcircuits
+from stimulus import plans, sources
 
 BITCELL = """.subckt bitcell BL BLB WL VDDA VSS
 XMPL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.4u ng=1 m=1 as=0.0585p ad=0.1005p ps=0.78u pd=1.34u
@@ -114,7 +114,7 @@ def clock_table(word_line_delay=0.3e-9, threshold=0.4, vdd=1.2):
 
 
 def test_clock_crossing_known_answer():
-    cycle = sequence.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
+    cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
     start = access.clock_crossing(clock_table(), 1.2, cycle, "v(xdut.xcolumn0.bl)")
     # CLK is at half supply 25 ps after 1 ns; the word line passes 0.4 V a third of the way up its 100 ps ramp
     assert start.clock == pytest.approx(0.3e-9 + 100e-12 / 3 - 25e-12, abs=2e-12)
@@ -124,7 +124,7 @@ def test_clock_crossing_known_answer():
 
 
 def test_clock_crossing_refuses_a_word_line_that_stays_low():
-    cycle = sequence.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
+    cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
     table = clock_table()
     table["v(xdut.wl0)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
@@ -132,10 +132,10 @@ def test_clock_crossing_refuses_a_word_line_that_stays_low():
 
 
 def test_model_read_moves_every_bit():
-    plan = sequence.model_read()
+    plan = plans.model_read()
     words = [cycle.expect for cycle in plan.cycles]
-    assert words == [sequence.pattern(0), sequence.pattern(15), sequence.pattern(0)]
-    latches = [line for line in sequence.model_stimulus(plan) if "xread_latch" in line]
+    assert words == [plans.pattern(0), plans.pattern(15), plans.pattern(0)]
+    latches = [line for line in sources.model_stimulus(plan) if "xread_latch" in line]
     assert latches[0].endswith("={vdd}") and latches[7].endswith("=0")
 
 
@@ -299,7 +299,7 @@ def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9,
 
 
 def test_deck_reads_known_answer():
-    plan = sequence.model_read()
+    plan = plans.model_read()
     reads = access.deck_reads(deck_table(plan), plan, 1.2, 0.6)
     assert len(reads) == 3
     for found in reads:
@@ -312,13 +312,13 @@ def test_deck_reads_known_answer():
 
 
 def test_deck_reads_catches_a_slow_zero():
-    plan = sequence.model_read()
+    plan = plans.model_read()
     reads = access.deck_reads(deck_table(plan, readout_delay=0.5e-9), plan, 1.2, 0.6)
     assert reads[0]["access"] == pytest.approx(0.3e-9 + 100e-12 / 3 + 0.3e-9 + 0.5e-9, abs=3e-12)
 
 
 def test_deck_reads_refuses_a_bitline_that_never_trips():
-    plan = sequence.model_read()
+    plan = plans.model_read()
     table = deck_table(plan)
     table["v(xdut.xcolumn2.bl)"] = np.full_like(table["time"], 1.2)
     with pytest.raises(MeasureError):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import pd_rules, sequence
+from measure import pd_rules
 from measure.waves import MeasureError
+from stimulus import plans
 
 VDD = 1.2
 STEP = 50e-12
@@ -17,7 +18,7 @@ def waves(plan, words, extra):
         clk[(time >= cycle.rise) & (time < cycle.fall)] = VDD
         word[time >= cycle.rise + 0.7e-9] = held
     found = {"time": time, "v(clk)": clk}
-    for bit in range(sequence.BITS):
+    for bit in range(plans.BITS):
         found[f"v(q{bit})"] = np.where(word >> bit & 1, VDD, 0.0)
     for name, make in extra.items():
         found[name] = make(time)
@@ -25,7 +26,7 @@ def waves(plan, words, extra):
 
 
 def stopped_table(pdc_after_fall, lose=False, q_asleep=True):
-    plan = sequence.stopped_high()
+    plan = plans.stopped_high()
     words = [cycle.expect for cycle in plan.cycles]
     if lose:
         words[-1] ^= 0x81
@@ -34,7 +35,7 @@ def stopped_table(pdc_after_fall, lose=False, q_asleep=True):
     if not q_asleep:
         return found
     asleep = (found["time"] > fall + pdc_after_fall + 0.2e-9) & (found["time"] < plan.release + 1e-9)
-    for bit in range(sequence.BITS):
+    for bit in range(plans.BITS):
         found[f"v(q{bit})"] = np.where(asleep, 0.0, found[f"v(q{bit})"])
     return found
 
@@ -52,7 +53,7 @@ def test_pd_taken_while_the_clock_is_high_is_negative():
 
 def test_lost_bits_and_q_left_high_are_counted():
     assert pd_rules.stopped_figures(stopped_table(0.3e-9, lose=True), VDD)["bits_lost"] == 2
-    plan = sequence.stopped_high()
+    plan = plans.stopped_high()
     high = bin(plan.cycles[0].expect).count("1")
     assert pd_rules.stopped_figures(stopped_table(0.3e-9, q_asleep=False), VDD)["q_high_asleep"] == high
 
@@ -65,7 +66,7 @@ def test_pd_never_taken_fails():
 
 
 def window_table(read_word, peak):
-    plan = sequence.pd_window()
+    plan = plans.pd_window()
     write = plan.cycles[0]
     words = [plan.contents[write.address], read_word, plan.cycles[2].expect]
     rise = write.rise
@@ -77,8 +78,8 @@ def window_table(read_word, peak):
 
 
 def test_window_states_and_peak():
-    plan = sequence.pd_window()
-    old = plan.contents[sequence.WINDOW_WORD]
+    plan = plans.pd_window()
+    old = plan.contents[plans.WINDOW_WORD]
     new = plan.cycles[0].data
     assert pd_rules.window_figures(window_table(new, 1.2), VDD) == {"word_state": pd_rules.NEW, "other_errors": 0, "wl_peak_mv": pytest.approx(1200)}
     assert pd_rules.window_figures(window_table(old, 0.55), VDD)["word_state"] == pd_rules.OLD
@@ -95,7 +96,7 @@ def test_window_states_in_both_orders():
 
 def test_a_missing_word_line_and_wrong_arguments_fail(monkeypatch, tmp_path):
     broken = window_table(0, 1.2)
-    del broken[f"v(xdut.wl{sequence.WINDOW_WORD})"]
+    del broken[f"v(xdut.wl{plans.WINDOW_WORD})"]
     with pytest.raises(KeyError):
         pd_rules.window_figures(broken, VDD)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

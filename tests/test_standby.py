@@ -1,7 +1,8 @@
 import pytest
 
-from measure import sequence, standby
+from measure import standby
 from measure.waves import MeasureError
+from stimulus import plans
 
 
 def point(vdd_na, vdda_na, pin_na=0.0, flip=None):
@@ -9,9 +10,9 @@ def point(vdd_na, vdda_na, pin_na=0.0, flip=None):
     for pin in standby.PINS:
         found[f"i(v.xharness.vsense_{pin})"] = 0.0
     found["i(v.xharness.vsense_d3)"] = -pin_na * 1e-9
-    for row in range(sequence.WORDS):
-        word = sequence.pattern(row)
-        for bit in range(sequence.BITS):
+    for row in range(plans.WORDS):
+        word = plans.pattern(row)
+        for bit in range(plans.BITS):
             high = bool(word >> bit & 1) != (flip == (bit, row))
             found[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = 1.32 if high else 0.0
             found[f"v(xdut.xcolumn{bit}.xcell{row}_qb)"] = 0.0 if high else 1.32

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import sequence, wake
+from measure import wake
 from measure.waves import MeasureError
+from stimulus import plans, sources
 
 VDD = 1.2
 STEP = 50e-12
@@ -22,7 +23,7 @@ def table(plan, corrupt=None):
                 held ^= 0x10
         word[time >= cycle.rise + 0.7e-9] = held
     found = {"time": time, "v(clk)": clk}
-    for bit in range(sequence.BITS):
+    for bit in range(plans.BITS):
         found[f"v(q{bit})"] = np.where(word >> bit & 1, VDD, 0.0)
     return found
 
@@ -31,63 +32,63 @@ def cells(plan, flipped=()):
     """Every cell's two nodes at the end of a good run, with the (row, bit) cells in flipped the wrong way."""
     found = {"v(vdda)": VDD}
     for row, word in enumerate(wake.final_contents(plan)):
-        for bit in range(sequence.BITS):
+        for bit in range(plans.BITS):
             value = (word >> bit & 1) ^ ((row, bit) in flipped)
-            found[f"v({sequence.cell_node(bit, row, 'q')})"] = VDD * value
-            found[f"v({sequence.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
+            found[f"v({sources.cell_node(bit, row, 'q')})"] = VDD * value
+            found[f"v({sources.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
     return found
 
 
 def test_a_good_release_just_after_a_rise():
-    plan = sequence.wake("late")
+    plan = plans.wake("late")
     found = wake.figures("late", table(plan), cells(plan), VDD)
     assert found == {"bits_lost": 0, "wake_cycles": 1}
 
 
 def test_a_good_first_write():
-    plan = sequence.wake("edge")
+    plan = plans.wake("edge")
     found = wake.figures("edge", table(plan), cells(plan), VDD)
     assert found == {"bits_lost": 0, "first_write_errors": 0}
 
 
 def test_the_first_write_is_kept_in_the_final_contents():
-    plan = sequence.wake("edge")
+    plan = plans.wake("edge")
     write = plan.cycles[0]
     assert wake.final_contents(plan)[write.address] == write.data
     assert wake.final_contents(plan)[write.address] != plan.contents[write.address]
 
 
 def test_the_write_while_asleep_is_not_in_the_final_contents():
-    plan = sequence.wake("late")
+    plan = plans.wake("late")
     assert wake.final_contents(plan) == plan.contents
 
 
 def test_flipped_cells_are_counted_and_a_missing_cell_fails():
-    plan = sequence.wake("late")
+    plan = plans.wake("late")
     assert wake.figures("late", table(plan), cells(plan, {(0, 0), (15, 7)}), VDD)["bits_lost"] == 2
     missing = cells(plan)
-    del missing[f"v({sequence.cell_node(3, 9, 'qb')})"]
+    del missing[f"v({sources.cell_node(3, 9, 'qb')})"]
     with pytest.raises(KeyError):
         wake.figures("late", table(plan), missing, VDD)
 
 
 def test_a_first_write_that_was_dropped_is_counted():
-    plan = sequence.wake("edge")
+    plan = plans.wake("edge")
     readback = next(index for index, cycle in enumerate(plan.cycles) if cycle.phase == "first" and not cycle.we)
     assert wake.figures("edge", table(plan, corrupt=readback), cells(plan), VDD)["first_write_errors"] == 1
 
 
 def test_a_slow_wake_counts_cycles():
-    plan = sequence.wake("late")
+    plan = plans.wake("late")
     first_read = next(index for index, cycle in enumerate(plan.cycles) if cycle.phase == "wake")
     assert wake.figures("late", table(plan, corrupt=first_read), cells(plan), VDD)["wake_cycles"] == 2
 
 
 def test_a_missing_clock_and_a_wrong_scenario_fail(monkeypatch, tmp_path):
-    broken = table(sequence.wake("late"))
+    broken = table(plans.wake("late"))
     broken["v(clk)"] = np.zeros_like(broken["time"])
     with pytest.raises(MeasureError):
-        wake.figures("late", broken, cells(sequence.wake("late")), VDD)
+        wake.figures("late", broken, cells(plans.wake("late")), VDD)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert wake.main(["early"]) == 1

@@ -2,31 +2,31 @@ import re
 
 import pytest
 
-from measure import sequence
+from stimulus import plans, sources
 
 
 def test_pattern_puts_the_address_low_and_its_complement_high():
-    assert sequence.pattern(5) == 0xA5
-    assert sequence.pattern(0) == 0xF0
-    assert sequence.pattern(15) == 0x0F
+    assert plans.pattern(5) == 0xA5
+    assert plans.pattern(0) == 0xF0
+    assert plans.pattern(15) == 0x0F
 
 
 def test_pair_order_reads_every_word_and_flips_every_bit_within_a_pair():
-    order = sequence.pair_order()
+    order = plans.pair_order()
     assert sorted(order) == list(range(16))
     for first, second in zip(order[::2], order[1::2]):
-        assert sequence.pattern(first) ^ sequence.pattern(second) == 0xFF
+        assert plans.pattern(first) ^ plans.pattern(second) == 0xFF
 
 
 def test_macro_first_read_after_wake_differs_in_every_bit_from_the_last_before_sleep():
-    plan = sequence.macro()
+    plan = plans.macro()
     before = [cycle for cycle in plan.cycles if cycle.rise < plan.release and cycle.access][-1]
     after = next(cycle for cycle in plan.cycles if cycle.rise > plan.release)
     assert before.expect ^ after.expect == 0xFF
 
 
 def test_macro_pd_rises_just_after_the_entry_write_and_sleeps_one_microsecond():
-    plan = sequence.macro()
+    plan = plans.macro()
     entry = next(cycle for cycle in plan.cycles if cycle.phase == "entry")
     assert entry.we and entry.ce
     assert plan.pd[0] == (pytest.approx(entry.rise + 0.5e-9), 1)
@@ -36,16 +36,16 @@ def test_macro_pd_rises_just_after_the_entry_write_and_sleeps_one_microsecond():
 
 
 def test_macro_holds_q_through_a_write_and_a_deselected_cycle():
-    plan = sequence.macro()
+    plan = plans.macro()
     hold = [cycle for cycle in plan.cycles if cycle.phase == "hold"]
     assert [(cycle.ce, cycle.we) for cycle in hold] == [(1, 0), (1, 1), (0, 1), (1, 0), (1, 0)]
     assert hold[0].expect == hold[1].expect == hold[2].expect
-    assert hold[3].expect == sequence.pattern(10)
-    assert hold[4].expect == hold[1].data != sequence.pattern(9)
+    assert hold[3].expect == plans.pattern(10)
+    assert hold[4].expect == hold[1].data != plans.pattern(9)
 
 
 def test_pd_cycles_write_nothing():
-    plan = sequence.macro()
+    plan = plans.macro()
     attempts = [cycle for cycle in plan.cycles if cycle.phase == "pd"]
     assert len(attempts) == 3 and all(cycle.ce and cycle.we for cycle in attempts)
     final = {cycle.address: cycle.expect for cycle in plan.cycles if cycle.phase == "final"}
@@ -53,50 +53,50 @@ def test_pd_cycles_write_nothing():
 
 
 def test_inputs_switch_at_the_setup_and_hold_edges():
-    plan = sequence.macro()
-    edges = sequence.edges(plan)["a0"]
+    plan = plans.macro()
+    edges = sources.edges(plan)["a0"]
     cycle, following = plan.cycles[20], plan.cycles[21]
-    assert (cycle.rise - sequence.SETUP, cycle.address & 1) in edges
-    assert (cycle.rise + sequence.HOLD, 1 - (following.address & 1)) in edges
+    assert (cycle.rise - plans.SETUP, cycle.address & 1) in edges
+    assert (cycle.rise + plans.HOLD, 1 - (following.address & 1)) in edges
 
 
 def test_pwl_levels_and_ramps():
-    line = sequence.pwl("ce", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)])
+    line = sources.pwl("ce", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)])
     assert line == "vce_source ce_source 0 pwl(0 0 1000.0p 0 1050.0p {vdd} 3000.0p {vdd} 3050.0p 0)"
 
 
 def test_wake_edge_writes_in_the_first_permitted_cycle():
-    plan = sequence.wake("edge")
+    plan = plans.wake("edge")
     assert plan.cycles[0].rise - plan.release == pytest.approx(5e-9)
     assert plan.cycles[0].we and plan.cycles[1].expect == plan.cycles[0].data
 
 
 def test_wake_late_releases_while_clk_is_high():
-    plan = sequence.wake("late")
+    plan = plans.wake("late")
     first = plan.cycles[0]
     assert first.rise < plan.release < first.fall
 
 
 def test_stimulus_sets_every_cell():
-    text = sequence.decks()["standby"]
+    text = sources.decks()["standby"]
     assert len(re.findall(r"^\.ic", text, re.M)) == 256
     assert len(re.findall(r"xcell\d+_q\)", " ".join(re.findall(r"^\.save.*", text, re.M)))) == 128
     with pytest.raises(ValueError):
-        sequence.wake("never")
+        plans.wake("never")
 
 
 def test_pwl_keeps_edges_apart_late_in_a_long_run():
-    line = sequence.pwl("clk", [(0.0, 0), (1.7655e-6, 1), (1.7755e-6, 0)])
+    line = sources.pwl("clk", [(0.0, 0), (1.7655e-6, 1), (1.7755e-6, 0)])
     assert "1765500.0p 0 1765550.0p {vdd} 1775500.0p {vdd} 1775550.0p 0" in line
 
 
 def test_pwl_rejects_overlapping_edges():
     with pytest.raises(ValueError):
-        sequence.pwl("clk", [(0.0, 0), (1e-9, 1), (1.02e-9, 0)])
+        sources.pwl("clk", [(0.0, 0), (1e-9, 1), (1.02e-9, 0)])
 
 
 def test_column_flips_every_cell_it_writes_and_q_in_every_read():
-    plan = sequence.column()
+    plan = plans.column()
     cells = list(plan.contents)
     reads = []
     for cycle in plan.cycles:
@@ -111,8 +111,8 @@ def test_column_flips_every_cell_it_writes_and_q_in_every_read():
 
 
 def test_column_word_line_opens_after_precharge_is_off_and_closes_before_it_is_on():
-    plan = sequence.column()
-    found = sequence.column_edges(plan)
+    plan = plans.column()
+    found = sources.column_edges(plan)
     cycle = plan.cycles[20]
     assert (cycle.rise, 1) in found["pchb"]
     assert (cycle.fall + 0.7e-9, 0) in found["pchb"]
@@ -122,9 +122,9 @@ def test_column_word_line_opens_after_precharge_is_off_and_closes_before_it_is_o
 
 
 def test_column_read_latch_starts_at_the_complement_of_the_first_read():
-    plan = sequence.column()
+    plan = plans.column()
     first = next(cycle for cycle in plan.cycles if not cycle.we)
-    text = sequence.decks()["column"]
+    text = sources.decks()["column"]
     assert first.expect == 0 and ".ic v(xcolumn.xread.latch)={vdd}" in text
     assert len(re.findall(r"^\.ic v\(xcolumn\.xcell\d+\.q\)", text, re.M)) == 16
     assert ".ic v(xcolumn.xcell0.q)={vdd_array}" in text and ".ic v(xcolumn.xcell1.q)=0" in text

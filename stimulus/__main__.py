@@ -1,0 +1,5 @@
+import sys
+
+from .sources import main
+
+sys.exit(main())

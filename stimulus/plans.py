@@ -1,0 +1,257 @@
+"""Cycle sequences of the whole-macro benches, with the Q that the port rules expect after each."""
+
+import dataclasses
+
+WORDS = 16
+BITS = 8
+PERIOD = 20e-9
+HIGH = 10e-9
+SETUP = 0.5e-9
+HOLD = 0.3e-9
+RAMP = 50e-12
+FIRST_RISE = 20e-9
+PD_AFTER_RISE = 0.5e-9
+RELEASE_BEFORE_RISE = 5e-9
+# column bench sources, which lead its pins by about 0.1 ns of driver delay. The macro at tt has PCHB
+# high 0.07 ns after the CLK rise, the word line at half supply 0.24 ns after the rise and 0.30 ns
+# after the fall, and PCHB low 0.77 ns after the fall
+WORD_LINE_AFTER = 0.2e-9
+PRECHARGE_AFTER = 0.7e-9
+ASLEEP = 1e-6
+STOPPED_HIGH = 40e-9
+SHORT_SLEEP = 100e-9
+WINDOW_WORD = 5
+INPUTS = ["ce", "we", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
+
+
+def pattern(address):
+    """The self-test word: the address in the low nibble, its complement in the high one."""
+    return (~address & 0xF) << 4 | address
+
+
+def complement(word):
+    return ~word & 0xFF
+
+
+@dataclasses.dataclass
+class Cycle:
+    rise: float
+    ce: int = 0
+    we: int = 0
+    address: int = 0
+    data: int = 0
+    phase: str = ""
+    expect: int = None      # Q from this CLK fall to the next rise; None is not checked
+    access: bool = False    # a read whose access time counts
+    high: float = HIGH      # CLK high time; longer where the clock stops high
+
+    @property
+    def fall(self):
+        return self.rise + self.high
+
+
+@dataclasses.dataclass
+class Sequence:
+    name: str
+    cycles: list
+    contents: list          # the array at the start
+    pd: list                # (time, level) edges of the PD pin
+    stop: float
+    glitches: bool = True   # inputs take the complement of the next value between hold and setup
+    release: float = None
+
+    def inputs(self, cycle):
+        levels = {"ce": cycle.ce, "we": cycle.we}
+        levels |= {f"a{bit}": cycle.address >> bit & 1 for bit in range(4)}
+        levels |= {f"d{bit}": cycle.data >> bit & 1 for bit in range(BITS)}
+        return levels
+
+
+class Memory:
+    """The array as the port rules say it behaves. PD acts and releases only while CLK is low."""
+
+    def __init__(self, contents):
+        self.words = list(contents)
+        self.q = None
+
+    def clock(self, cycle, asleep):
+        if asleep or not cycle.ce:
+            return self.q
+        if cycle.we:
+            self.words[cycle.address] = cycle.data
+        else:
+            self.q = self.words[cycle.address]
+        return self.q
+
+
+def _read(rise, address, memory, phase, access=True):
+    cycle = Cycle(rise, ce=1, we=0, address=address, data=complement(memory.words[address]), phase=phase, access=access)
+    cycle.expect = memory.clock(cycle, False)
+    return cycle
+
+
+def _write(rise, address, data, memory, phase, check=True):
+    cycle = Cycle(rise, ce=1, we=1, address=address, data=data, phase=phase)
+    held = memory.clock(cycle, False)
+    cycle.expect = held if check else None
+    return cycle
+
+
+def pair_order():
+    """Each read after the first of a pair returns the complement of the one before it."""
+    return [address for low in range(WORDS // 2) for address in (low, WORDS - 1 - low)]
+
+
+def macro():
+    start = [complement(pattern(address)) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    for address in range(WORDS):
+        cycles.append(_write(rise(), address, pattern(address), memory, "pattern", check=False))
+    for address in pair_order():
+        cycles.append(_read(rise(), address, memory, "read"))
+
+    # Q holds through a write and a deselected cycle, and CE low writes nothing
+    cycles.append(_read(rise(), 5, memory, "hold"))
+    cycles.append(_write(rise(), 9, 0x3C, memory, "hold"))
+    deselected = Cycle(rise(), ce=0, we=1, address=10, data=0x00, phase="hold")
+    deselected.expect = memory.clock(deselected, False)
+    cycles.append(deselected)
+    cycles.append(_read(rise(), 10, memory, "hold"))
+    cycles.append(_read(rise(), 9, memory, "hold"))
+
+    # the write whose CLK rise launches PD must complete
+    last = memory.q
+    entry = _write(rise(), 6, complement(last), memory, "entry", check=False)
+    cycles.append(entry)
+    entered = entry.rise + PD_AFTER_RISE
+
+    # CE and WE high while PD is high must write nothing
+    for address in range(3):
+        cycles.append(Cycle(rise(), ce=1, we=1, address=address, data=complement(memory.words[address]), phase="pd"))
+
+    release = entered + ASLEEP
+    first = release + RELEASE_BEFORE_RISE
+    wake_word = entry.address
+
+    def after():
+        return first + (len(cycles) - wake_start) * PERIOD
+
+    wake_start = len(cycles)
+    for _ in range(3):
+        cycles.append(_read(after(), wake_word, memory, "wake"))
+    for address in pair_order():
+        cycles.append(_read(after(), address, memory, "final"))
+    pd = [(entered, 1), (release, 0)]
+    return Sequence("macro", cycles, start, pd, cycles[-1].rise + PERIOD, release=release)
+
+
+def power():
+    """Writes of a word's complement alternate with reads of the complementary address."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+    for step in range(11):
+        rise = FIRST_RISE + step * PERIOD
+        address = step // 2
+        if step % 2 == 0:
+            cycles.append(_write(rise, address, complement(memory.words[address]), memory, "power", check=False))
+        else:
+            cycles.append(_read(rise, WORDS - 1 - address, memory, "power"))
+    return Sequence("power", cycles, start, [], cycles[-1].rise + PERIOD, glitches=False)
+
+
+def wake(scenario):
+    """From the fully collapsed power-down state: 'edge' releases PD at the port rule's limit, writes and reads
+    back, 'late' releases PD just after a CLK rise and reads. The bench then checks every cell's nodes."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    if scenario == "edge":
+        release = FIRST_RISE - RELEASE_BEFORE_RISE
+        cycles.append(_write(rise(), 3, complement(memory.words[3]), memory, "first", check=False))
+        cycles.append(_read(rise(), 3, memory, "first"))
+    elif scenario == "late":
+        release = FIRST_RISE + PD_AFTER_RISE
+        ignored = Cycle(rise(), ce=1, we=1, address=12, data=0x00, phase="asleep")
+        memory.clock(ignored, True)
+        cycles.append(ignored)
+        for _ in range(2):
+            cycles.append(_read(rise(), 12, memory, "wake"))
+    else:
+        raise ValueError(f"no wake scenario {scenario!r}")
+    return Sequence(f"wake_{scenario}", cycles, start, [(0.0, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+
+
+def column():
+    """The column alone: a checkerboard written over its complement and read, then the complement written
+    and read in the opposite order, so that every write flips its cell and every read flips Q."""
+    start = [1 - (row & 1) for row in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    for row in range(WORDS):
+        cycles.append(_write(rise(), row, row & 1, memory, "write", check=False))
+    for row in range(WORDS):
+        cycles.append(_read(rise(), row, memory, "read"))
+    for row in range(WORDS):
+        cycles.append(_write(rise(), row, 1 - (row & 1), memory, "write"))
+    for row in reversed(range(WORDS)):
+        cycles.append(_read(rise(), row, memory, "read"))
+    return Sequence("column", cycles, start, [], cycles[-1].rise + PERIOD, glitches=False)
+
+
+def stopped_high():
+    """A read whose clock stops high, PD raised while it is high, then every word read after a short sleep."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    stopped = _read(FIRST_RISE, 3, memory, "stopped")
+    stopped.high = STOPPED_HIGH
+    entered = stopped.rise + PD_AFTER_RISE
+    release = stopped.fall + SHORT_SLEEP
+    first = release + RELEASE_BEFORE_RISE
+    cycles = [stopped]
+    for address in pair_order():
+        cycles.append(_read(first + (len(cycles) - 1) * PERIOD, address, memory, "final"))
+    return Sequence("stopped_high", cycles, start, [(entered, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+
+
+def pd_window():
+    """A write of every bit's complement whose CLK rise comes with a PD rise at the offset pd_offset, then a
+    read of that word and of its complementary address after a short sleep. PD's edges are left to the deck."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    write = _write(FIRST_RISE, WINDOW_WORD, complement(start[WINDOW_WORD]), memory, "window", check=False)
+    release = write.fall + SHORT_SLEEP
+    cycles = [write]
+    for address in (WINDOW_WORD, WORDS - 1 - WINDOW_WORD):
+        cycles.append(_read(release + RELEASE_BEFORE_RISE + (len(cycles) - 1) * PERIOD, address, memory, "window"))
+    return Sequence("pd_window", cycles, start, [], cycles[-1].rise + PERIOD, release=release)
+
+
+def input_window():
+    """Write the complement of one word and read it back, with the inputs held only inside a window about
+    each rise, then read the complementary address in full."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory = Memory(start)
+    write = _write(FIRST_RISE, WINDOW_WORD, complement(start[WINDOW_WORD]), memory, "window", check=False)
+    read = _read(write.rise + PERIOD, WINDOW_WORD, memory, "window")
+    other = _read(read.rise + PERIOD, WORDS - 1 - WINDOW_WORD, memory, "window")
+    return Sequence("input_window", [write, read, other], start, [], other.rise + PERIOD)
+
+
+def model_read(addresses=(0, WORDS - 1, 0), first_rise=5e-9):
+    """Reads of complementary words for the model bench, with every column's read latch set to the
+    complement of the first word read, so that every read moves every Q bit."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+    for address in addresses:
+        cycles.append(_read(first_rise + len(cycles) * PERIOD, address, memory, "read"))
+    return Sequence("model_read", cycles, start, [], cycles[-1].fall)

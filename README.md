@@ -115,7 +115,7 @@ CI prints that list.
 
 Every bench feeds the inputs through kit buffer cells on a bench supply of its own and loads each Q
 with 10 fF of the kit's wire load and one sg13g2_inv_1. VDD and VDDA have their own sources. The
-stimulus of the whole-macro benches is typed out by `measure/sequence.py` into `build/bench/`, and the
+stimulus of the whole-macro benches is typed out by the `stimulus` package into `build/bench/`, and the
 figures are read from each run by the `measure` and `model` packages, which have their own tests in
 `tests/`.
 
