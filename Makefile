@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
-LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header
+LEAVES := bitcell precharge write_driver read_buffer input_latch predecoder row_driver control header footer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 

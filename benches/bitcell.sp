@@ -7,8 +7,8 @@ VBL bl 0 {vdd}
 
 * butterfly halves, word line on and bitlines at the supply
 * xa gives QB against a forced Q, xb gives Q against a forced QB
-xa bl bl wl vcell 0 bitcell
-xb bl bl wl vcell 0 bitcell
+xa bl bl wl vcell 0 0 bitcell
+xb bl bl wl vcell 0 0 bitcell
 VSWEEP sweep 0 0
 EQ xa.q 0 sweep 0 {vdd_array}
 EQB xb.qb 0 sweep 0 {vdd_array}
@@ -16,7 +16,7 @@ EQB xb.qb 0 sweep 0 {vdd_array}
 * write sweep, BL falling from the supply with BLB held high
 VWRITE write 0 1
 EBL blw 0 write 0 {vdd}
-xw blw bl wl vcell 0 bitcell
+xw blw bl wl vcell 0 0 bitcell
 .nodeset v(xw.q)={vdd_array} v(xw.qb)=0
 
 .control

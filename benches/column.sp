@@ -9,7 +9,7 @@ vdda vdda 0 {vdd_array}
 vbench vbench 0 {vdd}
 
 xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb wen le d pdc q vddp vdd vdda 0 column
++ pchb wen le d pdc q vddp vdd vdda 0 0 column
 
 * word line drivers, about the row driver's output stage
 xdrive_wl0 wl0 wl0_source vbench 0 sg13g2_buf_1

@@ -12,6 +12,9 @@ tisram self-test co-simulation
 vclk_source clk_source 0 pulse(0 {vdd} {first_rise} 50p 50p {period / 2 - 50p} {period})
 vrst_n rst_n 0 pwl(0 {vdd} 200p {vdd} 250p 0 500p 0 550p {vdd})
 
+* plain power-down only
+vret_source ret_source 0 0
+
 * the self-test, built by Verilator
 asense [clk_source rst_n q7 q6 q5 q4 q3 q2 q1 q0]
 + [clk_digital rst_n_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital q0_digital] sense

@@ -1,8 +1,8 @@
 * bench drivers and Q loads on their own supply, vbench
 
 .subckt harness CLK_SOURCE CE_SOURCE WE_SOURCE A3_SOURCE A2_SOURCE A1_SOURCE A0_SOURCE
-+ D7_SOURCE D6_SOURCE D5_SOURCE D4_SOURCE D3_SOURCE D2_SOURCE D1_SOURCE D0_SOURCE PD_SOURCE
-+ CLK CE WE A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VBENCH VSS
++ D7_SOURCE D6_SOURCE D5_SOURCE D4_SOURCE D3_SOURCE D2_SOURCE D1_SOURCE D0_SOURCE PD_SOURCE RET_SOURCE
++ CLK CE WE A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD RET Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VBENCH VSS
 
 * input drivers; a zero-volt source in each pin senses the current into the macro
 xdrive_clk clk_drive CLK_SOURCE VBENCH VSS sg13g2_buf_1
@@ -21,6 +21,7 @@ xdrive_d2 d2_drive D2_SOURCE VBENCH VSS sg13g2_buf_1
 xdrive_d1 d1_drive D1_SOURCE VBENCH VSS sg13g2_buf_1
 xdrive_d0 d0_drive D0_SOURCE VBENCH VSS sg13g2_buf_1
 xdrive_pd pd_drive PD_SOURCE VBENCH VSS sg13g2_buf_1
+xdrive_ret ret_drive RET_SOURCE VBENCH VSS sg13g2_buf_1
 
 vsense_clk clk_drive CLK 0
 vsense_ce ce_drive CE 0
@@ -38,6 +39,7 @@ vsense_d2 d2_drive D2 0
 vsense_d1 d1_drive D1 0
 vsense_d0 d0_drive D0 0
 vsense_pd pd_drive PD 0
+vsense_ret ret_drive RET 0
 
 * Q loads: wire and one kit inverter
 xwire_q7 Q7 VSS cparasitic C=10f

@@ -6,7 +6,7 @@ tisram leakage of each leaf in power-down
 
 * bitcell, one of 128
 vcell_vdda cell_vdda 0 {vdd_array}
-xcell 0 0 0 cell_vdda 0 bitcell
+xcell 0 0 0 cell_vdda 0 0 bitcell
 .ic v(xcell.q)={vdd_array}
 .ic v(xcell.qb)=0
 

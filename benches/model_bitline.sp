@@ -9,7 +9,7 @@ vbench vbench 0 {vdd}
 vhigh high 0 {vdd}
 
 * precharge and write driver off, read latch open, every word line low
-xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high 0 high 0 0 q vddp vdd vdda 0 column
+xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high 0 high 0 0 q vddp vdd vdda 0 0 column
 
 * BL falls at a set rate from its level when the word line turns on, BLB stays there
 vbl xcolumn.bl 0 pwl(0 @HIGH@ @START@ @HIGH@ @END@ @FINAL@)

@@ -8,8 +8,8 @@ VWL wl 0 {vdd}
 VBL bl 0 {vdd}
 
 * xa gives QB against a forced Q, xb gives Q against a forced QB
-xa bl bl wl vcell 0 bitcell
-xb bl bl wl vcell 0 bitcell
+xa bl bl wl vcell 0 0 bitcell
+xb bl bl wl vcell 0 0 bitcell
 VSWEEP sweep 0 0
 EQ xa.q 0 sweep 0 {vdd_array}
 EQB xb.qb 0 sweep 0 {vdd_array}

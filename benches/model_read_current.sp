@@ -9,7 +9,7 @@ vblb blb 0 @HIGH@
 vcell vcell 0 {vdd_array}
 
 * the cell holds 0 on the BL side
-xcell bl blb wl vcell 0 bitcell
+xcell bl blb wl vcell 0 0 bitcell
 .nodeset v(xcell.q)=0 v(xcell.qb)={vdd_array}
 .csparam supply={vdd}
 

@@ -8,7 +8,7 @@ VWL wl 0 {vdd}
 VBL bl 0 {vdd}
 VWRITE write 0 1
 EBL blw 0 write 0 {vdd}
-xw blw bl wl vcell 0 bitcell
+xw blw bl wl vcell 0 0 bitcell
 .nodeset v(xw.q)={vdd_array} v(xw.qb)=0
 
 .control

@@ -1,4 +1,4 @@
-* CLK low and every input but PD at level; each deck gives its own PD source
+* CLK low and every input but PD and RET at level; each deck gives its own PD and RET sources
 vclk_source clk_source 0 0
 vce_source ce_source 0 {level * vdd}
 vwe_source we_source 0 {level * vdd}

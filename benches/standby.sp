@@ -7,8 +7,9 @@ tisram standby bench
 .include ../build/bench/collapsed.spice
 .endif
 
-* power-down from the start
+* plain power-down from the start, RET low
 vpd_source pd_source 0 {vdd}
+vret_source ret_source 0 0
 
 * The settled power-down state is the operating point with every cell held by .ic, which
 * converges where a .nodeset falls back to mid-supply cells. A short transient then lets the

@@ -5,6 +5,7 @@ tisram standby settling, 500 us from power-down entry
 
 * power-down entry at 10 ns
 vpd_source pd_source 0 pwl(0 0 10n 0 10.05n {vdd})
+vret_source ret_source 0 0
 
 * The macro starts awake with CLK low, enters power-down at 10 ns and is left for 500 us, so
 * VDDP and the bitlines decay on their own. The last point is read as in the standby bench.

@@ -3,10 +3,13 @@
 .include column.spice
 .include decoder.spice
 
-.subckt tisram CLK CE WE A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 PD VDD VDDA VSS
+.subckt tisram CLK CE WE A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 PD RET VDD VDDA VSS
 
 * always-on side
 xheader PD CLK VDDP PDC PDB VDD VSS header
+
+* the array's ground: footer on but in power-down with RET high, where the clamp holds VSSA
+xfooter RET PDC VSSA VDD VSS footer
 
 xcontrol CLK CE_L WE_L PDB CLKE WEN LE PCHB LATG LATGB VDDP VDD VSS control
 
@@ -31,20 +34,20 @@ xdecoder A0_L A0_LB A1_L A1_LB A2_L A2_LB A3_L A3_LB CLKE PDC
 
 * one column a bit
 xcolumn0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D0_L PDC Q0 VDDP VDD VDDA VSS column
++ PCHB WEN LE D0_L PDC Q0 VDDP VDD VDDA VSSA VSS column
 xcolumn1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D1_L PDC Q1 VDDP VDD VDDA VSS column
++ PCHB WEN LE D1_L PDC Q1 VDDP VDD VDDA VSSA VSS column
 xcolumn2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D2_L PDC Q2 VDDP VDD VDDA VSS column
++ PCHB WEN LE D2_L PDC Q2 VDDP VDD VDDA VSSA VSS column
 xcolumn3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D3_L PDC Q3 VDDP VDD VDDA VSS column
++ PCHB WEN LE D3_L PDC Q3 VDDP VDD VDDA VSSA VSS column
 xcolumn4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D4_L PDC Q4 VDDP VDD VDDA VSS column
++ PCHB WEN LE D4_L PDC Q4 VDDP VDD VDDA VSSA VSS column
 xcolumn5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D5_L PDC Q5 VDDP VDD VDDA VSS column
++ PCHB WEN LE D5_L PDC Q5 VDDP VDD VDDA VSSA VSS column
 xcolumn6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D6_L PDC Q6 VDDP VDD VDDA VSS column
++ PCHB WEN LE D6_L PDC Q6 VDDP VDD VDDA VSSA VSS column
 xcolumn7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WEN LE D7_L PDC Q7 VDDP VDD VDDA VSS column
++ PCHB WEN LE D7_L PDC Q7 VDDP VDD VDDA VSSA VSS column
 
 .ends tisram

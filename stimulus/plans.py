@@ -59,6 +59,7 @@ class Sequence:
     stop: float
     glitches: bool = True   # inputs take the complement of the next value between hold and setup
     release: float = None
+    ret: tuple = ()         # (time, level) edges of the RET pin, low from the start
 
     def inputs(self, cycle):
         levels = {"ce": cycle.ce, "we": cycle.we}

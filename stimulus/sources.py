@@ -46,7 +46,7 @@ def input_window_sources(plan):
     """One PWL source a pin. In the first two cycles each input holds its value only from the rise less
     input_setup to the rise plus input_hold, deck parameters, and its complement outside; the last cycle
     keeps the bench's own setup and hold."""
-    lines = [pwl(name, pin_edges) for name, pin_edges in edges(plan).items() if name in ("clk", "pd")]
+    lines = [pwl(name, pin_edges) for name, pin_edges in edges(plan).items() if name in ("clk", "pd", "ret")]
     last = plan.cycles[-1]
     for pin in INPUTS:
         levels = [plan.inputs(cycle)[pin] for cycle in plan.cycles]
@@ -66,9 +66,11 @@ def input_window_sources(plan):
 
 
 def edges(sequence):
-    """(time, level) edges of every input pin, CLK and PD included."""
-    found = {"clk": [(0.0, 0)], "pd": [(0.0, 0)] if not sequence.pd or sequence.pd[0][0] > 0 else []}
-    found["pd"] += sequence.pd
+    """(time, level) edges of every input pin, CLK, PD and RET included."""
+    found = {"clk": [(0.0, 0)]}
+    for pin, pin_edges in (("pd", sequence.pd), ("ret", sequence.ret)):
+        found[pin] = [(0.0, 0)] if not pin_edges or pin_edges[0][0] > 0 else []
+        found[pin] += pin_edges
     for cycle in sequence.cycles:
         found["clk"] += [(cycle.rise, 1), (cycle.fall, 0)]
     for pin in INPUTS:

@@ -26,8 +26,8 @@ N 400 -50 400 0 {lab=Q}
 N 400 -50 440 -50 {lab=Q}
 N 120 -130 120 -160 {lab=VDDA}
 N 360 -130 360 -160 {lab=VDDA}
-N 120 30 120 60 {lab=VSS}
-N 360 30 360 60 {lab=VSS}
+N 120 30 120 60 {lab=VSSA}
+N 360 30 360 60 {lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPL
 l=0.4u
 w=0.15u
@@ -110,8 +110,8 @@ C {lab_pin.sym} 120 -160 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 360 -160 0 0 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 120 -100 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 360 -100 0 0 {name=l4 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 120 60 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 60 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 60 0 0 {name=l5 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 360 60 0 0 {name=l6 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 120 0 0 {name=l9 sig_type=std_logic lab=BL}
@@ -130,4 +130,5 @@ C {iopin.sym} -140 -200 0 1 {name=p1 lab=BL}
 C {iopin.sym} -140 -170 0 1 {name=p2 lab=BLB}
 C {ipin.sym} -140 -140 0 0 {name=p3 lab=WL}
 C {iopin.sym} -140 -110 0 1 {name=p4 lab=VDDA}
-C {iopin.sym} -140 -80 0 1 {name=p5 lab=VSS}
+C {iopin.sym} -140 -80 0 1 {name=p6 lab=VSSA}
+C {iopin.sym} -140 -50 0 1 {name=p5 lab=VSS}
