@@ -12,19 +12,17 @@ tisram self-test co-simulation
 vclk_source clk_source 0 pulse(0 {vdd} {first_rise} 50p 50p {period / 2 - 50p} {period})
 vrst_n rst_n 0 pwl(0 {vdd} 200p {vdd} 250p 0 500p 0 550p {vdd})
 
-* plain power-down only
-vret_source ret_source 0 0
 
 * the self-test, built by Verilator
 asense [clk_source rst_n q7 q6 q5 q4 q3 q2 q1 q0]
 + [clk_digital rst_n_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital q0_digital] sense
 aselftest [clk_digital rst_n_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital q0_digital]
 + [ce_digital we_digital a3_digital a2_digital a1_digital a0_digital d7_digital d6_digital d5_digital d4_digital
-+ d3_digital d2_digital d1_digital d0_digital pd_digital done_digital pass_digital] selftest
++ d3_digital d2_digital d1_digital d0_digital pd_digital ret_digital done_digital pass_digital] selftest
 adrive [ce_digital we_digital a3_digital a2_digital a1_digital a0_digital d7_digital d6_digital d5_digital d4_digital
-+ d3_digital d2_digital d1_digital d0_digital pd_digital]
++ d3_digital d2_digital d1_digital d0_digital pd_digital ret_digital]
 + [ce_source we_source a3_source a2_source a1_source a0_source d7_source d6_source d5_source d4_source
-+ d3_source d2_source d1_source d0_source pd_source] drive
++ d3_source d2_source d1_source d0_source pd_source ret_source] drive
 aflags [done_digital pass_digital] [selftest_done selftest_pass] flag
 
 * bridge delays and edges set here, because XSPICE defaults them to 1 ns

@@ -2,7 +2,7 @@
 // way, most significant bit first in d_cosim's port lists
 module cosim_top (
     input  logic [9:0]  pins_in,
-    output logic [16:0] pins_out
+    output logic [17:0] pins_out
 );
 
     logic       clk;
@@ -13,11 +13,12 @@ module cosim_top (
     logic [3:0] a;
     logic [7:0] d;
     logic       pd;
+    logic       ret;
     logic       done;
     logic       pass;
 
     assign {clk, rst_n, q} = pins_in;
-    assign pins_out = {ce, we, a, d, pd, done, pass};
+    assign pins_out = {ce, we, a, d, pd, ret, done, pass};
 
     selftest selftest (
         .clk  (clk),
@@ -28,6 +29,7 @@ module cosim_top (
         .a    (a),
         .d    (d),
         .pd   (pd),
+        .ret  (ret),
         .done (done),
         .pass (pass)
     );

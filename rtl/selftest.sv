@@ -7,6 +7,7 @@ module selftest (
     output logic [3:0] a,
     output logic [7:0] d,
     output logic       pd,
+    output logic       ret,
     output logic       done,
     output logic       pass
 );
@@ -77,6 +78,7 @@ module selftest (
         end
     end
 
-    assign pd = 1'b0;
+    assign pd  = 1'b0;
+    assign ret = 1'b0;
 
 endmodule

@@ -9,26 +9,26 @@ module reset_tb;
     logic        clock_on = 1'b0;
     logic        rst_n;
     logic [7:0]  q;
-    logic        ce, we, pd, done, pass;
+    logic        ce, we, pd, ret, done, pass;
     logic [3:0]  a;
     logic [7:0]  d;
-    logic [16:0] unknown = '0;
+    logic [17:0] unknown = '0;
     int          checks = 0;
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
-    tisram_model macro (.clk, .ce, .we, .a, .d, .pd, .q);
-    selftest dut (.clk, .rst_n, .q, .ce, .we, .a, .d, .pd, .done, .pass);
+    tisram_model macro (.clk, .ce, .we, .a, .d, .pd, .ret, .q);
+    selftest dut (.clk, .rst_n, .q, .ce, .we, .a, .d, .pd, .ret, .done, .pass);
 
     task automatic check(input string when);
-        logic [16:0] outputs;
+        logic [17:0] outputs;
 
-        outputs = {ce, we, a, d, pd, done, pass};
+        outputs = {ce, we, a, d, pd, ret, done, pass};
         checks++;
-        for (int bit_index = 0; bit_index < 17; bit_index++) begin
+        for (int bit_index = 0; bit_index < 18; bit_index++) begin
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[bit_index]) begin
                 unknown[bit_index] = 1'b1;
-                $display("failure: output bit %0d of {ce, we, a, d, pd, done, pass} is %b %s, at %0.1f ns",
+                $display("failure: output bit %0d of {ce, we, a, d, pd, ret, done, pass} is %b %s, at %0.1f ns",
                          bit_index, outputs[bit_index], when, $realtime);
             end
         end

@@ -9,7 +9,7 @@ module selftest_tb;
     logic       rst_n = 1'b1;
     logic [7:0] q_macro;
     wire  [7:0] q;
-    logic       ce, we, pd, done, pass;
+    logic       ce, we, pd, ret, done, pass;
     logic [3:0] a;
     logic [7:0] d;
     logic [7:0] stuck_mask = '0;
@@ -19,12 +19,12 @@ module selftest_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    tisram_model macro (.clk, .ce, .we, .a, .d, .pd, .q(q_macro));
+    tisram_model macro (.clk, .ce, .we, .a, .d, .pd, .ret, .q(q_macro));
 
     // the stuck bit sits on the wire between the macro and the self-test
     assign q = (q_macro & ~stuck_mask) | (stuck_ones & stuck_mask);
 
-    selftest dut (.clk, .rst_n, .q, .ce, .we, .a, .d, .pd, .done, .pass);
+    selftest dut (.clk, .rst_n, .q, .ce, .we, .a, .d, .pd, .ret, .done, .pass);
 
     function automatic logic [7:0] pattern(input int word);
         return {~word[3:0], word[3:0]};

@@ -11,6 +11,7 @@ module tisram_model #(
     input  logic [3:0] a,
     input  logic [7:0] d,
     input  logic       pd,
+    input  logic       ret,
     output logic [7:0] q
 );
 
@@ -48,6 +49,14 @@ module tisram_model #(
         if (pd !== 1'b0 && $realtime > 0) begin
             violations++;
             $display("model: PD is %b at %0.3f ns", pd, $realtime);
+        end
+    end
+
+    // RET acts only in power-down, which the self-test never enters, so it must stay low
+    always @(ret) begin
+        if (ret !== 1'b0 && $realtime > 0) begin
+            violations++;
+            $display("model: RET is %b at %0.3f ns", ret, $realtime);
         end
     end
 
