@@ -10,7 +10,7 @@ xthresholds vtn vtp vdd 0 thresholds
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vtn) v(vtp)
-save v(xdut.pchb) v(xdut.le) v(xdut.wen)
+save v(xdut.pchb) v(xdut.le) v(xdut.wen) v(xdut.vssa)
 save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 run
@@ -35,7 +35,7 @@ let wlmax = 0.5 * (wlmax + v(xdut.wl15) + abs(wlmax - v(xdut.wl15)))
 
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.pchb) v(xdut.le) v(xdut.wen) wlmax v(vtn) v(vtp)
+wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.pchb) v(xdut.le) v(xdut.wen) wlmax v(vtn) v(vtp) v(xdut.vssa)
 * quit, or batch mode runs the .tran card a second time
 quit
 .endc

@@ -18,8 +18,9 @@ vd0_source d0_source 0 {level * vdd}
 .include dut.spice
 
 * saved as cards, because reset drops the saves of a control block
-.save i(vdd) i(vdda) v(vdda) v(xdut.vddp)
+.save i(vdd) i(vdda) v(vdda) v(xdut.vddp) v(xdut.vssa)
 .save i(v.xharness.vsense_clk) i(v.xharness.vsense_ce) i(v.xharness.vsense_we) i(v.xharness.vsense_pd)
+.save i(v.xharness.vsense_ret)
 .save i(v.xharness.vsense_a3) i(v.xharness.vsense_a2) i(v.xharness.vsense_a1) i(v.xharness.vsense_a0)
 .save i(v.xharness.vsense_d7) i(v.xharness.vsense_d6) i(v.xharness.vsense_d5) i(v.xharness.vsense_d4)
 .save i(v.xharness.vsense_d3) i(v.xharness.vsense_d2) i(v.xharness.vsense_d1) i(v.xharness.vsense_d0)

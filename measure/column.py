@@ -5,7 +5,6 @@ import sys
 
 import numpy as np
 
-
 from stimulus import plans
 
 from .margins import read_columns

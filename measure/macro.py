@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from stimulus import plans
 
 from . import readout
@@ -10,6 +12,7 @@ from .race import race_margins
 from .waves import MeasureError, post, read_table, run_folder
 
 BEFORE_PD = ("read", "hold")
+READ_SETTLING = 0.5e-9
 
 
 def read_cycles(plan, table, vdd):
@@ -46,6 +49,18 @@ def access_figures(results, phases):
     return max(measured), len(measured), len(reads)
 
 
+def highest_in_reads(time, values, results):
+    """The highest value from the CLK rise of any read to its word line's fall, which ends within the
+    read settling time after CLK falls."""
+    reads = np.zeros(time.size, dtype=bool)
+    for result in results:
+        if result["cycle"].ce and not result["cycle"].we:
+            reads |= (time >= result["rise"]) & (time <= result["fall"] + READ_SETTLING)
+    if not reads.any():
+        raise MeasureError("no point of the run lies in a read")
+    return float(values[reads].max())
+
+
 def wake_cycles(results, plan):
     after = [result for result in results if result["rise"] > plan.release]
     reads = [(result["cycle"].address if result["cycle"].ce and not result["cycle"].we else None,
@@ -77,6 +92,7 @@ def figures(table, vdd, plan=None):
         "pch_off_margin_ps": off * 1e12,
         "pch_on_margin_ps": on * 1e12,
         "pd_wl_peak_mv": float(table["wlmax"][asleep].max()) * 1e3,
+        "vssa_read_mv": highest_in_reads(time, table["v(xdut.vssa)"], results) * 1e3,
         "vtn_mv": vtn * 1e3,
         "pchb_level_mv": pchb_level * 1e3,
     }

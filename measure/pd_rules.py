@@ -9,12 +9,13 @@ from stimulus import plans
 
 from . import readout
 from .macro import read_cycles, wrong
-from .waves import MeasureError, crossings, post, read_table, run_folder
+from .standby import cells_lost
+from .waves import MeasureError, crossings, post, read_printed, read_table, run_folder
 
 OLD, NEW, MIXED = 0, 1, 2
 
 
-def stopped_figures(table, vdd):
+def stopped_figures(table, cells, vdd):
     plan = plans.stopped_high()
     results = read_cycles(plan, table, vdd)
     stopped = results[0]
@@ -28,7 +29,8 @@ def stopped_figures(table, vdd):
         "stopped_errors": readout.wrong_bits(stopped["at_fall"], stopped["cycle"].expect),
         "pd_taken_after_fall_ps": (taken[0] - stopped["fall"]) * 1e12,
         "q_high_asleep": bin(readout.word_at(time, pins, middle, vdd)).count("1"),
-        "bits_lost": wrong(results, ("final",), both=False),
+        "final_errors": wrong(results, ("final",), both=False),
+        "bits_lost": cells_lost(cells, plan.contents, cells["v(vdda)"]),
     }
 
 
@@ -57,7 +59,8 @@ def main(arguments):
     def compute():
         vdd = float(os.environ["SIGNOFF_VDD"])
         if arguments == ["stopped"]:
-            return stopped_figures(read_table(run_folder() / "stopped_high.dat"), vdd)
+            folder = run_folder()
+            return stopped_figures(read_table(folder / "stopped_high.dat"), read_printed(folder / "cells.txt"), vdd)
         if arguments == ["window"]:
             return window_figures(read_table(run_folder() / "pd_window.dat"), vdd)
         raise MeasureError(f"give stopped or window, not {arguments}")

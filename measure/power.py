@@ -3,7 +3,6 @@
 import os
 import sys
 
-
 from stimulus import plans
 
 from .macro import read_cycles, wrong

@@ -2,12 +2,11 @@
 
 import sys
 
-
 from stimulus import plans, sources
 
 from .waves import MeasureError, post, read_last_point, read_log, refuse_fallback, run_folder
 
-PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd"]
+PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd", "ret"]
 
 
 def current_na(point):

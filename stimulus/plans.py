@@ -20,6 +20,10 @@ PRECHARGE_AFTER = 0.7e-9
 ASLEEP = 1e-6
 STOPPED_HIGH = 40e-9
 SHORT_SLEEP = 100e-9
+PD_AFTER_FALL = 0.2e-9
+RET_IN_PHASE = 2e-9
+RET_BEFORE_RELEASE = 1e-9
+MODES_SLEEP = 60e-9
 WINDOW_WORD = 5
 INPUTS = ["ce", "we", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
 
@@ -210,18 +214,72 @@ def column():
 
 
 def stopped_high():
-    """A read whose clock stops high, PD raised while it is high, then every word read after a short sleep."""
+    """A read whose clock stops high, PD raised while it is high, then a read of the complementary word after a
+    short sleep. The bench checks every cell's nodes at the end."""
     start = [pattern(address) for address in range(WORDS)]
     memory = Memory(start)
     stopped = _read(FIRST_RISE, 3, memory, "stopped")
     stopped.high = STOPPED_HIGH
     entered = stopped.rise + PD_AFTER_RISE
     release = stopped.fall + SHORT_SLEEP
-    first = release + RELEASE_BEFORE_RISE
-    cycles = [stopped]
-    for address in pair_order():
-        cycles.append(_read(first + (len(cycles) - 1) * PERIOD, address, memory, "final"))
-    return Sequence("stopped_high", cycles, start, [(entered, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release)
+    after = _read(release + RELEASE_BEFORE_RISE, WORDS - 1 - stopped.address, memory, "final")
+    return Sequence("stopped_high", [stopped, after], start, [(entered, 1), (release, 0)], after.rise + PERIOD, release=release)
+
+
+def retention_wake():
+    """From retention with VSSA at the clamp level and the periphery collapsed: PD released at the port rule's
+    limit with RET still high, a write in the first cycle, then three reads of that word. The bench checks every
+    cell's nodes at the end."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+    release = FIRST_RISE - RELEASE_BEFORE_RISE
+    cycles.append(_write(FIRST_RISE, 3, complement(memory.words[3]), memory, "first", check=False))
+    for _ in range(3):
+        cycles.append(_read(FIRST_RISE + len(cycles) * PERIOD, 3, memory, "wake"))
+    return Sequence("retention_wake", cycles, start, [(0.0, 1), (release, 0)], cycles[-1].rise + PERIOD, release=release,
+                    ret=((0.0, 1),))
+
+
+def modes():
+    """RET toggled while the macro writes and reads, then two entries into retention just after a read: one with
+    PD rising just after the read's CLK fall, released with RET high after RET has fallen and risen again while
+    asleep, and one with PD rising during the read, released just after RET falls. Q of a read before an entry
+    is checked at its CLK fall alone, because power-down then drives Q low."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles, pd, ret = Memory(start), [], [], []
+
+    def rise():
+        return cycles[-1].rise + PERIOD if cycles else FIRST_RISE
+
+    # RET rises in a low phase, falls during a write and rises again during a read
+    cycles.append(_write(rise(), 0, complement(memory.words[0]), memory, "operate", check=False))
+    ret.append((cycles[-1].fall + RET_IN_PHASE, 1))
+    cycles.append(_read(rise(), 0, memory, "operate"))
+    cycles.append(_write(rise(), WORDS - 1, complement(memory.words[WORDS - 1]), memory, "operate"))
+    ret.append((cycles[-1].rise + RET_IN_PHASE, 0))
+    cycles.append(_read(rise(), WORDS - 1, memory, "operate"))
+    ret.append((cycles[-1].rise + RET_IN_PHASE, 1))
+    cycles.append(_read(rise(), 0, memory, "entry"))
+
+    # first entry just after a read's CLK fall; RET falls and rises while asleep; release with RET high
+    entered = cycles[-1].fall + PD_AFTER_FALL
+    pd.append((entered, 1))
+    ret += [(entered + MODES_SLEEP / 3, 0), (entered + 2 * MODES_SLEEP / 3, 1)]
+    release = entered + MODES_SLEEP
+    pd.append((release, 0))
+    cycles.append(_read(release + RELEASE_BEFORE_RISE, 0, memory, "operate"))
+    cycles.append(_write(rise(), 7, complement(memory.words[7]), memory, "operate"))
+    cycles.append(_read(rise(), 7, memory, "entry"))
+
+    # second entry during a read; release just after RET falls
+    entered = cycles[-1].rise + PD_AFTER_RISE
+    pd.append((entered, 1))
+    release = cycles[-1].fall + MODES_SLEEP
+    ret.append((release - RET_BEFORE_RELEASE, 0))
+    pd.append((release, 0))
+    cycles.append(_read(release + RELEASE_BEFORE_RISE, WORDS - 1, memory, "operate"))
+    cycles.append(_read(rise(), 7, memory, "operate"))
+    return Sequence("modes", cycles, start, pd, cycles[-1].rise + PERIOD, ret=tuple(ret))
 
 
 def pd_window():

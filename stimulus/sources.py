@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .plans import (BITS, HOLD, INPUTS, PRECHARGE_AFTER, RAMP, SETUP, WORD_LINE_AFTER, WORDS, column, complement, input_window,
-                    macro, pattern, pd_window, power, stopped_high, wake)
+                    macro, modes, pattern, pd_window, power, retention_wake, stopped_high, wake)
 
 
 def column_edges(sequence):
@@ -111,23 +111,49 @@ def cell_node(bit, row, side):
     return f"xdut.xcolumn{bit}.xcell{row}_{side}"
 
 
-def initial_data(contents):
-    """.ic of every cell. ngspice holds these nodes through the operating point, which a
+def initial_data(contents, low="0"):
+    """.ic of every cell, its 0 node at low. ngspice holds these nodes through the operating point, which a
     .nodeset does not, and a failed .nodeset leaves the cells at mid-supply."""
     lines = []
     for row, word in enumerate(contents):
         for bit in range(BITS):
             value = word >> bit & 1
             # one node a line, because ngspice rejects a line that ends in a substituted parameter
-            lines.append(f".ic v({cell_node(bit, row, 'q')})={_array(value)}")
-            lines.append(f".ic v({cell_node(bit, row, 'qb')})={_array(1 - value)}")
+            lines.append(f".ic v({cell_node(bit, row, 'q')})={_array(value, low)}")
+            lines.append(f".ic v({cell_node(bit, row, 'qb')})={_array(1 - value, low)}")
     return lines
 
 
-def collapsed_start():
+def retention_start(contents):
+    """.ic of every cell and of VSSA at vssa_start, a deck parameter that the array's operating point sets."""
+    return [".ic v(xdut.vssa)={vssa_start}", *initial_data(contents, "{vssa_start}")]
+
+
+def retention_array():
+    """The array, the footer and the clamp in retention on supplies of their own, apart from the macro: 128 cells
+    with their word lines at VSS and their bitlines floating, and the footer's inputs high. Its operating point
+    gives the clamp level (replica_vssa), which the retention benches take as their start."""
+    lines = ["vreplica_vdda replica_vdda 0 {vdd_array}", "vreplica_vdd replica_vdd 0 {vdd}",
+             "xarray replica_vssa replica_vdda replica_vdd 0 retention_array",
+             "* ngspice takes every .save card, whatever branch of an .if it stands in", ".save v(replica_vssa) i(vreplica_vdda)",
+             ".subckt retention_array VSSA VDDA VDD VSS", "xfooter VDD VDD VSSA VDD VSS footer"]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            lines.append(f"xcell{row}_{bit} bl{bit} blb{bit} VSS VDDA VSSA VSS bitcell")
+    lines.append(".ends retention_array")
+    # the self-test pattern, each 0 node guessed at a typical clamp level
+    for row, word in enumerate(pattern(address) for address in range(WORDS)):
+        for bit in range(BITS):
+            value = word >> bit & 1
+            lines.append(f".nodeset v(xarray.xcell{row}_{bit}.q)={_array(value, '0.2')}")
+            lines.append(f".nodeset v(xarray.xcell{row}_{bit}.qb)={_array(1 - value, '0.2')}")
+    return lines
+
+
+def collapsed_start(retention=False):
     """.ic of the periphery after a long sleep, for a transient that skips the operating point (uic): VDDP
-    and every bitline at 0 V, and the always-on PD path in power-down with CLK low. Nodes left out start
-    at 0 V, as the whole periphery does."""
+    and every bitline at 0 V, and the always-on PD path in power-down with CLK low, the footer off in
+    retention and on otherwise. Nodes left out start at 0 V, as the whole periphery does."""
     # the supplies too, because a node left out starts at 0 V under uic, and the supplies' step at the
     # first time point would couple the floating bitlines up through the extracted wiring
     # PD's pin as well: the bench buffer's output would start low, and the PD latch, open with CLK low,
@@ -137,13 +163,19 @@ def collapsed_start():
     for bit in range(BITS):
         lines += [f".ic v(xdut.xcolumn{bit}.{side})=0" for side in ("bl", "blb")]
     always_on = {"xdut.xheader.clk_b": 1, "xdut.xheader.pd_n": 0, "xdut.xheader.pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
-                 "xdut.xheader.header_gate": 1}
+                 "xdut.xheader.header_gate": 1, "xdut.xfooter.footer_on": 0 if retention else 1}
     lines += [f".ic v({node})={_level(level)}" for node, level in always_on.items()]
 
     # VDDP is held at 0 V for the first nanosecond, because the devices' internal nodes start at 0 V under
     # uic and turn the header on for about 300 ps before they settle
     lines += ["vhold_vddp hold_vddp 0 pwl(0 1 1n 1 1.05n 0)", "shold_vddp xdut.vddp 0 hold_vddp 0 hold_switch",
               ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+
+    # in retention RET's pin starts high, for the reason given for PD, and VSSA is held at its start for
+    # the same nanosecond, because those internal nodes lift it by up to 250 mV in the first 100 ps
+    if retention:
+        lines += [".ic v(ret)={vdd}", "vhold_vssa_level hold_vssa_level 0 {vssa_start}",
+                  "shold_vssa xdut.vssa hold_vssa_level hold_vddp 0 hold_switch"]
     return lines
 
 
@@ -164,8 +196,8 @@ def cell_saves():
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
-def _array(bit):
-    return "{vdd_array}" if bit else "0"
+def _array(bit, low="0"):
+    return "{vdd_array}" if bit else low
 
 
 def stimulus(sequence):
@@ -178,12 +210,14 @@ def decks():
     """The include file of each bench: the stimulus of its sequence and the stop time."""
     found = {}
     plans = {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
-             "stopped_high": stopped_high(), "pd_window": pd_window()}
+             "stopped_high": stopped_high(), "pd_window": pd_window(), "retention_wake": retention_wake(), "modes": modes()}
     for name, plan in plans.items():
         lines = [f"* {name} stimulus, written by stimulus/sources.py", f".param tstop={_picoseconds(plan.stop)}", *stimulus(plan)]
         if name == "pd_window":
             lines = [line for line in lines if not line.startswith("vpd_source")] + [pd_window_source(plan)]
-        if name in ("wake", "first_write"):
+        if name == "retention_wake":
+            lines = [line for line in lines if not line.startswith(".ic")] + retention_start(plan.contents)
+        if name in ("wake", "first_write", "stopped_high", "retention_wake", "modes"):
             lines += cell_saves()
         if name == "power":
             lines.append(f".param power_from={_picoseconds(plan.cycles[1].rise)} power_to={_picoseconds(plan.stop)}")
@@ -194,6 +228,12 @@ def decks():
     found["standby"] = "\n".join(["* standby initial state, written by stimulus/sources.py",
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     found["collapsed"] = "\n".join(["* collapsed periphery, written by stimulus/sources.py", *collapsed_start()]) + "\n"
+    found["collapsed_retention"] = "\n".join(["* collapsed periphery in retention, written by stimulus/sources.py",
+                                               *collapsed_start(retention=True)]) + "\n"
+    found["retention"] = "\n".join(["* retention initial state, written by stimulus/sources.py",
+                                     *retention_start([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
+    found["retention_array"] = "\n".join(["* array, footer and clamp in retention, written by stimulus/sources.py",
+                                           *retention_array()]) + "\n"
     plan = input_window()
     found["input_window"] = "\n".join(["* input window stimulus, written by stimulus/sources.py", f".param tstop={_picoseconds(plan.stop)}",
                                         *input_window_sources(plan), *initial_data(plan.contents)]) + "\n"

@@ -3,7 +3,7 @@ import pytest
 
 from measure import pd_rules
 from measure.waves import MeasureError
-from stimulus import plans
+from stimulus import plans, sources
 
 VDD = 1.2
 STEP = 50e-12
@@ -40,29 +40,48 @@ def stopped_table(pdc_after_fall, lose=False, q_asleep=True):
     return found
 
 
+def stopped_cells(flipped=()):
+    """Every cell's two nodes at the end of the stopped-clock run, with the (row, bit) cells in flipped the wrong way."""
+    found = {"v(vdda)": VDD}
+    for row, word in enumerate(plans.stopped_high().contents):
+        for bit in range(plans.BITS):
+            value = (word >> bit & 1) ^ ((row, bit) in flipped)
+            found[f"v({sources.cell_node(bit, row, 'q')})"] = VDD * value
+            found[f"v({sources.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
+    return found
+
+
 def test_pd_taken_at_the_fall_with_every_word_kept():
-    found = pd_rules.stopped_figures(stopped_table(0.3e-9), VDD)
+    found = pd_rules.stopped_figures(stopped_table(0.3e-9), stopped_cells(), VDD)
     assert found["pd_taken_after_fall_ps"] == pytest.approx(300, abs=STEP * 1e12)
-    assert (found["stopped_errors"], found["q_high_asleep"], found["bits_lost"]) == (0, 0, 0)
+    assert (found["stopped_errors"], found["q_high_asleep"], found["final_errors"], found["bits_lost"]) == (0, 0, 0, 0)
 
 
 def test_pd_taken_while_the_clock_is_high_is_negative():
-    found = pd_rules.stopped_figures(stopped_table(-2e-9), VDD)
+    found = pd_rules.stopped_figures(stopped_table(-2e-9), stopped_cells(), VDD)
     assert found["pd_taken_after_fall_ps"] == pytest.approx(-2000, abs=STEP * 1e12)
 
 
 def test_lost_bits_and_q_left_high_are_counted():
-    assert pd_rules.stopped_figures(stopped_table(0.3e-9, lose=True), VDD)["bits_lost"] == 2
+    assert pd_rules.stopped_figures(stopped_table(0.3e-9, lose=True), stopped_cells(), VDD)["final_errors"] == 2
+    assert pd_rules.stopped_figures(stopped_table(0.3e-9), stopped_cells({(3, 0), (12, 7), (15, 4)}), VDD)["bits_lost"] == 3
     plan = plans.stopped_high()
     high = bin(plan.cycles[0].expect).count("1")
-    assert pd_rules.stopped_figures(stopped_table(0.3e-9, q_asleep=False), VDD)["q_high_asleep"] == high
+    assert pd_rules.stopped_figures(stopped_table(0.3e-9, q_asleep=False), stopped_cells(), VDD)["q_high_asleep"] == high
+
+
+def test_stopped_clock_without_the_cells_fails():
+    cells = stopped_cells()
+    del cells[f"v({sources.cell_node(2, 9, 'qb')})"]
+    with pytest.raises(KeyError):
+        pd_rules.stopped_figures(stopped_table(0.3e-9), cells, VDD)
 
 
 def test_pd_never_taken_fails():
     broken = stopped_table(0.3e-9)
     broken["v(xdut.pdc)"] = np.zeros_like(broken["time"])
     with pytest.raises(MeasureError):
-        pd_rules.stopped_figures(broken, VDD)
+        pd_rules.stopped_figures(broken, stopped_cells(), VDD)
 
 
 def window_table(read_word, peak):

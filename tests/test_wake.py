@@ -94,3 +94,37 @@ def test_a_missing_clock_and_a_wrong_scenario_fail(monkeypatch, tmp_path):
     assert wake.main(["early"]) == 1
     assert wake.main(["late"]) == 1
 
+
+
+def retention_run(vssa_start=0.23, decay=1e-9):
+    """VSSA falling from the clamp level with time constant decay after the release."""
+    plan = plans.retention_wake()
+    found = table(plan)
+    time = found["time"]
+    found["v(xdut.vssa)"] = np.where(time < plan.release, vssa_start, vssa_start * np.exp(-(time - plan.release) / decay))
+    return plan, found
+
+
+def test_a_good_wake_from_retention_counts_the_write_as_the_first_cycle():
+    plan, found = retention_run()
+    result = wake.figures("retention", found, {**cells(plan), "v(xdut.vssa)": 0.0}, VDD)
+    assert (result["wake_cycles"], result["bits_lost"]) == (2, 0)
+    assert result["vssa_at_first_rise_mv"] == pytest.approx(230 * np.exp(-5), rel=0.05)
+
+
+def test_a_slow_footer_shows_at_the_first_rise():
+    plan, found = retention_run(decay=10e-9)
+    result = wake.figures("retention", found, {**cells(plan), "v(xdut.vssa)": 0.0}, VDD)
+    assert result["vssa_at_first_rise_mv"] == pytest.approx(230 * np.exp(-0.5), rel=0.05)
+
+
+def test_a_wrong_first_read_after_retention_adds_a_cycle():
+    plan, found = retention_run()
+    found |= {name: value for name, value in table(plan, corrupt=1).items() if name.startswith("v(q")}
+    assert wake.figures("retention", found, {**cells(plan), "v(xdut.vssa)": 0.0}, VDD)["wake_cycles"] == 3
+
+
+def test_retention_cells_need_vssa():
+    plan, found = retention_run()
+    with pytest.raises(KeyError):
+        wake.figures("retention", found, cells(plan), VDD)
