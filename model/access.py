@@ -13,13 +13,16 @@ from measure.waves import MeasureError, crossings, first_between, last_between, 
 from stimulus import plans, sources
 
 from . import equations
-from .spice import ROOT, SimulationError, environment, fill, printed, simulate, without_includes
+from .spice import ROOT, SimulationError, environment, fill, port_capacitance, printed, simulate, without_includes
 
 # the C_BL ramp takes about as long as a read's bitline swing
 CHARGE_RAMP = 0.5e-9
-CLOCK_FIRST_RISE = 1e-9
-CLOCK_AFTER_RISE = 1e-9
-CLOCK_TMAX = "20p"
+# the access deck's inputs switch at their setup time before this rise
+ACCESS_RISE = 0.6e-9
+ACCESS_AFTER_RISE = 1e-9
+ACCESS_TMAX = "20p"
+LATCH_EDGE = 0.1e-9
+LATCH_AFTER_EDGE = 2e-9
 READOUT_AFTER_TRIP = 2e-9
 TERM_TMAX = "5p"
 # the macro bench's own step limit, so that the deck measures read access as that bench does
@@ -96,15 +99,19 @@ def readout_delay(corner, start, slope):
     return fall - crossing
 
 
-def macro_deck(corner, name, plan, vectors, stop, tmax):
-    """A whole-macro deck: the hand-written levels without their includes, whose cells the netlist holds."""
-    levels = corner.folder / "levels.spice"
-    levels.write_text(without_includes(ROOT / "spice/decoder.spice") + without_includes(ROOT / "spice/tisram.spice"))
+def level_file(corner):
+    """The hand-written levels without their includes, whose cells the netlist holds."""
+    path = corner.folder / "levels.spice"
+    path.write_text(without_includes(ROOT / "spice/decoder.spice") + without_includes(ROOT / "spice/tisram.spice"))
+    return path
+
+
+def transient(corner, template, name, lines, vectors, stop, tmax, **values):
+    """A transient deck with its stimulus file, whose vectors come back as a table."""
     stimulus = corner.folder / f"{name}_stimulus.spice"
-    stimulus.write_text("\n".join(sources.model_stimulus(plan)) + "\n")
+    stimulus.write_text("\n".join(lines) + "\n")
     table = f"{name}.dat"
-    deck = corner.deck("model_macro.sp", levels=levels, harness=ROOT / "benches/harness.spice", stimulus=stimulus,
-                       stop=_picoseconds(stop), tmax=tmax, vectors=" ".join(vectors), table=table)
+    deck = corner.deck(template, stimulus=stimulus, stop=_picoseconds(stop), tmax=tmax, vectors=" ".join(vectors), table=table, **values)
     simulate(deck, corner.folder, name)
     return read_table(corner.folder / table, vectors)
 
@@ -117,33 +124,42 @@ def bitline(bit):
     return f"v(xdut.xcolumn{bit}.bl)"
 
 
+def q_pin(bit):
+    return f"v(q{bit})"
+
+
 class Start:
     """The read at the word line's threshold crossing, where the clock term hands over to the bitline term:
     the periphery's supply VDDP, which sags under the access current, and the level of a BL about to
-    discharge. The trip point follows from the first."""
+    discharge. The trip point follows from the first. LE is timed at half of that VDDP."""
 
-    def __init__(self, clock, threshold, periphery, bitline, word_line):
+    def __init__(self, clock, threshold, periphery, bitline, word_line, enable):
         self.clock, self.threshold, self.periphery, self.bitline = clock, threshold, periphery, bitline
-        self.word_line = word_line
+        self.word_line, self.enable = word_line, enable
         self.trip = None
 
     @property
     def swing(self):
         return self.bitline - self.trip
 
+    @property
+    def enable_level(self):
+        return self.periphery / 2
 
-def clock_to_threshold(corner):
-    """CLK rise at half supply to the selected word line at the NMOS threshold, in the macro's first read,
-    with VDDP and the BL of a column reading 0 at that moment."""
-    plan = plans.model_read(addresses=(0,), first_rise=CLOCK_FIRST_RISE)
+
+def access(corner):
+    """The access deck: CLK rise at half supply to word line 0 at the NMOS threshold and to LE at half of
+    VDDP, with VDDP and the BL of a column reading 0 at the threshold crossing."""
+    plan = plans.model_read(addresses=(0,), first_rise=ACCESS_RISE)
     cycle = plan.cycles[0]
     zero = next(bit for bit in range(plans.BITS) if not cycle.expect >> bit & 1)
-    vectors = ["v(clk)", word_line(cycle.address), "v(vtn)", "v(xdut.vddp)", bitline(zero)]
-    table = macro_deck(corner, "clock", plan, vectors, cycle.rise + CLOCK_AFTER_RISE, CLOCK_TMAX)
-    return clock_crossing(table, corner.vdd, cycle, bitline(zero))
+    vectors = ["v(clk)", word_line(cycle.address), "v(xdut.le)", "v(vtn)", "v(xdut.vddp)", bitline(zero)]
+    table = transient(corner, "model_access.sp", "access", sources.model_access_stimulus(plan), vectors, cycle.rise + ACCESS_AFTER_RISE,
+                      ACCESS_TMAX, levels=level_file(corner), harness=ROOT / "benches/harness.spice")
+    return access_crossings(table, corner.vdd, cycle, bitline(zero))
 
 
-def clock_crossing(table, vdd, cycle, bitline_name):
+def access_crossings(table, vdd, cycle, bitline_name):
     time = table["time"]
     rise = first_between(crossings(time, table["v(clk)"], vdd / 2, "rise"), cycle.rise - 1e-9, cycle.rise + 1e-9)
     if rise is None:
@@ -152,54 +168,92 @@ def clock_crossing(table, vdd, cycle, bitline_name):
     on = first_between(crossings(time, table[word_line(cycle.address)], threshold, "rise"), rise, time[-1])
     if on is None:
         raise MeasureError(f"word line {cycle.address} never reaches the NMOS threshold ({threshold * 1e3:.0f} mV)")
+    periphery = value_at(time, table["v(xdut.vddp)"], on)
+    opened = first_between(crossings(time, table["v(xdut.le)"], periphery / 2, "rise"), rise, time[-1])
+    if opened is None:
+        raise MeasureError(f"LE never reaches half of VDDP ({periphery / 2 * 1e3:.0f} mV)")
     after = time > on
     word_line_wave = (np.concatenate(([0.0], time[after] - on)), np.concatenate(([threshold], table[word_line(cycle.address)][after])))
-    return Start(on - rise, threshold, value_at(time, table["v(xdut.vddp)"], on), value_at(time, table[bitline_name], on), word_line_wave)
+    return Start(on - rise, threshold, periphery, value_at(time, table[bitline_name], on), word_line_wave, opened - rise)
 
 
-def deck_reads(table, plan, vdd, trip_level):
-    """Per read of the deck: read access as the macro bench defines it, the bits read wrong at CLK fall, and
-    the crossings of the slowest bit whose BL discharged: CLK rise, word line at Vtn, BL at the trip point,
-    and that bit's last Q crossing."""
+def latch_delay(corner, start):
+    """The latch deck: LE at half of VDDP to Q at half supply in a column reading 1, with LE loaded as by
+    eight columns."""
+    rest = (plans.BITS - 1) * port_capacitance(Path(corner.netlist).read_text(), "column", "le")
+    deck = corner.deck("model_latch.sp", vddp=f"{start.periphery:.6f}", start=_picoseconds(LATCH_EDGE),
+                       end=_picoseconds(LATCH_EDGE + plans.RAMP), rest=f"{rest * 1e15:.4f}f", stop=_picoseconds(LATCH_EDGE + LATCH_AFTER_EDGE),
+                       tmax=TERM_TMAX, table="latch.dat")
+    simulate(deck, corner.folder, "latch")
+    table = read_table(corner.folder / "latch.dat", ["v(latch_enable)", "v(q)"])
+    return latch_crossing(table, corner.vdd, start.enable_level)
+
+
+def latch_crossing(table, vdd, enable_level):
     time = table["time"]
-    pins = [table[f"v(q{bit})"] for bit in range(plans.BITS)]
+    opened = first_between(crossings(time, table["v(latch_enable)"], enable_level, "rise"), time[0], time[-1])
+    if opened is None:
+        raise MeasureError(f"LE never reaches {enable_level * 1e3:.0f} mV")
+    if value_at(time, table["v(q)"], opened) > vdd / 2:
+        raise MeasureError("Q is high before LE opens its latch")
+    moved = first_between(crossings(time, table["v(q)"], vdd / 2, "rise"), opened, time[-1])
+    if moved is None:
+        raise MeasureError("Q never rises after LE")
+    return moved - opened
+
+
+def deck_reads(table, plan, vdd, trip_level, enable_level):
+    """Per read of the deck: read access as the macro bench defines it, the bits read wrong at CLK fall, the
+    crossings of the slowest bit whose BL discharged (CLK rise, word line at Vtn, BL at the trip point and
+    that bit's last Q crossing) with VDDP and that BL at Vtn, and those of the slowest 1 (CLK rise, LE at
+    enable_level, Q's rise)."""
+    time = table["time"]
+    pins = [table[q_pin(bit)] for bit in range(plans.BITS)]
     threshold = float(table["v(vtn)"][0])
     edges = readout.clock_edges(time, table["v(clk)"], plan.cycles, vdd)
     found = []
     for cycle, (rise, fall) in zip(plan.cycles, edges):
         word = readout.word_at(time, pins, fall, vdd)
-        access = readout.access_time(time, pins, rise, fall, vdd)
-        if access is None:
+        access_time = readout.access_time(time, pins, rise, fall, vdd)
+        if access_time is None:
             raise MeasureError(f"Q did not move in the read of word {cycle.address} at {cycle.rise * 1e9:.0f} ns")
         on = first_between(crossings(time, table[word_line(cycle.address)], threshold, "rise"), rise, fall)
         if on is None:
             raise MeasureError(f"word line {cycle.address} does not reach Vtn in the read at {cycle.rise * 1e9:.0f} ns")
-        slowest = None
+        opened = first_between(crossings(time, table["v(xdut.le)"], enable_level, "rise"), rise, fall)
+        if opened is None:
+            raise MeasureError(f"LE does not open in the read at {cycle.rise * 1e9:.0f} ns")
+        zero, one = None, None
         for bit in range(plans.BITS):
+            moved = last_between(np.concatenate([crossings(time, pins[bit], vdd / 2, edge) for edge in ("rise", "fall")]), rise, fall)
+            if moved is None:
+                raise MeasureError(f"Q{bit} never moved in the read of word {cycle.address}")
             if cycle.expect >> bit & 1:
+                one = moved if one is None else max(one, moved)
                 continue
             tripped = first_between(crossings(time, table[bitline(bit)], trip_level, "fall"), on, fall)
-            moved = last_between(np.concatenate([crossings(time, pins[bit], vdd / 2, edge) for edge in ("rise", "fall")]), rise, fall)
-            if tripped is None or moved is None:
-                raise MeasureError(f"bit {bit} of word {cycle.address}: BL never reached the trip point or Q never moved")
-            if slowest is None or moved > slowest[1]:
-                slowest = (tripped, moved)
-        if slowest is None:
-            raise MeasureError(f"word {cycle.address} holds no 0, so no bitline discharged")
-        tripped, moved = slowest
-        found.append({"address": cycle.address, "access": access, "wrong": readout.wrong_bits(word, cycle.expect),
-                      "clock": on - rise, "bitline": tripped - on, "readout": moved - tripped})
+            if tripped is None:
+                raise MeasureError(f"bit {bit} of word {cycle.address}: BL never reached the trip point")
+            if zero is None or moved > zero[1]:
+                zero = (tripped, moved, value_at(time, table[bitline(bit)], on))
+        if zero is None or one is None:
+            raise MeasureError(f"word {cycle.address} holds no {'0' if zero is None else '1'}, so one path goes unmeasured")
+        tripped, moved, start = zero
+        found.append({"address": cycle.address, "access": access_time, "wrong": readout.wrong_bits(word, cycle.expect),
+                      "clock": on - rise, "bitline": tripped - on, "readout": moved - tripped,
+                      "enable": opened - rise, "latch": one - opened,
+                      "periphery": value_at(time, table["v(xdut.vddp)"], on), "start": start})
     return found
 
 
-def read_deck(corner, trip_level):
+def read_deck(corner, trip_level, enable_level):
     plan = plans.model_read()
     addresses = sorted({cycle.address for cycle in plan.cycles})
-    vectors = ["v(clk)", "v(vtn)", *(f"v(q{bit})" for bit in range(plans.BITS)), *map(word_line, addresses),
-               *map(bitline, range(plans.BITS))]
+    vectors = ["v(clk)", "v(vtn)", "v(xdut.le)", "v(xdut.vddp)", *map(q_pin, range(plans.BITS)), *map(word_line, addresses), *map(bitline, range(plans.BITS))]
     # the deck stops just after the last CLK fall, where its last read is judged
-    table = macro_deck(corner, "read", plan, vectors, plan.stop + 0.2e-9, DECK_TMAX)
-    return deck_reads(table, plan, corner.vdd, trip_level)
+    table = transient(corner, "model_macro.sp", "read", sources.model_stimulus(plan), vectors, plan.stop + 0.2e-9, DECK_TMAX,
+                      levels=level_file(corner), harness=ROOT / "benches/harness.spice")
+    return deck_reads(table, plan, corner.vdd, trip_level, enable_level)
 
 
 def cell_following(start, sweep):
@@ -210,7 +264,7 @@ def cell_following(start, sweep):
 
 
 def terms(corner):
-    start = clock_to_threshold(corner)
+    start = access(corner)
     start.trip = trip(corner, start.periphery)
     if start.swing <= 0:
         raise SimulationError(f"BL starts at {start.bitline:.3f} V, below the trip point {start.trip:.3f} V")
@@ -220,18 +274,24 @@ def terms(corner):
     times, currents = cell_following(start, sweep)
     bitline_time = equations.following_time(capacitance * start.swing, times, currents)
     return {"clock": start.clock, "capacitance": capacitance, "start": start.bitline, "trip": start.trip, "current": current,
-            "readout": readout_time, "threshold": start.threshold, "periphery": start.periphery, "bitline": bitline_time}
+            "readout": readout_time, "threshold": start.threshold, "periphery": start.periphery, "bitline": bitline_time,
+            "enable": start.enable, "latch": latch_delay(corner, start)}
 
 
 def model_figures(found):
     step = equations.bitline_time(found["capacitance"], found["start"], found["trip"], found["current"])
-    access = equations.read_access(found["clock"], found["bitline"], found["readout"])
+    zero = equations.read_access(found["clock"], found["bitline"], found["readout"])
+    one = equations.read_one(found["enable"], found["latch"])
     return {
         "clock_ns": found["clock"] * 1e9,
         "bitline_ns": found["bitline"] * 1e9,
         "bitline_step_ns": step * 1e9,
         "readout_ns": found["readout"] * 1e9,
-        "model_access_ns": access * 1e9,
+        "zero_ns": zero * 1e9,
+        "enable_ns": found["enable"] * 1e9,
+        "latch_ns": found["latch"] * 1e9,
+        "one_ns": one * 1e9,
+        "model_access_ns": equations.slower(zero, one) * 1e9,
         "read_current_ua": found["current"] * 1e6,
         "bitline_ff": found["capacitance"] * 1e15,
         "trip_mv": found["trip"] * 1e3,
@@ -242,20 +302,25 @@ def model_figures(found):
 
 
 def agreement(model, reads):
-    """The model against the deck's worst read, and the crossings of the read whose bitline path is
-    slowest beside the model's terms. The worst read can be a 1, whose Q rises when the latch opens and
-    owes nothing to the bitline, so the slowest 0 is printed too."""
+    """The model against the deck's worst read, with the crossings of the read whose 0 is slowest and of
+    the read whose 1 is slowest beside the model's terms."""
     wrong = sum(read["wrong"] for read in reads)
     if wrong:
         raise MeasureError(f"the read deck read {wrong} bits wrong, so its read access means nothing")
     worst = max(reads, key=lambda read: read["access"])
-    path = max(reads, key=lambda read: read["clock"] + read["bitline"] + read["readout"])
+    zero = max(reads, key=lambda read: read["clock"] + read["bitline"] + read["readout"])
+    one = max(reads, key=lambda read: read["enable"] + read["latch"])
     figures = dict(model)
     figures |= {
-        "deck_clock_ns": path["clock"] * 1e9,
-        "deck_bitline_ns": path["bitline"] * 1e9,
-        "deck_readout_ns": path["readout"] * 1e9,
-        "deck_zero_ns": (path["clock"] + path["bitline"] + path["readout"]) * 1e9,
+        "deck_clock_ns": zero["clock"] * 1e9,
+        "deck_bitline_ns": zero["bitline"] * 1e9,
+        "deck_readout_ns": zero["readout"] * 1e9,
+        "deck_vddp_mv": zero["periphery"] * 1e3,
+        "deck_bitline_start_mv": zero["start"] * 1e3,
+        "deck_zero_ns": (zero["clock"] + zero["bitline"] + zero["readout"]) * 1e9,
+        "deck_enable_ns": one["enable"] * 1e9,
+        "deck_latch_ns": one["latch"] * 1e9,
+        "deck_one_ns": (one["enable"] + one["latch"]) * 1e9,
         "deck_access_ns": worst["access"] * 1e9,
         "deck_word": worst["address"],
         "error_pct": equations.error_pct(model["model_access_ns"], worst["access"] * 1e9),
@@ -270,4 +335,4 @@ def run(terms_only=False):
     model = model_figures(found)
     if terms_only:
         return model
-    return agreement(model, read_deck(corner, found["trip"]))
+    return agreement(model, read_deck(corner, found["trip"], found["periphery"] / 2))

@@ -46,6 +46,18 @@ def read_access(clock, bitline, readout):
     return clock + bitline + readout
 
 
+def read_one(enable, latch):
+    """CLK rise to LE, then LE to Q of a 1 whose sense output has settled, in seconds."""
+    return enable + latch
+
+
+def slower(zero, one):
+    """Read access as the slower of the read-0 and read-1 paths."""
+    if zero <= 0 or one <= 0:
+        raise ValueError(f"the paths {zero:.4g} s and {one:.4g} s must be positive")
+    return max(zero, one)
+
+
 def error_pct(model, deck):
     """Distance of the model from the deck, in percent of the deck's figure."""
     if deck <= 0:

@@ -108,6 +108,28 @@ def subcircuits(text):
     return found
 
 
+def port_capacitance(text, cell, port):
+    """Farads of the capacitors in a netlist's subcircuit that have one end on a port, as an extraction
+    writes them (Cw0 D LE 4.2e-16)."""
+    body = subcircuits(text).get(cell.lower())
+    if body is None:
+        raise SimulationError(f"the netlist holds no subcircuit {cell}")
+    total, found = 0.0, 0
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        if port.lower() in (words[1].lower(), words[2].lower()):
+            try:
+                total += spice_number(words[3])
+            except ValueError:
+                raise SimulationError(f"{cell}: capacitor {words[0]} has no value ({words[3]})") from None
+            found += 1
+    if not found:
+        raise SimulationError(f"{cell}: no capacitor on {port}")
+    return total
+
+
 def without_includes(path):
     """A hand-written level of the macro without its .include lines, whose cells the netlist supplies."""
     lines = Path(path).read_text().splitlines()

@@ -184,11 +184,30 @@ def read_latch_node(bit):
     return f"xdut.xcolumn{bit}.xread_latch"
 
 
+def model_latches(plan):
+    """Every column's read latch at the complement of the plan's first read, so that the read moves every Q bit."""
+    first = plan.cycles[0].expect
+    return [f".ic v({read_latch_node(bit)})={_level(1 - (first >> bit & 1))}" for bit in range(BITS)]
+
+
 def model_stimulus(plan):
     """The sources and initial data of a model deck, and the read latches at the complement of the first read."""
-    first = plan.cycles[0].expect
-    latches = [f".ic v({read_latch_node(bit)})={_level(1 - (first >> bit & 1))}" for bit in range(BITS)]
-    return stimulus(plan) + latches
+    return stimulus(plan) + model_latches(plan)
+
+
+def model_access_stimulus(plan):
+    """The sources of the model's access deck, which runs one read. Every input starts at the complement of
+    its level in that read and takes the level at the setup time before the CLK rise, as the whole-macro
+    benches drive inputs between two cycles, so that the latches and predecoders switch as late as the
+    port rules allow."""
+    if len(plan.cycles) != 1:
+        raise ValueError(f"the access deck runs one read, the plan holds {len(plan.cycles)} cycles")
+    cycle = plan.cycles[0]
+    if cycle.rise - SETUP <= 0:
+        raise ValueError(f"the CLK rise at {cycle.rise} s leaves no room for the inputs' setup")
+    found = {"clk": [(0.0, 0), (cycle.rise, 1)], "pd": [(0.0, 0)], "ret": [(0.0, 0)]}
+    found |= {pin: [(0.0, 1 - level), (cycle.rise - SETUP, level)] for pin, level in plan.inputs(cycle).items()}
+    return [pwl(name, pin_edges) for name, pin_edges in found.items()] + initial_data(plan.contents) + model_latches(plan)
 
 
 def cell_saves():

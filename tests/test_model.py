@@ -6,7 +6,7 @@ import pytest
 from measure.waves import MeasureError
 from model import access, equations, margins
 from model.__main__ import main
-from model.spice import SimulationError, check_log, printed, spice_number, subcircuits
+from model.spice import SimulationError, check_log, port_capacitance, printed, spice_number, subcircuits
 from stimulus import plans, sources
 
 BITCELL = """.subckt bitcell BL BLB WL VDDA VSS
@@ -76,6 +76,26 @@ def test_following_time_refuses_bad_waveforms():
         equations.following_time(1e-15, [0], [1e-6])
 
 
+def test_read_one_and_the_slower_path_in_either_order():
+    assert equations.read_one(0.35e-9, 0.55e-9) == pytest.approx(0.9e-9)
+    assert equations.slower(0.8e-9, 0.9e-9) == pytest.approx(0.9e-9)
+    assert equations.slower(0.9e-9, 0.8e-9) == pytest.approx(0.9e-9)
+    with pytest.raises(ValueError):
+        equations.slower(0.8e-9, 0.0)
+
+
+def test_model_figures_predict_the_slower_path_in_either_order():
+    found = {"capacitance": 20e-15, "start": 1.2, "trip": 0.6, "current": 40e-6, "threshold": 0.4, "periphery": 1.15,
+             "clock": 0.25e-9, "bitline": 0.35e-9, "readout": 0.2e-9, "enable": 0.3e-9, "latch": 0.4e-9}
+    figures = access.model_figures(found)
+    assert figures["zero_ns"] == pytest.approx(0.8)
+    assert figures["one_ns"] == pytest.approx(0.7)
+    assert figures["model_access_ns"] == pytest.approx(0.8)
+    assert figures["bitline_step_ns"] == pytest.approx(0.3)
+    figures = access.model_figures(found | {"latch": 0.6e-9})
+    assert figures["model_access_ns"] == pytest.approx(0.9)
+
+
 def test_error_pct_is_a_distance_in_both_directions():
     assert equations.error_pct(0.8, 1.0) == pytest.approx(20)
     assert equations.error_pct(1.2, 1.0) == pytest.approx(20)
@@ -84,20 +104,25 @@ def test_error_pct_is_a_distance_in_both_directions():
         equations.error_pct(1.0, 0.0)
 
 
-def read(address, access_time, wrong=0, bitline=0.3e-9):
-    return {"address": address, "access": access_time, "wrong": wrong, "clock": 0.2e-9, "bitline": bitline, "readout": 0.2e-9}
+def read(address, access_time, wrong=0, bitline=0.3e-9, latch=0.4e-9, periphery=1.1):
+    return {"address": address, "access": access_time, "wrong": wrong, "clock": 0.2e-9, "bitline": bitline, "readout": 0.2e-9,
+            "enable": 0.3e-9, "latch": latch, "periphery": periphery, "start": 1.2}
 
 
 def test_agreement_takes_the_slower_read_in_either_order():
     model = {"model_access_ns": 0.9}
-    for reads in ([read(0, 0.8e-9, bitline=0.4e-9), read(15, 1.0e-9)], [read(15, 1.0e-9), read(0, 0.8e-9, bitline=0.4e-9)]):
+    for reads in ([read(0, 0.8e-9, bitline=0.4e-9, periphery=1.05), read(15, 1.0e-9, latch=0.7e-9)],
+                  [read(15, 1.0e-9, latch=0.7e-9), read(0, 0.8e-9, bitline=0.4e-9, periphery=1.05)]):
         figures = access.agreement(model, reads)
         assert figures["deck_access_ns"] == pytest.approx(1.0)
         assert figures["deck_word"] == 15
         assert figures["error_pct"] == pytest.approx(10)
-        # the bitline path is slowest in the other read
+        # the 0 path is slowest in one read and the 1 path in the other
         assert figures["deck_bitline_ns"] == pytest.approx(0.4)
         assert figures["deck_zero_ns"] == pytest.approx(0.8)
+        assert figures["deck_vddp_mv"] == pytest.approx(1050)
+        assert figures["deck_latch_ns"] == pytest.approx(0.7)
+        assert figures["deck_one_ns"] == pytest.approx(1.0)
 
 
 def test_agreement_refuses_a_deck_that_read_wrong():
@@ -105,30 +130,111 @@ def test_agreement_refuses_a_deck_that_read_wrong():
         access.agreement({"model_access_ns": 0.9}, [read(0, 0.8e-9, wrong=1)])
 
 
-def clock_table(word_line_delay=0.3e-9, threshold=0.4, vdd=1.2):
+def access_table(word_line_delay=0.3e-9, enable_delay=0.4e-9, threshold=0.4, vdd=1.2, periphery=1.1):
     time = np.linspace(0, 3e-9, 3001)
     clk = np.clip((time - 1e-9) / 50e-12, 0, 1) * vdd
-    word_line = np.clip((time - 1e-9 - word_line_delay) / 100e-12, 0, 1) * vdd
-    return {"time": time, "v(clk)": clk, "v(xdut.wl0)": word_line, "v(vtn)": np.full_like(time, threshold),
-            "v(xdut.vddp)": np.full_like(time, 1.15), "v(xdut.xcolumn0.bl)": np.full_like(time, 1.22)}
+    word_line = np.clip((time - 1e-9 - word_line_delay) / 100e-12, 0, 1) * periphery
+    enable = np.clip((time - 1e-9 - enable_delay) / 200e-12, 0, 1) * periphery
+    return {"time": time, "v(clk)": clk, "v(xdut.wl0)": word_line, "v(xdut.le)": enable, "v(vtn)": np.full_like(time, threshold),
+            "v(xdut.vddp)": np.full_like(time, periphery), "v(xdut.xcolumn0.bl)": np.full_like(time, 1.22)}
 
 
-def test_clock_crossing_known_answer():
+def test_access_crossings_known_answer():
     cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
-    start = access.clock_crossing(clock_table(), 1.2, cycle, "v(xdut.xcolumn0.bl)")
-    # CLK is at half supply 25 ps after 1 ns; the word line passes 0.4 V a third of the way up its 100 ps ramp
-    assert start.clock == pytest.approx(0.3e-9 + 100e-12 / 3 - 25e-12, abs=2e-12)
-    assert start.periphery == pytest.approx(1.15)
+    start = access.access_crossings(access_table(), 1.2, cycle, "v(xdut.xcolumn0.bl)")
+    # CLK is at half supply 25 ps after 1 ns; the word line passes 0.4 V of its 1.1 V at 4/11 of its 100 ps ramp
+    assert start.clock == pytest.approx(0.3e-9 + 100e-12 * 4 / 11 - 25e-12, abs=2e-12)
+    # LE is timed at half of VDDP, halfway up its own ramp, not at half of VDD
+    assert start.enable == pytest.approx(0.4e-9 + 100e-12 - 25e-12, abs=2e-12)
+    assert start.enable_level == pytest.approx(0.55)
+    assert start.periphery == pytest.approx(1.1)
     assert start.bitline == pytest.approx(1.22)
     assert start.word_line[0][0] == 0 and start.word_line[1][0] == pytest.approx(0.4)
 
 
-def test_clock_crossing_refuses_a_word_line_that_stays_low():
+def test_access_crossings_refuses_a_word_line_that_stays_low():
     cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
-    table = clock_table()
+    table = access_table()
     table["v(xdut.wl0)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
-        access.clock_crossing(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+
+
+def test_access_crossings_refuses_a_latch_that_never_opens():
+    cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
+    table = access_table()
+    table["v(xdut.le)"] = np.full_like(table["time"], 0.5)
+    with pytest.raises(MeasureError):
+        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+
+
+def latch_table(latch_delay=0.5e-9, start_high=False, vdd=1.2, periphery=1.1):
+    time = np.linspace(0, 2e-9, 2001)
+    enable = np.clip((time - 0.2e-9) / 200e-12, 0, 1) * periphery
+    q = np.clip((time - 0.3e-9 - latch_delay + 50e-12) / 100e-12, 0, 1) * vdd
+    if start_high:
+        q = np.maximum(q, vdd)
+    return {"time": time, "v(latch_enable)": enable, "v(q)": q}
+
+
+def test_latch_crossing_known_answer():
+    # LE passes half of VDDP 100 ps into its ramp, Q passes half supply latch_delay later
+    assert access.latch_crossing(latch_table(), 1.2, 0.55) == pytest.approx(0.5e-9, abs=2e-12)
+    assert access.latch_crossing(latch_table(latch_delay=0.25e-9), 1.2, 0.55) == pytest.approx(0.25e-9, abs=2e-12)
+    # timed from a lower LE level, the delay grows by the ramp's time between the two levels
+    assert access.latch_crossing(latch_table(), 1.2, 0.275) == pytest.approx(0.55e-9, abs=2e-12)
+
+
+def test_latch_crossing_refuses_a_q_that_is_already_high_or_never_rises():
+    with pytest.raises(MeasureError):
+        access.latch_crossing(latch_table(start_high=True), 1.2, 0.55)
+    table = latch_table()
+    table["v(q)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        access.latch_crossing(table, 1.2, 0.55)
+    table = latch_table()
+    table["v(latch_enable)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        access.latch_crossing(table, 1.2, 0.55)
+
+
+def test_model_access_stimulus_switches_every_input_at_setup():
+    plan = plans.model_read(addresses=(0,), first_rise=0.6e-9)
+    lines = sources.model_access_stimulus(plan)
+    sources_by_pin = {line.split()[0][1:-len("_source")]: line for line in lines if line.startswith("v")}
+    assert sources_by_pin["clk"] == "vclk_source clk_source 0 pwl(0 0 600.0p 0 650.0p {vdd})"
+    assert sources_by_pin["pd"] == "vpd_source pd_source 0 pwl(0 0)"
+    assert sources_by_pin["ret"] == "vret_source ret_source 0 pwl(0 0)"
+    # the read takes CE high, WE low and address 0 at 0.1 ns, from their complements
+    assert sources_by_pin["ce"] == "vce_source ce_source 0 pwl(0 0 100.0p 0 150.0p {vdd})"
+    assert sources_by_pin["we"] == "vwe_source we_source 0 pwl(0 {vdd} 100.0p {vdd} 150.0p 0)"
+    assert sources_by_pin["a3"] == "va3_source a3_source 0 pwl(0 {vdd} 100.0p {vdd} 150.0p 0)"
+    assert len(sources_by_pin) == 3 + len(plans.INPUTS)
+    assert ".ic v(xdut.xcolumn7.xread_latch)=0" in lines
+    with pytest.raises(ValueError):
+        sources.model_access_stimulus(plans.model_read())
+    with pytest.raises(ValueError):
+        sources.model_access_stimulus(plans.model_read(addresses=(0,), first_rise=0.4e-9))
+
+
+def test_port_capacitance_sums_the_port_alone():
+    netlist = """.subckt column WL0 LE Q VSS
+Cw0 D LE 4.2e-16
+Cw1 LE VSS 1.0f
+Cw2 latch le_b 3e-16
+X0 Q LE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends column
+.subckt other LE VSS
+C1 LE VSS 1p
+.ends other
+"""
+    assert port_capacitance(netlist, "column", "le") == pytest.approx(1.42e-15)
+    with pytest.raises(SimulationError):
+        port_capacitance(netlist, "missing", "le")
+    with pytest.raises(SimulationError):
+        port_capacitance(netlist, "column", "pchb")
+    with pytest.raises(SimulationError):
+        port_capacitance(netlist.replace("1.0f", "wide"), "column", "le")
 
 
 def test_model_read_moves_every_bit():
@@ -261,12 +367,14 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
     assert "SIGNOFF" in capsys.readouterr().err
 
 
-def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9, readout_delay=0.2e-9, one_delay=0.9e-9):
+def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9, readout_delay=0.2e-9, one_delay=0.9e-9,
+               enable_delay=0.35e-9, late_one=None):
     """A read deck's table with straight edges: CLK 50 ps ramps, word lines rising over 100 ps, each BL
     that reads 0 falling at slope from the word line's 0.4 V crossing, its Q falling readout_delay after BL
-    passes trip_level, and Q of every 1 rising one_delay after CLK."""
+    passes trip_level, LE rising over 100 ps enable_delay after CLK, and Q of every 1 rising one_delay
+    after CLK, or 0.1 ns later for the bit late_one."""
     time = np.arange(0, plan.stop + 0.2e-9, 1e-12)
-    columns = {"time": time, "v(vtn)": np.full_like(time, 0.4)}
+    columns = {"time": time, "v(vtn)": np.full_like(time, 0.4), "v(xdut.vddp)": vdd - 0.05 - time * 1e6}
 
     def ramps(edges, ramp):
         points = [(0.0, edges[0][1])]
@@ -275,6 +383,8 @@ def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9,
         return np.interp(time, *zip(*points))
 
     columns["v(clk)"] = ramps([(0, 0)] + [edge for cycle in plan.cycles for edge in ((cycle.rise, vdd), (cycle.fall, 0))], 50e-12)
+    columns["v(xdut.le)"] = ramps([(0, 0)] + [edge for cycle in plan.cycles for edge in ((cycle.rise + 25e-12 + enable_delay, vdd),
+                                                                                        (cycle.fall + 0.2e-9, 0))], 100e-12)
     for address in {cycle.address for cycle in plan.cycles}:
         edges = [(0, 0)]
         for cycle in plan.cycles:
@@ -288,7 +398,8 @@ def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9,
         for cycle in plan.cycles:
             start = cycle.rise + 25e-12 + on
             if cycle.expect >> bit & 1:
-                q += [(cycle.rise + 25e-12 + one_delay - 5e-12, 0.0), (cycle.rise + 25e-12 + one_delay + 5e-12, vdd)]
+                risen = cycle.rise + 25e-12 + one_delay + (0.1e-9 if bit == late_one else 0.0)
+                q += [(risen - 5e-12, 0.0), (risen + 5e-12, vdd)]
             else:
                 tripped = start + (vdd - trip_level) / slope
                 bitline += [(start, vdd), (start + vdd / slope, 0.0), (cycle.fall + 1e-9, 0.0), (cycle.fall + 1.1e-9, vdd)]
@@ -300,21 +411,43 @@ def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9,
 
 def test_deck_reads_known_answer():
     plan = plans.model_read()
-    reads = access.deck_reads(deck_table(plan), plan, 1.2, 0.6)
+    reads = access.deck_reads(deck_table(plan), plan, 1.2, 0.6, 0.6)
     assert len(reads) == 3
-    for found in reads:
+    for cycle, found in zip(plan.cycles, reads):
         assert found["wrong"] == 0
         assert found["clock"] == pytest.approx(0.3e-9 + 100e-12 / 3, abs=3e-12)
         assert found["bitline"] == pytest.approx(0.3e-9, abs=3e-12)
         assert found["readout"] == pytest.approx(0.2e-9, abs=3e-12)
-        # the 1s rise 0.9 ns after the clock edge's start, after every 0 has fallen
+        # LE passes 0.6 V halfway up its ramp; the 1s rise 0.9 ns after the clock edge's start, after every 0 has fallen
+        assert found["enable"] == pytest.approx(0.35e-9 + 50e-12, abs=3e-12)
+        assert found["latch"] == pytest.approx(0.9e-9 - 0.35e-9 - 50e-12, abs=3e-12)
         assert found["access"] == pytest.approx(0.9e-9, abs=3e-12)
+        # VDDP falls by 1 mV a nanosecond, and BL still stands at the supply when the word line passes Vtn
+        on = cycle.rise + 25e-12 + 0.3e-9 + 100e-12 / 3
+        assert found["periphery"] == pytest.approx(1.2 - 0.05 - on * 1e6, abs=1e-6)
+        assert found["start"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_deck_reads_times_le_at_the_level_given():
+    plan = plans.model_read()
+    reads = access.deck_reads(deck_table(plan), plan, 1.2, 0.6, 0.3)
+    assert reads[0]["enable"] == pytest.approx(0.35e-9 + 25e-12, abs=3e-12)
 
 
 def test_deck_reads_catches_a_slow_zero():
     plan = plans.model_read()
-    reads = access.deck_reads(deck_table(plan, readout_delay=0.5e-9), plan, 1.2, 0.6)
+    reads = access.deck_reads(deck_table(plan, readout_delay=0.5e-9), plan, 1.2, 0.6, 0.6)
     assert reads[0]["access"] == pytest.approx(0.3e-9 + 100e-12 / 3 + 0.3e-9 + 0.5e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("late", [4, 7, 0, 3])
+def test_deck_reads_takes_the_slowest_one(late):
+    # pattern(0) reads 1 in bits 4 to 7 and pattern(15) in bits 0 to 3, so each late bit is slow in some reads
+    plan = plans.model_read()
+    reads = access.deck_reads(deck_table(plan, late_one=late), plan, 1.2, 0.6, 0.6)
+    for cycle, found in zip(plan.cycles, reads):
+        extra = 0.1e-9 if cycle.expect >> late & 1 else 0.0
+        assert found["latch"] == pytest.approx(0.9e-9 - 0.35e-9 - 50e-12 + extra, abs=3e-12)
 
 
 def test_deck_reads_refuses_a_bitline_that_never_trips():
@@ -322,4 +455,16 @@ def test_deck_reads_refuses_a_bitline_that_never_trips():
     table = deck_table(plan)
     table["v(xdut.xcolumn2.bl)"] = np.full_like(table["time"], 1.2)
     with pytest.raises(MeasureError):
-        access.deck_reads(table, plan, 1.2, 0.6)
+        access.deck_reads(table, plan, 1.2, 0.6, 0.6)
+
+
+def test_deck_reads_refuses_a_latch_that_never_opens_or_a_one_that_stays():
+    plan = plans.model_read()
+    table = deck_table(plan)
+    table["v(xdut.le)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        access.deck_reads(table, plan, 1.2, 0.6, 0.6)
+    table = deck_table(plan)
+    table["v(q5)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        access.deck_reads(table, plan, 1.2, 0.6, 0.6)
