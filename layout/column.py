@@ -16,14 +16,16 @@ LAYERS = {
 }
 TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
 CUTS = {"cont": 0.16, "via1": 0.19, "via2": 0.19, "via3": 0.19}
-PORTS = [f"WL{k}" for k in range(16)] + "PCHB WEN LE D PDC Q VDDP VDD VDDA VSS".split()
+PORTS = [f"WL{k}" for k in range(16)] + "PCHB WEN LE D PDC Q VDDP VDD VDDA VSSA VSS".split()
 PERIPHERY_PORTS = ("WEN", "LE", "D", "PDC", "Q")
 
 PITCH = 3.05
 HEIGHT = 1.66
 WORDS = 16
 
-# metal2 tracks, shared with the bottom periphery
+# metal2 tracks, shared with the bottom periphery. The edge tracks carry VSSA over the array,
+# because the cells keep their source tabs there and the bitlines their capacitance, and abutted
+# columns then share a vertical VSSA mesh. The substrate ties reach VSS on metal3 and a metal4 strap.
 VSS_LEFT = (0.0, 0.22)
 BL = (0.86, 1.11)
 VDDA = (1.40, 1.65)
@@ -44,6 +46,12 @@ WELL_SPACE = 1.80
 # vertical supply straps on metal4
 STRAP_VDD = (0.30, 0.60)
 STRAP_VDDP = (2.45, 2.75)
+VSSA_TRUNK = (0.85, 1.65)
+VSSA_VIAS = (1.03, 1.47)
+VSS_STRAP = (1.89, 2.24)
+
+# metal3 links from the VSSA tracks to the trunk, beyond the first and the last bitline row
+VSSA_LINK = 0.33
 
 
 def center(span):
@@ -131,42 +139,67 @@ def bitcell(pen):
     pen.box("metal3", 0.0, HEIGHT / 2 - 0.12, PITCH, HEIGHT / 2 + 0.12)
 
 
-def substrate_tie(pen, y):
-    """P+ strip on VSS centred at y, tied to both VSS tracks."""
+def substrate_tie(pen, y, tab=0.315):
+    """P+ strip on VSS centred at y, up to a metal3 line over it."""
     pen.box("activ", 0.105, y - 0.15, PITCH - 0.105, y + 0.15)
     pen.box("psd", 0.0, y - 0.18, PITCH, y + 0.18)
     pen.box("metal1", 0.0, y - 0.145, PITCH, y + 0.145)
     for x in (0.40, 0.95, 1.525, 2.10, 2.65):
         pen.cut("cont", x, y)
-    vss_tabs(pen, y)
+    edge_tabs(pen, y, tab)
+    for x in edge_vias():
+        pen.cut("via1", x, y)
+        pen.cut("via2", x, y)
+    pen.box("metal3", 0.115, y - 0.145, PITCH - 0.115, y + 0.145)
 
 
-def vss_tabs(pen, y):
-    """Vias from metal1 at height y to both VSS tracks.
+def edge_vias():
+    return 0.215, PITCH - 0.215
+
+
+def edge_tabs(pen, y, width=0.315):
+    """Metal2 tabs off both edge tracks at height y, for vias.
 
     The vias sit on tabs off the tracks, 0.24 um apart across the column edge, because
-    vias centred on the tracks would face the next column's at 0.03 um (V1.b).
+    vias centred on the tracks would face the next column's at 0.03 um (V1.b, V2.b).
     """
-    for x, left, right in ((0.215, 0.0, 0.315), (PITCH - 0.215, PITCH - 0.315, PITCH)):
+    for left, right in ((0.0, width), (PITCH - width, PITCH)):
         pen.box("metal2", left, y - 0.145, right, y + 0.145)
-        pen.cut("via1", x, y)
+
+
+def vssa_link(pen, y, row):
+    """Metal3 from both VSSA tracks at height y to the trunk, beside the bitline row at height row.
+
+    The right tab reaches the row's cell tab, because a notch between them would break the
+    metal2 space.
+    """
+    edge_tabs(pen, y)
+    pen.box("metal2", PITCH - 0.315, min(y, row) - 0.145, PITCH, max(y, row) + 0.145)
+    for x in edge_vias():
+        pen.cut("via2", x, y)
+    pen.box("metal3", 0.115, y - 0.145, PITCH - 0.115, y + 0.145)
+    for x in VSSA_VIAS:
+        pen.cut("via3", x, y)
 
 
 def middle_tie(pen):
-    """Tie row between two bitline rows: P+ to VSS at both sides, N+ to VDDA in the array well."""
+    """Tie row between two bitline rows: P+ to VSS at the left, N+ to VDDA in the array well."""
     y = MIDDLE_TIE / 2
 
-    # pSD of the side ties stays 0.33 um from the well stripe's pSD (pSD.b), so the
+    # pSD of the side tie stays 0.33 um from the well stripe's pSD (pSD.b), so the
     # activ grows in height to reach the minimum area
     pen.box("activ", 0.105, y - 0.18, 0.45, y + 0.18)
-    pen.box("activ", PITCH - 0.45, y - 0.18, PITCH - 0.105, y + 0.18)
     pen.box("psd", 0.0, 0.33, 0.48, MIDDLE_TIE - 0.33)
-    pen.box("psd", PITCH - 0.48, 0.33, PITCH, MIDDLE_TIE - 0.33)
     pen.cut("cont", 0.30, y)
-    pen.cut("cont", PITCH - 0.30, y)
-    pen.box("metal1", 0.0, y - 0.145, 0.43, y + 0.145)
-    pen.box("metal1", PITCH - 0.43, y - 0.145, PITCH, y + 0.145)
-    vss_tabs(pen, y)
+
+    # up to the VSS strap past the VSSA track. The right side has no tie, because a metal2 pad
+    # there would come within 0.21 um of the cells' VSSA tabs, and the left tie alone keeps LU.b.
+    pen.box("metal1", 0.105, y - 0.145, 0.685, y + 0.145)
+    pen.cut("via1", 0.54, y)
+    pen.box("metal2", 0.43, y - 0.33, 0.65, y + 0.33)
+    pen.cut("via2", 0.54, y)
+    pen.box("metal3", 0.43, y - 0.145, VSS_STRAP[1], y + 0.145)
+    pen.cut("via3", center(VSS_STRAP), y)
 
     pen.box("activ", 1.05, y - 0.15, 2.00, y + 0.15)
     pen.cut("cont", 1.20, y)
@@ -321,25 +354,41 @@ def main(out):
     pen.box("psd", WELL[0], first - PSD_END, WELL[1], middle + PSD_END)
     pen.box("psd", WELL[0], middle + MIDDLE_TIE - PSD_END, WELL[1], last + PSD_END)
 
-    # ties
+    # ties; the top tie's tabs stand alone and grow to the minimum area
+    bottom_tie = first - center(GAP_TIE)
+    top_tie = last + center(GAP_TIE)
     middle_tie(pen.moved(db.DTrans(db.DVector(0.0, middle))))
-    substrate_tie(pen, first - center(GAP_TIE))
-    substrate_tie(pen, last + center(GAP_TIE))
+    substrate_tie(pen, bottom_tie)
+    substrate_tie(pen, top_tie, tab=0.50)
 
     # precharge
     lines = precharge(pen.moved(db.DTrans(db.DVector(0.0, last))))
     for name, y in lines.items():
         labels.append((name, "metal3", 0.12, last + y))
 
-    # metal2 tracks
+    # metal2 tracks: the edges on VSS from the periphery to the bottom tie, and on VSSA over the array
     start = bottom_top - 0.1 if bottom is not None else 0.0
+    links = (first - VSSA_LINK, last + VSSA_LINK)
     for span in (VSS_LEFT, VSS_RIGHT):
-        pen.box("metal2", span[0], start, span[1], last + GAP_TIE[1] - 0.005)
+        pen.box("metal2", span[0], start, span[1], bottom_tie + 0.145)
+        pen.box("metal2", span[0], links[0] - 0.145, span[1], links[1] + 0.145)
     for span in (BL, BLB):
         pen.box("metal2", span[0], start, span[1], last + 3.225)
     pen.box("metal2", VDDA[0], first - 0.145, VDDA[1], last + 0.145)
-    labels.append(("VSS", "metal2", center(VSS_LEFT), middle + MIDDLE_TIE / 2))
+    labels.append(("VSS", "metal2", center(VSS_LEFT), bottom_tie))
     labels.append(("VDDA", "metal2", center(VDDA), middle + MIDDLE_TIE / 2))
+
+    # VSSA from both ends of the array down the trunk to the column's bottom edge, where the footer
+    # joins it
+    vssa_link(pen, links[0], first)
+    vssa_link(pen, links[1], last)
+    pen.box("metal4", VSSA_TRUNK[0], 0.0, VSSA_TRUNK[1], links[1] + 0.145)
+    labels.append(("VSSA", "metal4", center(VSSA_TRUNK), 0.2))
+
+    # VSS strap from the bottom tie up to the others
+    pen.box("metal4", VSS_STRAP[0], bottom_tie - 0.145, VSS_STRAP[1], top_tie + 0.145)
+    pen.cut("via3", center(VSS_STRAP), bottom_tie)
+    pen.cut("via3", center(VSS_STRAP), top_tie)
 
     # VDD and VDDP reach the periphery's lines on metal4 straps
     if bottom is not None:
