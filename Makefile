@@ -69,12 +69,12 @@ input-window: all
 	{ signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_setup=$(SETUPS) || exit 1; \
 	  signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_hold=$(HOLDS); } 2>&1 | tee build/records/input_window.txt
 
-# each block's shortest bench at the crossings of supply, temperature, process and passives, outside
-# CI; the whole macro at the first two
+# each block's shortest bench and the two retention benches at the crossings of supply, temperature,
+# process and passives, outside CI; the whole macro at the first two
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
 crossings: all
 	@mkdir -p build/records
-	{ for bench in header decoder control bitcell; do \
+	{ for bench in header decoder control bitcell retention retention_wake; do \
 	    signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
 	  signoff sim records/column_crossings.toml column --corner $(CROSSINGS) || exit 1; \
 	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold; } 2>&1 | tee build/records/crossings.txt

@@ -203,3 +203,21 @@ The PD hold of -0.05 ns came from the PD window bench at ss_cold and ff_hot alon
 and fs_hot for the datasheet, a PD rise 0.05 ns before the CLK rise of a write left a word with some
 bits written and some not at sf_cold. The hold is now 0.05 ns, the PD window target runs at every
 corner, and the PD path is unchanged because the window still lies inside the other inputs'.
+
+VSSA lifted by the collapsed start
+----------------------------------
+
+The first retention run at ss_cold started the macro from the collapsed periphery with VSSA at the clamp
+level of 273 mV, and VSSA was at 391 mV after one picosecond, 524 mV at 0.1 ns and 423 mV at the end.
+Under ``uic`` the devices' internal nodes start at 0 V and settle in the first 100 ps, and VSSA, whose
+only paths to VSS are the clamp and the footer, both off, keeps the charge that they move. The
+retention benches now hold VSSA at its start for the first nanosecond through the same bench switch
+that holds VDDP at 0 V, and RET's pin starts high as PD's does. VSSA then stays within 1 mV of its start.
+
+Save cards in an unused branch
+------------------------------
+
+The retention decks solve the array alone in a first stage and the macro in a second, chosen by an
+``.if`` on a parameter. ngspice takes every ``.save`` card whatever branch it stands in, so the first
+stage saved only the macro's nodes, which did not exist, and its operating point stopped with "no data
+saved". The array's include file now saves the clamp level and its supply current too.
