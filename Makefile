@@ -79,6 +79,22 @@ crossings: all
 	  signoff sim records/column_crossings.toml column --corner $(CROSSINGS) || exit 1; \
 	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold; } 2>&1 | tee build/records/crossings.txt
 
+# the footer's sizing sweeps, outside CI: the footer's width against the highest VSSA in a read and a
+# write of eight columns, the clamp's size against the array's retention level and current, and the
+# leaf as drawn (retention level, gate tunnelling in plain power-down, wake-up). Two runs at a time,
+# because the machine is shared
+FOOTER_WIDTHS := 16e-6,20e-6,22e-6,24e-6,28e-6
+CLAMP_WIDTHS := 0.15e-6,0.2e-6,0.3e-6,0.5e-6,1e-6
+CLAMP_LENGTHS := 0.13e-6,0.18e-6,0.3e-6
+SWEEP_CORES ?= 2
+.PHONY: footer-sweep
+footer-sweep: netlists
+	@mkdir -p build/records
+	{ signoff sim -j $(SWEEP_CORES) records/tisram.toml footer_access --corner $(CORNERS) --at footer_width=$(FOOTER_WIDTHS) || exit 1; \
+	  signoff sim -j $(SWEEP_CORES) records/tisram.toml footer_retention --corner $(CORNERS) \
+	    --at clamp_width=$(CLAMP_WIDTHS) --at clamp_length=$(CLAMP_LENGTHS) || exit 1; \
+	  signoff sim -j $(SWEEP_CORES) records/tisram.toml footer --corner $(CORNERS); } 2>&1 | tee build/records/footer_sweep.txt
+
 # the column's layout for the documents, drawn from its GDS
 doc/column.png: build/layout/column.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

@@ -5,7 +5,7 @@ tisram retention bench
 * VSSA takes microseconds at 85 C and milliseconds at -20 C to rise there, so the macro starts from
 * that level, and again from 0 V.
 .if (stage == 0)
-.include ../build/bench/retention_array.spice
+.include clamp_level.spice
 .else
 .include ../build/bench/retention.spice
 .include powerdown.spice
@@ -21,11 +21,14 @@ vret_source ret_source 0 {vdd}
 .control
 set num_threads=1
 set filetype=ascii
-op
-let vssa_clamp_mv = v(replica_vssa) * 1e3
-let array_na = -i(vreplica_vdda) * 1e9
+* a transient's operating point holds the cells' high nodes by their .ic, so the current is
+* read 1 ns after their release
+tran 10p 1n 0 20p
+let last = length(time) - 1
+let vssa_clamp_mv = v(replica_vssa)[last] * 1e3
+let array_na = -i(vreplica_vdda)[last] * 1e9
 print vssa_clamp_mv array_na
-let clamp = v(replica_vssa)
+let clamp = v(replica_vssa)[last]
 alterparam stage=1
 alterparam vssa_start=$&clamp
 set start = ""

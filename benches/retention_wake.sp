@@ -4,7 +4,7 @@ tisram retention wake bench, PD released with RET high 5 ns before a write
 * Stage 0 is the array, the footer and the clamp alone, whose operating point gives the clamp level.
 * The macro then starts in retention from that level with VDDP and the bitlines collapsed (uic).
 .if (stage == 0)
-.include ../build/bench/retention_array.spice
+.include clamp_level.spice
 .else
 .include ../build/bench/retention_wake.spice
 .include ../build/bench/collapsed_retention.spice
@@ -14,10 +14,12 @@ tisram retention wake bench, PD released with RET high 5 ns before a write
 
 .control
 set num_threads=1
-op
-let vssa_clamp_mv = v(replica_vssa) * 1e3
+* a transient's operating point holds the cells' high nodes by their .ic
+tran 10p 1n 0 20p
+let last = length(time) - 1
+let vssa_clamp_mv = v(replica_vssa)[last] * 1e3
 print vssa_clamp_mv
-let clamp = v(replica_vssa)
+let clamp = v(replica_vssa)[last]
 alterparam stage=1
 alterparam vssa_start=$&clamp
 reset

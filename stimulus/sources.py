@@ -129,27 +129,6 @@ def retention_start(contents):
     return [".ic v(xdut.vssa)={vssa_start}", *initial_data(contents, "{vssa_start}")]
 
 
-def retention_array():
-    """The array, the footer and the clamp in retention on supplies of their own, apart from the macro: 128 cells
-    with their word lines at VSS and their bitlines floating, and the footer's inputs high. Its operating point
-    gives the clamp level (replica_vssa), which the retention benches take as their start."""
-    lines = ["vreplica_vdda replica_vdda 0 {vdd_array}", "vreplica_vdd replica_vdd 0 {vdd}",
-             "xarray replica_vssa replica_vdda replica_vdd 0 retention_array",
-             "* ngspice takes every .save card, whatever branch of an .if it stands in", ".save v(replica_vssa) i(vreplica_vdda)",
-             ".subckt retention_array VSSA VDDA VDD VSS", "xfooter VDD VDD VSSA VDD VSS footer"]
-    for row in range(WORDS):
-        for bit in range(BITS):
-            lines.append(f"xcell{row}_{bit} bl{bit} blb{bit} VSS VDDA VSSA VSS bitcell")
-    lines.append(".ends retention_array")
-    # the self-test pattern, each 0 node guessed at a typical clamp level
-    for row, word in enumerate(pattern(address) for address in range(WORDS)):
-        for bit in range(BITS):
-            value = word >> bit & 1
-            lines.append(f".nodeset v(xarray.xcell{row}_{bit}.q)={_array(value, '0.2')}")
-            lines.append(f".nodeset v(xarray.xcell{row}_{bit}.qb)={_array(1 - value, '0.2')}")
-    return lines
-
-
 def collapsed_start(retention=False):
     """.ic of the periphery after a long sleep, for a transient that skips the operating point (uic): VDDP
     and every bitline at 0 V, and the always-on PD path in power-down with CLK low, the footer off in
@@ -251,8 +230,6 @@ def decks():
                                                *collapsed_start(retention=True)]) + "\n"
     found["retention"] = "\n".join(["* retention initial state, written by stimulus/sources.py",
                                      *retention_start([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
-    found["retention_array"] = "\n".join(["* array, footer and clamp in retention, written by stimulus/sources.py",
-                                           *retention_array()]) + "\n"
     plan = input_window()
     found["input_window"] = "\n".join(["* input window stimulus, written by stimulus/sources.py", f".param tstop={_picoseconds(plan.stop)}",
                                         *input_window_sources(plan), *initial_data(plan.contents)]) + "\n"
