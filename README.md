@@ -43,6 +43,7 @@ every word back, which took them from about 4 minutes a corner to about 0.5.
 
 | Command | What it does |
 |---|---|
+| `./setup.sh` | Installs what the make targets need beyond the EDA tools and the PDK: make, g++ and the Python packages of `requirements.txt` (pytest, NumPy, KLayout's module and matplotlib), into `python3` and into `PYTHON_EXE` where it is set |
 | `make macro` | Builds the netlists, the column's layout, the stimulus and the self-test's Verilator library, and runs the macro bench at the typical corner |
 | `make selftest`, `make flow` | The self-test's Icarus benches, and its OpenROAD flow (about one CPU minute) |
 | `make rules` | Measures LU.b and the space beside wide metal on the drawn column (`layout/rules.py`) |
