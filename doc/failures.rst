@@ -221,3 +221,13 @@ The retention decks solve the array alone in a first stage and the macro in a se
 ``.if`` on a parameter. ngspice takes every ``.save`` card whatever branch it stands in, so the first
 stage saved only the macro's nodes, which did not exist, and its operating point stopped with "no data
 saved". The array's include file now saves the clamp level and its supply current too.
+
+Standby operating point lost with the footer
+--------------------------------------------
+
+The first CI run with the footer stopped the standby bench at tt: with the inputs high, the operating
+point of the macro in plain power-down failed gmin and source stepping and was reached only through
+ngspice's transient fallback, which the bench refuses, so pd_current had no figure there and the header
+fault could not be judged. The footer's gate and VSSA were free nodes of that operating point. The
+standby stimulus now holds them by ``.ic`` at the levels that the operating point takes (the footer's
+gate at VDD, VSSA at VSS), and the operating point converges at every corner.

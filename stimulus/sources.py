@@ -124,6 +124,12 @@ def initial_data(contents, low="0"):
     return lines
 
 
+def footer_on():
+    """.ic of the footer on and VSSA at VSS in plain power-down, the levels that its operating point takes; the
+    operating point at tt needed ngspice's transient fallback with them left free."""
+    return [".ic v(xdut.xfooter.footer_on)={vdd}", ".ic v(xdut.vssa)=0"]
+
+
 def retention_start(contents):
     """.ic of every cell and of VSSA at vssa_start, a deck parameter that the array's operating point sets."""
     return [".ic v(xdut.vssa)={vssa_start}", *initial_data(contents, "{vssa_start}")]
@@ -223,7 +229,7 @@ def decks():
     plan = column()
     found["column"] = "\n".join(["* column stimulus, written by stimulus/sources.py", f".param tstop={_picoseconds(plan.stop)}",
                                   *column_stimulus(plan)]) + "\n"
-    found["standby"] = "\n".join(["* standby initial state, written by stimulus/sources.py",
+    found["standby"] = "\n".join(["* standby initial state, written by stimulus/sources.py", *footer_on(),
                                    *initial_data([pattern(address) for address in range(WORDS)]), *cell_saves()]) + "\n"
     found["collapsed"] = "\n".join(["* collapsed periphery, written by stimulus/sources.py", *collapsed_start()]) + "\n"
     found["collapsed_retention"] = "\n".join(["* collapsed periphery in retention, written by stimulus/sources.py",
