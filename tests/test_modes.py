@@ -3,8 +3,9 @@ import pytest
 
 from measure import modes
 from measure.waves import MeasureError
-from stimulus import plans, sources
+from stimulus import plans
 from test_wake import STEP, VDD, table
+from test_wake import cells as wake_cells
 
 VTN = 0.35
 WORD_LINE_AFTER_RISE = 0.2e-9
@@ -34,14 +35,7 @@ def waves(gate_delays=(2e-9, 3e-9), vssa_in_read=0.012):
 
 
 def cells(flipped=()):
-    plan = plans.modes()
-    found = {"v(vdda)": VDD}
-    for row, word in enumerate(modes.final_contents(plan)):
-        for bit in range(plans.BITS):
-            value = (word >> bit & 1) ^ ((row, bit) in flipped)
-            found[f"v({sources.cell_node(bit, row, 'q')})"] = VDD * value
-            found[f"v({sources.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
-    return found
+    return wake_cells(plans.modes(), flipped)
 
 
 def test_the_plan_enters_retention_twice_and_toggles_ret_while_awake():

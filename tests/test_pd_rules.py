@@ -4,6 +4,7 @@ import pytest
 from measure import pd_rules
 from measure.waves import MeasureError
 from stimulus import plans, sources
+from test_wake import cells as wake_cells
 
 VDD = 1.2
 STEP = 50e-12
@@ -41,14 +42,7 @@ def stopped_table(pdc_after_fall, lose=False, q_asleep=True):
 
 
 def stopped_cells(flipped=()):
-    """Every cell's two nodes at the end of the stopped-clock run, with the (row, bit) cells in flipped the wrong way."""
-    found = {"v(vdda)": VDD}
-    for row, word in enumerate(plans.stopped_high().contents):
-        for bit in range(plans.BITS):
-            value = (word >> bit & 1) ^ ((row, bit) in flipped)
-            found[f"v({sources.cell_node(bit, row, 'q')})"] = VDD * value
-            found[f"v({sources.cell_node(bit, row, 'qb')})"] = VDD * (1 - value)
-    return found
+    return wake_cells(plans.stopped_high(), flipped)
 
 
 def test_pd_taken_at_the_fall_with_every_word_kept():

@@ -45,18 +45,11 @@ module tisram_model #(
         end
     end
 
-    always @(pd) begin
-        if (pd !== 1'b0 && $realtime > 0) begin
+    // the self-test never enters power-down, so PD and RET stay low
+    always @(pd or ret) begin
+        if ((pd !== 1'b0 || ret !== 1'b0) && $realtime > 0) begin
             violations++;
-            $display("model: PD is %b at %0.3f ns", pd, $realtime);
-        end
-    end
-
-    // RET acts only in power-down, which the self-test never enters, so it must stay low
-    always @(ret) begin
-        if (ret !== 1'b0 && $realtime > 0) begin
-            violations++;
-            $display("model: RET is %b at %0.3f ns", ret, $realtime);
+            $display("model: PD is %b and RET is %b at %0.3f ns", pd, ret, $realtime);
         end
     end
 
