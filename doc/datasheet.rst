@@ -4,38 +4,42 @@ tisram
 tisram is a 16-word by 8-bit single-port 6T SRAM hard macro on IHP SG13G2, built from sg13_lv devices
 only, for 1.08 to 1.32 V and -20 to 85 C. It buffers the samples of a wearable ECG patch that sleeps
 between beats. It reads within 5 ns of the clock edge at 50 MHz and keeps its data in power-down, where
-a PMOS header switches the periphery off while the array stays on its own supply.
+a PMOS header switches the periphery off while the array stays on its own supply, and in retention,
+where the array's ground rail is also raised behind an NMOS footer to cut the array's leakage.
 
 Every figure below names its source. "Extracted" is a whole-macro bench with eight copies of the drawn
 column's extracted netlist (capacitance only) and the rest of the macro from its schematics, or a bench
 of the extracted column alone. "Schematic" is a bench of schematic leaves only, and "model" is the
 Python read-delay and margin model. Unless a table says otherwise, the figures come from the CI run of
-commit 74f9e1e (``.ci/run`` in a fresh clone).
+commit 2f65043 (``.ci/run`` in a fresh clone).
 
 Block diagram
 -------------
 
 ::
 
-          CE WE A[3:0] D[7:0]      CLK                         PD
-           |  |    |      |         |                           |
-     +-----v--v----v------v---------v-----+      +--------------v-------------+
-     | input latches, open while          |      | PD latch (takes effect     |
-     | precharge is on                    |<-----|  only while CLK is low)    |
-     | control: CLKE, WEN, LE, PCHB       | PDB  | weak header gate driver    |
-     |  (precharge off fast, on slow)     |      | word-line clamp gate PDC   |
-     +-----+-----------------------+------+      +--------------+-------------+
-           | A, CLKE               | PCHB WEN LE D              |
-     +-----v--------------+  +-----v------------------------+   |   VDD
-     | 2 x 2-to-4 predec. |  | 8 columns                    |   |    |
-     | 16 NAND3 + WL drv. |->|  precharge and equalizer     |   +--> header PMOS --> VDDP
-     | always-on clamps   |WL|  16 bitcells on BL/BLB, VDDA |        (periphery supply)
-     +--------------------+  |  NMOS write driver           |
-                             |  read inverter, latch, NOR2  |--> Q[7:0] (on VDD, low in PD)
-                             +------------------------------+
+          CE WE A[3:0] D[7:0]      CLK                        PD   RET
+           |  |    |      |         |                          |    |
+     +-----v--v----v------v---------v-----+      +-------------v----v-----------+
+     | input latches, open while          |      | PD latch (takes effect only  |
+     | precharge is on                    |<-----|  while CLK is low)           |
+     | control: CLKE, WEN, LE, PCHB       | PDB  | weak header gate driver      |
+     |  (precharge off fast, on slow)     |      | word-line clamp gate PDC     |
+     +-----+-----------------------+------+      | footer gate, low only with   |
+           | A, CLKE               |             |  PD taken and RET high       |
+           |                       |             +-------------+----------------+
+     +-----v--------------+  +-----v------------------------+  |
+     | 2 x 2-to-4 predec. |  | 8 columns                    |  |   VDD --> header PMOS --> VDDP
+     | 16 NAND3 + WL drv. |->|  precharge and equalizer     |  |           (periphery supply)
+     | always-on clamps   |WL|  16 bitcells, VDDA to VSSA   |  |
+     +--------------------+  |  NMOS write driver           |  +-> VSSA --> footer NMOS --> VSS
+                             |  read inverter, latch, NOR2  |      \--> clamp diode ---/
+                             +--------------+---------------+
+                                            +--> Q[7:0] (on VDD, low in power-down)
 
-The periphery runs on VDDP behind the header. The array runs on VDDA. The PD latch, the header's gate
-driver, the word-line clamps and the Q stage run on VDD and stay on in power-down.
+The periphery runs on VDDP behind the header. The array runs between VDDA and its ground rail VSSA,
+which the footer joins to VSS. The PD latch, the header's gate driver, the footer's gate, the word-line
+clamps and the Q stage run on VDD and stay on in power-down.
 
 Ports
 -----
@@ -50,8 +54,11 @@ A3..A0      in        VDDP     Word address
 D7..D0      in        VDDP     Write data
 Q7..Q0      out       VDD      Read data, held through CLK low and through writes, low in power-down
 PD          in        VDD      Power-down. The periphery is switched off and the array keeps its data
-VDD         supply             Always-on supply: header, PD latch, word-line clamps, Q stage
-VDDA        supply             Array supply, tied to VDD in this release
+RET         in        VDD      Retention. With PD taken, the footer turns off and the array's ground rail
+                               rises to the clamp's level. Ignored while PD is low
+VDD         supply             Always-on supply: header, footer gate, PD latch, word-line clamps, Q stage
+VDDA        supply             Array supply (the cells' PMOS sources and n-well), tied to VDD in this
+                               release. The array's ground rail VSSA is internal
 VSS         ground
 =========== ========= ======== ==============================================================
 
@@ -79,6 +86,15 @@ The header and the precharge restore a fully collapsed VDDP and its bitlines in 
 cycle is lost. The clock must stop low, as a clock gate leaves it. With the clock stopped high a PD rise
 is not taken until CLK falls, and until then the header stays on and Q is not forced low.
 
+RET acts only through the PD latch's output, so it is ignored while PD is low and may change at any time,
+CLK included, while PD is high. With PD taken and RET high the footer turns off, and it turns on again
+when RET falls or when PD is released, together with the header, so leaving retention needs no edge of
+RET and costs no cycle. On entry the footer's gate falls about 2 ns after the last word line at ff_hot,
+because its NAND2 pulls down through long devices. The modes bench (extracted, ff_hot) toggles RET while
+the macro reads and writes, raises and lowers RET during power-down, raises PD with RET high just after
+a read's CLK fall and during a read, and releases PD with RET high and 1 ns after RET falls, with no
+wrong bit and no cell lost.
+
 Timing
 ------
 
@@ -90,15 +106,16 @@ its own.
 ========= =========== ============= =============== =========================
 Corner    Read access VDDP recovery Wake-up         Supply, temperature
 ========= =========== ============= =============== =========================
-tt        0.90 ns     1.83 ns       1 cycle         1.20 V, 27 C
-ss_cold   1.57 ns     2.80 ns       1 cycle         1.08 V, -20 C
-ff_hot    0.62 ns     1.31 ns       1 cycle         1.32 V, 85 C
-sf_cold   1.18 ns     2.05 ns       1 cycle         1.08 V, -20 C
-fs_hot    1.21 ns     2.43 ns       1 cycle         1.08 V, 85 C
+tt        0.92 ns     1.96 ns       1 cycle         1.20 V, 27 C
+ss_cold   1.60 ns     2.96 ns       1 cycle         1.08 V, -20 C
+ff_hot    0.64 ns     1.41 ns       1 cycle         1.32 V, 85 C
+sf_cold   1.21 ns     2.21 ns       1 cycle         1.08 V, -20 C
+fs_hot    1.22 ns     2.61 ns       1 cycle         1.08 V, 85 C
 ========= =========== ============= =============== =========================
 
 Read access is extracted (macro bench). VDDP recovery is the time from the PD fall to VDDP at 90% with
-VDDP and 16 bitlines starting at 0 V (header bench, schematic, run on the benches of commit ee05ec2).
+VDDP and the bitlines of eight extracted columns starting at 0 V (header bench, extracted load, run at
+commit d26dee9).
 Wake-up counts cycles from the PD release to the first correct read, after 1 us asleep (macro bench)
 and from the fully collapsed state (wake bench), both extracted.
 
@@ -138,28 +155,138 @@ At sf_cold an offset of -0.05 ns left a mixed word, which sets the hold of 0.05 
 Power
 -----
 
-Active power is 39.9 uW at tt (1.2 V, 27 C, 50 MHz), over eleven cycles that alternate a write of a
+Active power is 40.0 uW at tt (1.2 V, 27 C, 50 MHz), over eleven cycles that alternate a write of a
 word's complement with a read of the complementary address, counted from VDD and VDDA (power bench,
 extracted). The specification's limit is 80 uW.
 
 ========= ================== =========================== ==================
 Corner    Power-down current Inrush, eight bitlines       VDDP droop
 ========= ================== =========================== ==================
-tt        3.2 nA             1.31 mA                     82 mV
-ss_cold   8.7 nA             0.82 mA                     65 mV
-ff_hot    175.1 nA           1.84 mA                     98 mV
-sf_cold   12.6 nA            1.08 mA                     72 mV
-fs_hot    45.9 nA            0.87 mA                     71 mV
+tt        4.0 nA             1.42 mA                     73 mV
+ss_cold   9.2 nA             0.86 mA                     59 mV
+ff_hot    183.8 nA           2.08 mA                     88 mV
+sf_cold   13.2 nA            1.15 mA                     63 mV
+fs_hot    47.2 nA            0.94 mA                     64 mV
 ========= ================== =========================== ==================
 
 The power-down current counts VDD, VDDA and every input pin, inputs high or low, whichever is worse
 (standby bench, extracted). The specification's limit is 250 nA at ff_hot. At tt, ff_hot and fs_hot it is
 the settled state with PD high. At ss_cold and sf_cold that operating point does not converge, and the
 figure comes from the fully collapsed state (VDDP and the bitlines at 0 V), which bounds it from above,
-because the header and the access devices leak most there. A 500 us run from power-down entry at ff_hot
-ends at the same 175.1 nA (``make records`` at commit 08ab53f, extracted). Inrush and droop are taken when
-the precharge restores eight bitlines from 0 V with the header on (header bench, schematic, with an
-estimate of the bitlines' load, run on the benches of commit ee05ec2).
+because the header and the access devices leak most there. The figures include the on footer's gate
+current (8.2 nA at ff_hot), which raised ff_hot's figure from 175.1 nA before the footer. A 500 us run from
+power-down entry at ff_hot ended at 175.1 nA before the footer (``make records`` at commit 08ab53f,
+extracted), equal to that bench's figure then, and was not rerun. Inrush and droop are taken when the
+precharge restores the bitlines of eight extracted columns from 0 V with the header on (header bench,
+extracted load, run at commit d26dee9).
+
+Retention
+---------
+
+In plain power-down the array keeps its full supply, and at ff_hot its 128 cells draw most of the
+macro's current. Retention lowers the voltage across the cells from below. The cells' NMOS sources sit
+on an array ground VSSA, which a 24 um NMOS footer joins to VSS in operation and in plain power-down.
+With PD taken and RET high the footer turns off, and a diode-connected 0.3 by 0.13 um NMOS clamp holds
+VSSA at the level where the array's leakage and the clamp's current balance. The cells' NMOS bulks stay
+on VSS, so every off pull-down sees reverse body bias, and the word lines stay clamped at VSS, so every
+access device sees a negative gate-source voltage towards the cell node that it isolates.
+
+Raising VSSA was chosen over lowering VDDA because the sg13_lv off current hardly depends on the drain
+voltage. The array alone at ff_hot with VSSA on VSS (records bench array_supply, schematic, at commit
+3010c3e) draws 147.3 nA at a VDDA of 1.32 V and still 107.6 nA at 0.6 V, while the same array at
+1.32 V with the footer off and the clamp (records bench footer_retention) settles at a
+VSSA of 223 mV and draws 49.1 nA.
+
+VSSA rises only as fast as the array leaks into it, in microseconds at 85 C and in milliseconds at
+-20 C, so retention must hold from VSSA anywhere between 0 V and the clamp level. The retention bench
+therefore solves the array, the footer and the clamp alone at each corner and starts the whole macro
+from that VSSA, and again from VSSA at 0 V, with CLK low and every other input high or low. Below 0 C
+the macro starts from its collapsed periphery, as the standby bench does, so its figure there is an
+upper bound. The currents count VDD, VDDA and every input pin, the worse of inputs high and low.
+
+========= ============ ==================== ================== =================== ============
+Corner    VSSA, clamp  Power-down current   Retention current  Retention from 0 V  Start
+========= ============ ==================== ================== =================== ============
+tt        206 mV       4.0 nA               1.8 nA             2.2 nA              settled
+ss_cold   273 mV       9.2 nA               8.6 nA             8.7 nA              collapsed
+ff_hot    223 mV       183.8 nA             79.8 nA            104.7 nA            settled
+sf_cold   273 mV       13.2 nA              12.4 nA            12.4 nA             collapsed
+fs_hot    177 mV       47.2 nA              16.8 nA            25.8 nA             settled
+tt, 37 C  202 mV       5.0 nA               2.3 nA                                 settled
+========= ============ ==================== ================== =================== ============
+
+The five corners are from the CI run of commit 2f65043 (standby and retention benches, extracted). The
+row at 37 C, the patch's temperature on skin, comes from the same benches run at tt and 37 C on the code of
+commit d26dee9 (``signoff sim ... --at temp=37``), whose circuits are those of the CI run. VSSA is the
+array's own clamp level, which the retention bench holds to within 0.1 mV over its run. The array alone
+draws 49.1 nA of the 79.8 nA at ff_hot; most of the rest is the header. At tt the retention current is
+less than half the power-down current, short of the aim of a third, because the header's and the
+Q stage's leakage stays. At ss_cold and sf_cold both figures come from the collapsed periphery, where
+the header and the access devices leak most, so they bound the settled figures from above and show
+little of the array's share.
+
+The project holds the retention current to at most 100 nA at every corner (retention_current) and
+every cell's data from both starts (retention_cells). The specification's 250 nA for power-down now
+includes the on footer's gate current, 8.2 nA at ff_hot (footer bench of ``make footer-sweep``,
+schematic, on the code of commit 64f2918).
+
+Leaving retention needs no edge of RET. The PD release turns the footer on together with the header,
+and the footer pulls VSSA from the clamp level to within 10 mV of VSS within 0.82 ns of PDC's fall at
+ss_cold (the same footer bench), inside the 5 ns that the PD rule gives. The retention-wake bench
+starts the macro in retention with VSSA at the clamp level and the periphery collapsed, releases PD
+5 ns before a CLK rise that writes, and reads the word back (extracted, CI run of commit 2f65043). The
+first correct read comes in the second cycle at every corner, after the write in the first, with no bit
+lost, and VSSA is below 0.06 mV at the first CLK rise.
+
+The hold margin in retention is the side of the largest square in the smaller lobe of the cell's
+butterfly, with the word line and the bitlines at VSS and the cell between VDDA and the VSSA that the
+footer, the clamp and the 128 cells of the same mismatch sample settle at. The bitlines at VSS leave the
+high node's access device with the most leakage, and the floating bitlines of the array give the
+highest VSSA (retention_margin bench, schematic, 100 fixed-seed samples at every corner):
+
+========= ===================== ============ ========= ===================
+Corner    VSSA, mean (sigma)    Hold margin  Sigma     Mean - 4 sigma
+========= ===================== ============ ========= ===================
+tt        206.5 (13.8) mV       412.5 mV     8.04 mV   380.3 mV
+ss_cold   271.9 (14.9) mV       358.1 mV     9.33 mV   320.8 mV
+ff_hot    224.5 (14.2) mV       389.1 mV     9.31 mV   351.9 mV
+sf_cold   272.1 (15.6) mV       332.3 mV     10.97 mV  288.4 mV
+fs_hot    181.8 (11.3) mV       345.2 mV     8.98 mV   309.3 mV
+========= ===================== ============ ========= ===================
+
+The hold margins are from the CI run of commit 2f65043. The VSSA columns come from the same bench run
+outside CI on the code of commit 64f2918, whose deck and cells are unchanged since. The worst mean less
+four times the worst sigma is 288.4 mV, and the project holds it to at least 100 mV (goal
+retention_hold_4sigma), because 128 cells need about 4.3 sigma for a macro yield of 99.9%.
+
+The footer was sized by ``make footer-sweep`` (schematic, run on the code of commit 64f2918, whose
+footer and benches are unchanged since): eight columns of leaves read and write through a real row driver while the
+footer's width is swept, and the array with the footer off holds its DC state while the clamp's size is
+swept. The footer is 24 um, because 22 um leaves VSSA 14.9 mV high in a read at ff_hot, too near the
+15 mV that the project allows. The clamp is 0.3 by 0.13 um: 0.2 um would save 0.3 nA at ff_hot but
+raises VSSA by about 10 mV at the cold corners, where the voltage across the cells is least.
+
+========= ====================================== ===========================================
+Footer W  Highest VSSA, read / write, ff_hot     Read at tt, ss_cold, sf_cold, fs_hot
+========= ====================================== ===========================================
+16 um     20.5 / 11.9 mV                         14.8, 10.1, 11.4, 14.8 mV
+20 um     16.4 / 9.7 mV                          11.8, 8.0, 9.0, 11.8 mV
+22 um     14.9 / 8.9 mV                          10.7, 7.2, 8.1, 10.7 mV
+24 um     13.7 / 8.2 mV                          9.7, 6.6, 7.4, 9.8 mV
+28 um     11.7 / 7.1 mV                          8.3, 5.6, 6.3, 8.4 mV
+========= ====================================== ===========================================
+
+============= ======================== =========================================
+Clamp W / L   ff_hot: VSSA, array      ss_cold and sf_cold: VSSA
+============= ======================== =========================================
+0.15 / 0.13   213 mV, 50.4 nA          288, 283 mV
+0.3 / 0.13    223 mV, 49.1 nA          273, 273 mV
+1.0 / 0.13    184 mV, 54.3 nA          231, 232 mV
+0.3 / 0.3     136 mV, 62.9 nA          192, 193 mV
+============= ======================== =========================================
+
+A longer clamp conducts more here, because the lv NMOS shows a reverse short-channel effect, so the
+clamp is narrow rather than long.
 
 Margins
 -------
@@ -215,36 +342,50 @@ the time for that current, following the word line's rise from its threshold, to
 the equation's fraction is its limit for a word line that rises at once. t_trip-Q is the time from BL
 crossing V_trip to Q at half supply, driven by a BL ramp of I_read / C_BL into the Q load.
 
-The model bench simulates each term at the corner that it is given: the cell's read current, the
-inverter's trip point, C_BL and the read-out on the extracted column. The clock term, VDDP and V_BL come
-from the first nanosecond of the macro's first read. It then runs a three-cycle read deck of the macro
-with the same load and definition of read access as the macro bench, and prints the model against it.
+A read of a 1 takes a second path. BL stays high, and Q rises when the output latch opens, so its delay
+is t_CLK-LE + t_LE-Q, the clock to LE through control, then the latch and the Q NOR2 into the Q load with
+the sense output settled. The model predicts the slower of the two paths.
 
-========= ============ =========== ======= ===================================
-Corner    Model        Read deck   Error   Terms: clock, bitline, read-out
-========= ============ =========== ======= ===================================
-tt        0.865 ns     0.901 ns    4.0%    -3%, -3%, -6%
-ss_cold   1.517 ns     1.569 ns    3.3%    -6%, 0%, -5%
-ff_hot    0.597 ns     0.622 ns    4.0%    -2%, -4%, -7%
-sf_cold   1.155 ns     1.180 ns    2.1%    -3%, -1%, -3%
-fs_hot    1.084 ns     1.204 ns    10.0%   -5%, -2%, -8%
-========= ============ =========== ======= ===================================
+The model bench simulates each term at the corner that it is given, each in a deck of its own block. A
+deck of the header, footer, control, the input latches and the decoder, driving word line 0 of eight
+extracted columns with the macro's input edges through the bench buffers, gives t_CLK-Vtn, t_CLK-LE, and
+VDDP and V_BL when the word line crosses Vtn. VDDP sags there under the switching periphery, mostly the D
+latches driving eight columns' D wiring. The cell's read current, the inverter's trip point, C_BL and
+the read-out come from decks of one cell, one read buffer and the extracted column, and t_LE-Q from a deck
+of the extracted column with the precharge on and LE from a kit buffer loaded as the control's LE. The
+bench then runs a three-cycle read deck of the macro with the same load and definition of read access
+as the macro bench, and prints each term beside that deck's own crossing times.
 
-Each term is given as its distance from the deck's own crossing times. The simulated parameters were:
+========= ============ =========== ======= ================= =================
+Corner    Model        Read deck   Error   Read 0, ns        Read 1, ns
+========= ============ =========== ======= ================= =================
+tt        0.914 ns     0.921 ns    0.7%    0.887 / 0.921     0.914 / 0.908
+ss_cold   1.594 ns     1.605 ns    0.7%    1.581 / 1.605     1.594 / 1.551
+ff_hot    0.607 ns     0.636 ns    4.5%    0.607 / 0.636     0.602 / 0.606
+sf_cold   1.183 ns     1.206 ns    2.0%    1.183 / 1.206     1.109 / 1.094
+fs_hot    1.228 ns     1.220 ns    0.7%    1.123 / 1.165     1.228 / 1.220
+========= ============ =========== ======= ================= =================
 
-========= ========= ========= ========== ========== ==========
-Corner    C_BL      I_read    V_trip     VDDP       V_BL
-========= ========= ========= ========== ========== ==========
-tt        19.1 fF   42.6 uA   612 mV     1145 mV    1233 mV
-ss_cold   19.6 fF   23.5 uA   546 mV     1037 mV    1115 mV
-ff_hot    19.2 fF   61.2 uA   687 mV     1255 mV    1350 mV
-sf_cold   19.5 fF   27.7 uA   584 mV     1035 mV    1114 mV
-fs_hot    19.4 fF   34.1 uA   518 mV     1031 mV    1108 mV
-========= ========= ========= ========== ========== ==========
+The model's access is the slower of its two paths, and the deck's is its slowest read. Each path is
+given as model / deck. The terms, as their distance from the deck's own crossing times, and the
+simulated parameters were:
 
-The specification's limit is 15%. At fs_hot the deck's slowest read is a 1, whose Q rises about 65 ps
-after the slowest 0 once the latch opens, a path that the model does not hold. The slowest 0 of the
-deck there is 1.139 ns.
+========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
+Corner    Clock    Bitline  Read-out  CLK-LE   LE-Q     C_BL      I_read   V_trip   VDDP       V_BL
+========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
+tt        0%       -7%      -3%       +1%      +1%      19.4 fF   41.6 uA  604 mV     1133 mV    1202 mV
+ss_cold   0%       -4%      0%        0%       +4%      20.0 fF   22.7 uA  539 mV     1026 mV    1082 mV
+ff_hot    0%       -7%      -5%       0%       -1%      19.6 fF   60.2 uA  681 mV     1245 mV    1325 mV
+sf_cold   0%       -5%      +1%       0%       +2%      19.8 fF   27.0 uA  578 mV     1026 mV    1086 mV
+fs_hot    0%       -6%      -4%       0%       +1%      19.8 fF   33.1 uA  509 mV     1017 mV    1072 mV
+========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
+
+The figures come from the CI run of commit 2f65043 (model bench, the model against the extracted read
+deck). The specification's limit is 15%. The bitline term is short by 4 to 7% at every corner, with the
+same sign everywhere, which sets ff_hot's 4.5%. At ss_cold the model takes its read-1 path (1.594 ns)
+while the deck's slowest read is a 0 (1.605 ns), because the kit buffer that drives LE in the latch deck
+is slower there than the control's own LE stage. VDDP and V_BL from the access deck agree with the read
+deck's within 2 mV at every corner.
 
 The margin model takes the mean of the read and write margins from the nominal butterfly and write sweep,
 and their sigma from plus and minus one sigma runs of each of the cell's six devices in each of the kit's
@@ -266,7 +407,8 @@ Self-test
 ``rtl/selftest.sv`` is synthesisable SystemVerilog on VDD. After reset it writes every word with its
 address in the low nibble and the complement in the high one, reads every word back and compares, then
 raises done, and pass if every word matched. It launches the macro's inputs on the falling clock edge,
-which gives them half a cycle of setup and hold, samples Q on the next falling edge, and holds PD low.
+which gives them half a cycle of setup and hold, samples Q on the next falling edge, and holds PD and
+RET low.
 done rises at the 33rd falling edge after reset.
 
 =========== ========= ==========================================================
@@ -279,6 +421,7 @@ ce, we      out       The macro's CE and WE, set with the address
 a[3:0]      out       Address
 d[7:0]      out       Write data
 pd          out       Held low
+ret         out       Held low
 done        out       High once every word has been read back
 pass        out       High with done if every word matched
 =========== ========= ==========================================================
@@ -292,9 +435,9 @@ Reset test in Icarus, unknown outputs after reset           0
 Co-simulation through Verilator and d_cosim on the          pass at all five corners
 transistor macro (extracted)
 OpenROAD flow on sg13g2_stdcell, route violations           0
-Worst setup slack, slow and fast corners, 5% derate         3.96 ns
+Worst setup slack, slow and fast corners, 5% derate         4.10 ns
 Worst hold slack, slow and fast corners, 5% derate          0.18 ns
-Cells after synthesis, die                                  98 (28 flip-flops), 2144 um2, 119.55 um square
+Cells after synthesis, die                                  99 (28 flip-flops), 2152 um2, 119.70 um square
 =========================================================== ===================================
 
 The co-simulation drives the macro through the same bench buffers and Q loads as the other benches,
@@ -306,9 +449,11 @@ Layout and area
 
 One bitline column is drawn: 16 cells mirrored in pairs, the precharge and equalizer above them, and the
 write driver and read buffer below, 3.05 by 51.13 um (155.9 um2), on the kit's ordinary logic rules. BL
-and BLB run on Metal2 between supply lines, so that eight columns abut with supplies between their
-bitlines. The decoder, control and header are not drawn, so the macro's area is not given. The column
-passes the kit's DRC with 0 errors, matches its schematic in LVS, and holds 86.2 fF of extracted wiring.
+and BLB run on Metal2 between supply lines (VSSA, BL, VDDA, BLB, VSSA), so that eight columns abut with
+supplies between their bitlines. The cells' NMOS sources sit on VSSA, whose edge tracks join a Metal4
+trunk down to the column's bottom edge, and the substrate ties sit on VSS. The decoder, control, header
+and footer are not drawn, so the macro's area is not given. The column passes the kit's DRC with 0
+errors, matches its schematic in LVS, and holds 116.2 fF of extracted wiring (CI run of commit 2f65043).
 
 .. image:: column.png
    :alt: the drawn column, precharge at the right
@@ -316,8 +461,8 @@ passes the kit's DRC with 0 errors, matches its schematic in LVS, and holds 86.2
 Results
 -------
 
-Every row of the specification and the project's own rows, with its worst figure over the corners. The
-limit is the specification's unless the row is marked as the project's.
+Every row of the specification and the project's own rows, with its worst figure over the corners, from
+the CI run of commit 2f65043. The limit is the specification's unless the row is marked as the project's.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +484,7 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, macro
    * - read_access
-     - 1.57 ns
+     - 1.60 ns
      - ss_cold
      - at most 5 ns
      - extracted, macro
@@ -379,18 +524,18 @@ limit is the specification's unless the row is marked as the project's.
      - at least 40 mV
      - schematic, bitcell, 100 samples
    * - pd_current
-     - 175.1 nA
+     - 183.8 nA
      - ff_hot
      - at most 250 nA
      - extracted, standby
    * - active_power
-     - 39.9 uW
+     - 40.0 uW
      - tt
      - at most 80 uW
      - extracted, power
    * - model_agreement
-     - 10.0%
-     - fs_hot
+     - 4.5%
+     - ff_hot
      - at most 15%
      - model against extracted, model
    * - selftest_cosim
@@ -414,7 +559,7 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - OpenROAD flow, flow
    * - flow_setup
-     - 3.96 ns
+     - 4.10 ns
      - slow
      - at least 0
      - OpenROAD flow, flow
@@ -439,29 +584,34 @@ limit is the specification's unless the row is marked as the project's.
      - reported
      - layout
    * - column_read_time (stretch)
-     - 0.90 ns
+     - 0.91 ns
      - ss_cold
      - reported
      - extracted, column
    * - read_one_margin (project)
-     - 496.6 mV
+     - 496.1 mV
      - sf_cold
      - at least 100 mV
      - extracted, column
    * - pch_off_margin (project)
-     - 104.2 ps
+     - 105.1 ps
      - ff_hot
      - at least 0
      - extracted, macro
    * - pch_on_margin (project)
-     - 171.8 ps
+     - 161.1 ps
      - ff_hot
      - at least 100 ps
      - extracted, macro
    * - pd_word_line (project)
-     - 20.0 mV
+     - 19.7 mV
      - sf_cold
      - at most 100 mV
+     - extracted, macro
+   * - vssa_read_rise (project)
+     - 11.4 mV
+     - ff_hot
+     - at most 15 mV
      - extracted, macro
    * - wake_cycles_collapsed (project)
      - 1 cycle
@@ -494,12 +644,12 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, power
    * - stopped_pd_taken (project)
-     - 700 ps after the fall
+     - 718 ps after the fall
      - ff_hot
      - at least 0
      - extracted, stopped_high
    * - stopped_bits_lost (project)
-     - 0 bits
+     - 0 cells
      - ff_hot
      - 0
      - extracted, stopped_high
@@ -508,6 +658,56 @@ limit is the specification's unless the row is marked as the project's.
      - ff_hot
      - 0
      - extracted, stopped_high
+   * - retention_current (project)
+     - 79.8 nA
+     - ff_hot
+     - at most 100 nA
+     - extracted, retention
+   * - retention_cells (project)
+     - 0 cells
+     - all five
+     - 0
+     - extracted, retention
+   * - retention_wake_cycles (project)
+     - 2 cycles
+     - all five
+     - at most 3
+     - extracted, retention_wake
+   * - retention_bits_lost (project)
+     - 0 cells
+     - all five
+     - 0
+     - extracted, retention_wake
+   * - modes_errors (project)
+     - 0 bits
+     - ff_hot
+     - 0
+     - extracted, modes
+   * - modes_bits_lost (project)
+     - 0 cells
+     - ff_hot
+     - 0
+     - extracted, modes
+   * - entry_order_ps (project)
+     - 2002 ps
+     - ff_hot
+     - at least 0
+     - extracted, modes
+   * - retention_hold_mean (stretch)
+     - 332.3 mV
+     - sf_cold
+     - at least 100 mV
+     - schematic, retention_margin, 100 samples
+   * - retention_hold_sigma (stretch)
+     - 10.97 mV
+     - sf_cold
+     - at most 100 mV
+     - schematic, retention_margin, 100 samples
+   * - retention_hold_4sigma (project goal)
+     - 288.4 mV
+     - worst mean and sigma
+     - at least 100 mV
+     - schematic, retention_margin, 100 samples
    * - model_read_margin (project)
      - 92.5 mV
      - ff_hot
@@ -529,8 +729,10 @@ limit is the specification's unless the row is marked as the project's.
      - 0.8 to 1.2
      - model over schematic
 
-Every row is met. The faults check plants four faults in copies of the project, and each is caught: the
+Every row is met. The faults check plants six faults in copies of the project, and each is caught: the
 header's gate driver fed from VDDP (pd_current), the bitcell's pull-ups at 0.13 um instead of 0.4 um
 (write_margin, and in an entry of its own model_write_margin), the pull-up's source contact left out of
-the drawn cell (the column's LVS), and a self-test that compares the low nibble alone (selftest_bench).
-With the pull-up fault applied by hand, the model's write margin at sf_cold fell from 331.9 to 185.3 mV.
+the drawn cell (the column's LVS), a self-test that compares the low nibble alone (selftest_bench), and
+the footer's gate taken from RET alone (entry_order_ps). With the last, a scratch copy run by hand at
+ff_hot with the footer's first cut (22 um) gave an entry order of -10113 ps and a VSSA of 291 mV in reads, yet no wrong bit, so the reads
+survive a floating array ground at that corner and the entry order is the row that catches it.

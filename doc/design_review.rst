@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan
 and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
-added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8).
+added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8). A third
+review covered retention and the drawn macro (findings 20 to 24), and a review of the built specification
+added six cases (R9 to R14).
 Each finding is listed with its failing case, the fix in the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
@@ -214,3 +216,74 @@ Each finding is listed with its failing case, the fix in the design and the benc
      - low
      - Shared includes (``benches/dut.spice``, ``benches/wakeup.spice``) and one table reader.
      - the unit tests and every whole-macro bench.
+   * - 20
+     - The retention margin deck solves 790 devices at every point of a 1 mV butterfly, 70 to 80 CPU
+       minutes for 100 samples at five corners.
+     - high
+     - Each sample solves the array, the footer and the clamp once, then the butterfly of a half-cell pair
+       apart from the array at the VSSA that the array gave in the same sample, in 5 mV steps.
+     - retention_margin bench, timed at ff_hot before it joined CI: 4.1 to 4.3 CPU minutes a corner,
+       over the plan's 3, because each sample still builds the 790-device netlist with its own mismatch
+       models (1.3 s). Listed in ``signoff/pending``; the figure is in the README's table of runs.
+   * - 21
+     - The footer that meets the read bump leaks more than the retention budget allows, and its gate
+       tunnelling is in no budget.
+     - medium
+     - The footer was sized first (24 um, 13.7 mV in a read at ff_hot in the sweep), then the clamp
+       (0.3 by 0.13 um, narrow rather than long). The footer's off current turned out far below the plan's
+       1.8 nA per um, and its gate tunnels 8.2 nA at ff_hot in plain power-down.
+     - ``make footer-sweep`` (the sweep tables are in the datasheet), the macro bench's highest VSSA in a
+       read (vssa_read_rise), retention_current and pd_current at every corner.
+   * - 22
+     - The row drivers were planned at 1.87 um a row against the drawn column's 1.66 um.
+     - low
+     - The column's redraw for VSSA keeps its 1.66 um row pitch, mirrored pairs and 1.2 um tie row, which the
+       drawn macro takes from the column script's constants.
+     - the column's DRC and LVS now; the macro's when it is drawn.
+   * - 23
+     - At -20 C VSSA reaches the clamp level only after milliseconds, so a short transient never sees it.
+     - low
+     - The retention benches first solve the array, the footer and the clamp alone and start the macro from
+       that VSSA, and again from 0 V. Below 0 C the macro starts from the collapsed periphery with VSSA
+       held at its start for the first nanosecond (the Design failures document gives the reason).
+     - retention and retention_wake at every corner and at the seven crossings.
+   * - 24
+     - The model's clock term, VDDP and V_BL came from the first nanosecond of the macro's first read, so a
+       third of model_agreement compared the macro with itself, and the read-1 path at fs_hot was missing.
+     - medium
+     - A deck of the header, footer, control, input latches and decoder on eight extracted columns gives
+       CLK to the word line at Vtn, CLK to LE, VDDP and V_BL. A read-buffer deck gives LE to Q for a read
+       1, and the model takes the slower of the read-0 and read-1 paths.
+     - model bench (model_agreement) at every corner, each term printed beside the read deck's crossings.
+   * - R9
+     - The model's clock term came from the macro it is compared with (finding 24).
+     - medium
+     - As finding 24.
+     - model bench at every corner.
+   * - R10
+     - The README opened with material that had moved to the datasheet.
+     - low
+     - The README opens with the design, its block diagram and a short table of the specification's rows.
+     - reading the README.
+   * - R11
+     - ``make curves`` and ``make doc/column.png`` import matplotlib, which nothing installed.
+     - low
+     - ``setup.sh`` installs make, g++ and the Python packages of ``requirements.txt``, matplotlib among
+       them, and ``.ci/run`` calls it.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - R12
+     - The header bench loaded VDDP with an estimate of the bitlines.
+     - low
+     - It loads VDDP with eight columns, extracted where the column has its layout.
+     - header bench at the five corners and the seven crossings, in the datasheet and the README.
+   * - R13
+     - stopped_high read every word back, 3.3 CPU minutes at ff_hot.
+     - low
+     - It reads one word after the sleep and checks every cell's nodes at the end.
+     - stopped_high at ff_hot (stopped_bits_lost), 0.5 CPU minutes in the CI run of commit 2f65043.
+   * - R14
+     - The stimulus writer lived in the measuring package, as its largest file.
+     - low
+     - It moved to a package of its own, ``stimulus``, with its tests. The stimulus files came out identical
+       but for the generator named on their first line.
+     - the unit tests, and a comparison of every stimulus file before and after the move.

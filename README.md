@@ -1,43 +1,102 @@
 # tisram
 
-tisram is a 16-word by 8-bit single-port 6T SRAM hard macro on IHP SG13G2 (sg13_lv devices, 1.08 to
-1.32 V, -20 to 85 C) with a power-down mode that keeps the data. Its datasheet, `doc/datasheet.rst`,
-gives the ports, the timing and power at every corner, the margins, the read-delay model, the self-test
-and the result of every row of the specification.
+tisram is a 16-word by 8-bit single-port 6T SRAM hard macro on IHP SG13G2, built from sg13_lv devices for
+1.08 to 1.32 V and -20 to 85 C, to buffer the samples of a wearable ECG patch that sleeps between beats.
+It reads within 5 ns of the clock edge at 50 MHz. In power-down a PMOS header switches the periphery off
+and the array keeps its data, and in retention (PD and RET high) an NMOS footer also lets the array's
+ground rail rise to a clamp's level, which cuts the array's leakage by about two thirds at ff_hot. The
+reference manual, with the ports, port rules, timing, power, retention, margins, model, self-test and
+every row's figure, is `doc/datasheet.rst`.
+
+```
+          CE WE A[3:0] D[7:0]      CLK                        PD   RET
+           |  |    |      |         |                          |    |
+     +-----v--v----v------v---------v-----+      +-------------v----v-----------+
+     | input latches, open while          |      | PD latch (takes effect only  |
+     | precharge is on                    |<-----|  while CLK is low)           |
+     | control: CLKE, WEN, LE, PCHB       | PDB  | weak header gate driver      |
+     |  (precharge off fast, on slow)     |      | word-line clamp gate PDC     |
+     +-----+-----------------------+------+      | footer gate, low only with   |
+           | A, CLKE               |             |  PD taken and RET high       |
+           |                       |             +-------------+----------------+
+     +-----v--------------+  +-----v------------------------+  |
+     | 2 x 2-to-4 predec. |  | 8 columns                    |  |   VDD --> header PMOS --> VDDP
+     | 16 NAND3 + WL drv. |->|  precharge and equalizer     |  |           (periphery supply)
+     | always-on clamps   |WL|  16 bitcells, VDDA to VSSA   |  |
+     +--------------------+  |  NMOS write driver           |  +-> VSSA --> footer NMOS --> VSS
+                             |  read inverter, latch, NOR2  |      \--> clamp diode ---/
+                             +--------------+---------------+
+                                            +--> Q[7:0] (on VDD, low in power-down)
+```
+
+## Results
+
+The specification's rows, each at its worst corner, from the CI run of commit 2f65043 (`.ci/run` in a
+fresh clone). "Extracted" is a whole-macro bench with eight copies of the drawn column's extraction and
+the other blocks from their schematics. The datasheet gives every corner, the project's own rows and the
+records outside CI.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| function_tt, function | 0 bits | 0 bits | every corner | extracted, macro bench |
+| read_access | at most 5 ns | 1.60 ns | ss_cold | extracted, macro bench |
+| wake_cycles | at most 3 cycles | 1 cycle | every corner | extracted, macro bench |
+| bits_lost | 0 bits | 0 bits | every corner | extracted, macro bench |
+| rsnm, mean - 3 sigma | at least 50 mV | 93.3 mV | ff_hot | schematic, bitcell bench, 100 samples |
+| write_margin, mean - 3 sigma | at least 200 mV | 325.8 mV | ss_cold | schematic, bitcell bench, 100 samples |
+| rsnm_4sigma_mv (stretch) | at least 40 mV | 82.6 mV | worst mean and sigma | schematic, bitcell bench, 100 samples |
+| pd_current | at most 250 nA | 183.8 nA | ff_hot | extracted, standby bench |
+| active_power | at most 80 uW | 40.0 uW | tt | extracted, power bench |
+| model_agreement | at most 15% | 4.5% | ff_hot | model against the extracted read deck |
+| selftest_cosim | pass | pass | every corner | extracted, cosim bench |
+| selftest_bench, selftest_reset | 0 | 0 failures, 0 unknown outputs | | Icarus |
+| flow_routing, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 4.10 ns, 0.18 ns | slow, fast | OpenROAD flow |
+
+Every row is met, and so is every project row, retention's included (retention current 79.8 nA at
+ff_hot against 100 nA, hold margin at mean minus 4 sigma 288.4 mV against 100 mV).
+
+## Sources
 
 Every leaf is an xschem schematic (`xschem/`). The column, the decoder and the macro are hand-written
 SPICE (`spice/`). The Makefile netlists the leaves into `build/`. One bitline column is also drawn, by
 `layout/column.py` and `layout/periphery.py` with KLayout's Python module, into
 `build/layout/column.gds`, and every whole-macro bench simulates eight copies of its extracted netlist
-(capacitance only). The self-test is SystemVerilog (`rtl/selftest.sv`), and the read-delay and margin
-model is a Python package (`model/`).
+(capacitance only). The self-test is SystemVerilog (`rtl/selftest.sv`), the read-delay and margin
+model is a Python package (`model/`), and the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
-The CI run of 74f9e1e (`.ci/run` in a fresh clone with an empty HOME) took 135 CPU minutes (7982 s user,
-126 s system) and 22.8 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
-single-threaded runs, taken from the times of each run's files (the bitcell and column rows add their
-samples). The four planted faults took 3.9 minutes of wall time more, and the column configuration's
-DRC, LVS and extraction a few seconds.
+The CI run of 2f65043 (`.ci/run` in a fresh clone with an empty HOME) took 155 CPU minutes (9126 s user,
+170 s system) and 27.0 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
+single-threaded runs, taken from the times of each run's files (the bitcell, column and
+retention_margin rows add their samples). The five planted faults of the macro's configuration took
+6.6 minutes of wall time more, and the column configuration's DRC, LVS and extraction a few seconds.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 11.5 | 11.1 | 10.9 | 11.3 | 10.9 |
-| cosim | 4.5 | 4.8 | 4.4 | 4.6 | 4.3 |
-| model | 1.1 | 1.2 | 0.8 | 0.9 | 0.9 |
+| macro | 10.4 | 10.3 | 9.7 | 10.3 | 10.1 |
+| cosim | 4.4 | 4.4 | 4.0 | 4.2 | 4.1 |
+| retention_margin (100 samples) | 4.4 | 4.3 | 4.3 | 4.1 | 4.1 |
+| bitcell (100 samples) | 1.3 | 1.2 | 1.2 | 1.4 | 1.2 |
+| column (4 samples at three corners) | 1.2 | 5.8 | 5.6 | 5.6 | 1.2 |
+| model | 1.1 | 1.1 | 0.9 | 1.0 | 0.9 |
+| retention | 2.0 | 0.4 | 0.7 | 0.4 | 0.6 |
+| retention_wake | 0.8 | 0.8 | 0.8 | 0.8 | 0.7 |
+| wake | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| first_write | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
+| standby | 0.9 | 0.2 | 0.3 | 0.2 | 0.3 |
 | model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| wake | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| first_write | 0.5 | 0.5 | 0.5 | 0.5 | 0.4 |
-| standby | 1.4 | 0.2 | 0.3 | 0.2 | 0.3 |
-| bitcell (100 samples) | 1.2 | 1.3 | 1.5 | 1.3 | 1.4 |
-| column (4 samples at three corners) | 1.2 | 5.8 | 5.6 | 5.6 | 1.1 |
-| stopped_high | | | 3.3 | | |
-| power | 1.9 | | | | |
+| modes | | | 1.8 | | |
+| stopped_high | | | 0.5 | | |
+| power | 1.6 | | | | |
 | flow | 1.0 | | | | |
 | selftest | 0.02 | | | | |
 
-The wake and first_write benches check every cell's nodes at the end of the run instead of reading
-every word back, which took them from about 4 minutes a corner to about 0.5.
+The retention margin bench costs 4.1 to 4.4 CPU minutes a corner against the plan's 3 (it stands in
+`signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
+clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
+half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
+back, which took it from 3.3 minutes to 0.5.
 
 ## Commands
 
@@ -48,7 +107,8 @@ every word back, which took them from about 4 minutes a corner to about 0.5.
 | `make selftest`, `make flow` | The self-test's Icarus benches, and its OpenROAD flow (about one CPU minute) |
 | `make rules` | Measures LU.b and the space beside wide metal on the drawn column (`layout/rules.py`) |
 | `make records` | The 500 us power-down transient and the per-leaf leakage at ff_hot, outside CI (about one minute) |
-| `make crossings` | Each block's shortest bench at the seven crossings and the macro at two, outside CI (about 22 minutes on 8 cores) |
+| `make crossings` | Each block's shortest bench and the two retention benches at the seven crossings, and the macro at two, outside CI (about 25 minutes on 8 cores) |
+| `make footer-sweep` | The footer's width and the clamp's size swept at the five corners, and the footer leaf as drawn, outside CI |
 | `make pd-window` | PD's setup and hold about the CLK rise of a write at every corner, outside CI |
 | `make input-window` | Setup and hold of CE, WE, A and D at every corner, outside CI (50 runs of 45 CPU seconds) |
 | `make curves` | The model's curves over supply and temperature, with the read deck and the bitcell bench at the five corners, outside CI (about 20 CPU minutes) |
@@ -72,10 +132,14 @@ every leaf but the column is one. The datasheet gives each figure's source.
 The project's own rows, which are not in the specification, hold the two precharge race margins, the
 peak word line during power-down, the wake-up and first write from the fully collapsed state, the data
 held in power-down, the data read in the power bench, the stopped-clock rule at ff_hot, the
-column's read-one margin (at least 100 mV at every corner), and the model's read and write margins at
-mean minus 3 sigma (at least 50 and 200 mV). A goal holds the model's worst read-margin sigma within 20%
-of the bitcell bench's. Five planted faults, each a patch in `tests/faults/` that signoff applies to a
-copy of the project, must be caught:
+column's read-one margin (at least 100 mV at every corner), the model's read and write margins at
+mean minus 3 sigma (at least 50 and 200 mV), and retention: the highest VSSA in a read (at most 15 mV),
+the retention current (at most 100 nA) and data, the wake-up from retention (at most 3 cycles, no bit
+lost), the mode changes of RET and PD at ff_hot (no wrong bit, no cell lost, the footer off only after
+the last word line). Goals hold the model's worst read-margin sigma within 20% of the bitcell bench's,
+and the retention hold margin's worst mean less four times its worst sigma to at least 100 mV. Six
+planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, must be
+caught:
 
 | Fault | Caught by |
 |---|---|
@@ -84,6 +148,7 @@ copy of the project, must be caught:
 | the same, against the model | model_write_margin |
 | pull-up source contact left out of the drawn cell | the column's LVS |
 | self-test compares the low nibble only | selftest_bench |
+| footer's gate taken from RET alone, its PD inputs tied to VDD | entry_order_ps |
 
 What is not met or not built yet stands in `signoff/pending`, one row each, with its figure or reason.
 CI prints that list.
@@ -97,7 +162,11 @@ CI prints that list.
 | standby | The whole macro in power-down with CLK low, every cell held by `.ic` through the operating point, then released for 20 ns; below 0 C from the fully collapsed state. Current into VDD, VDDA and every input pin, inputs high and inputs low |
 | wake | The macro from the fully collapsed state, PD released 0.5 ns after a CLK rise with CE and WE high, then two reads of one word, and every cell's nodes at the end |
 | first_write | The macro from the fully collapsed state, PD released 5 ns before the first rise, which writes, then that word read back, and every cell's nodes at the end |
-| stopped_high | At ff_hot: CLK stopped high for 40 ns after a read, PD raised, then CLK falls. PD must be taken at the fall, Q forced low and every word kept |
+| stopped_high | At ff_hot: CLK stopped high for 40 ns after a read, PD raised, then CLK falls. PD must be taken at the fall and Q forced low; after the sleep one word is read and every cell's nodes are checked |
+| retention | The array, the footer and the clamp alone give the clamp level; the whole macro then sits in retention with CLK low from that VSSA and from 0 V, inputs high and low, held by `.ic` through its operating point above 0 C and from the collapsed periphery below. Current into VDD, VDDA and every input pin, every cell's data, and VSSA |
+| retention_wake | The macro in retention with VSSA at the clamp level and the periphery collapsed, PD released with RET high 5 ns before a CLK rise that writes, three reads of that word, and every cell's nodes at the end |
+| retention_margin | The hold margin of a half-cell pair at the VSSA that the array, the footer and the clamp of the same mismatch sample settle at, word line and bitlines at VSS, 100 samples a corner |
+| modes | At ff_hot: RET toggled while the macro writes and reads, two entries into retention just after a read, RET falling and rising while asleep, releases with RET high and just after RET falls, and every cell's nodes at the end |
 | power | Eleven cycles alternating a write of a word's complement with a read of the complementary address |
 | model | The read-delay model's terms from short decks (`model/access.py`), and a three-cycle read deck of the macro to hold it against |
 | model_margins | The margin model: the nominal butterfly and write sweep, and each device shifted by plus and minus one sigma of each mismatch parameter, DC only |
@@ -105,7 +174,9 @@ CI prints that list.
 | selftest | The self-test on a behavioural macro in Icarus, normal and with stuck Q bits and flipped words, and the reset test (`benches/logic/`) |
 | flow | The stock OpenROAD flow on the self-test (`flow/`), slow and fast corners with a 5% derate |
 | column | The extracted column alone (`signoff/column.toml`): a checkerboard written over its complement and read, then the complement written and read, through its own periphery, with inputs timed as in the macro and the seven other columns' loads on the shared lines. A DC sweep of a lone read buffer gives the trip point for the read-one margin |
-| header | VDDP recovery from 0 V after PD falls, and the droop and inrush when the precharge restores eight bitlines from 0 V (`make crossings`) |
+| header | VDDP recovery from 0 V after PD falls, and the droop and inrush when the precharge restores the bitlines of eight extracted columns from 0 V (`make crossings`) |
+| footer_access, footer_retention, footer | The footer's width against the highest VSSA in a read and a write of eight columns, the clamp's size against the array's retention level and current, and the footer leaf as drawn (`make footer-sweep`) |
+| array_supply | The array alone with VSSA on VSS, its current against VDDA (`records/tisram.toml`) |
 | decoder | CLKE to the word line at its threshold and at 90%, and the peak of the unselected lines (`make crossings`) |
 | control | The precharge races against the word line and the PD latch's entry and release after a CLK fall (`make crossings`) |
 | pd_window | A write with the PD rise stepped about its CLK rise (`make pd-window`) |
@@ -131,28 +202,44 @@ where XSPICE devices are present.
 
 ### Crossings
 
-Each block's shortest bench ran once outside CI (`make crossings`, at commit 9412626, ngspice's default
-trtol) at the crossings of supply, temperature, process and passives that the specification's ranges
-allow, and the whole macro at the first two. Every crossing passed, so no project row was added for
-them. The column bench and the macro used the extracted column. The bitcell bench runs at 1.08 V on
-both supplies at every crossing, as the margin rows set it.
+Each block's shortest bench ran once outside CI at the crossings of supply, temperature, process and
+passives that the specification's ranges allow, and the whole macro at the first two. The header,
+column, retention and retention-wake benches ran at commit 2f65043, with eight extracted columns on the
+header's VDDP and on the macro (`build/records/crossings_retention.txt`, the same commands as
+`make crossings`). The decoder, control, bitcell and macro columns come from `make crossings` at commit
+9412626, before the footer and VSSA, with ngspice's default trtol, and were not rerun: the decoder and
+control benches hold no cell, and the bitcell bench keeps VSSA on VSS. The bitcell bench runs at 1.08 V
+on both supplies at every crossing, as the margin rows set it.
 
-| Crossing | VDDP recovery, droop, inrush | CLKE to WL at 90% | pch_off / pch_on (control) | Read-one margin, nominal (lowest of 4 mismatch samples) | rsnm / write margin, mean - 3 sigma | Macro read access |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 2.84 ns, 69 mV, 0.76 mA | 0.236 ns | 263 / 730 ps | 520 mV (498) | 167 / 383 mV | 1.54 ns, 0 errors |
-| ff, 1.32 V, -20 C | 1.24 ns, 93 mV, 2.11 mA | 0.105 ns | 99 / 251 ps | 642 mV (627) | 133 / 443 mV | 0.58 ns, 0 errors |
-| ff, 1.08 V, 85 C | 1.82 ns, 74 mV, 1.16 mA | 0.157 ns | 146 / 398 ps | 509 mV (489) | 93 / 498 mV | |
-| sf, 1.32 V, 85 C | 1.56 ns, 93 mV, 1.71 mA | 0.127 ns | 120 / 341 ps | 586 mV (570) | 157 / 391 mV | |
-| fs, 1.32 V, -20 C | 1.57 ns, 90 mV, 1.66 mA | 0.129 ns | 126 / 328 ps | 684 mV (667) | 143 / 435 mV | |
-| ss bcs, 1.08 V, -20 C | 2.57 ns, 69 mV, 0.79 mA | 0.230 ns | 281 / 690 ps | 536 mV (511) | 196 / 326 mV | |
-| ff wcs, 1.32 V, 85 C | 1.42 ns, 90 mV, 1.94 mA | 0.115 ns | 97 / 277 ps | 613 mV (594) | 93 / 498 mV | |
+| Crossing | VDDP recovery, droop, inrush | CLKE to WL at 90% | pch_off / pch_on (control) | Read-one margin, nominal (lowest of 4 mismatch samples) | rsnm / write margin, mean - 3 sigma | Retention: VSSA, current (from 0 V), cells lost | Wake from retention | Macro read access |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 3.07 ns, 63 mV, 0.81 mA | 0.236 ns | 263 / 730 ps | 520 mV (498) | 167 / 383 mV | 204 mV, no figure: operating point failed | 2 cycles, 0 bits lost | 1.54 ns, 0 errors |
+| ff, 1.32 V, -20 C | 1.33 ns, 83 mV, 2.33 mA | 0.105 ns | 99 / 251 ps | 642 mV (626) | 133 / 443 mV | 229 mV, 18.1 nA (18.8), 0, collapsed | 2 cycles, 0 bits lost | 0.58 ns, 0 errors |
+| ff, 1.08 V, 85 C | 1.95 ns, 67 mV, 1.28 mA | 0.157 ns | 146 / 398 ps | 508 mV (489) | 93 / 498 mV | 215 mV, 70.6 nA (92.9), 0 | 2 cycles, 0 bits lost | |
+| sf, 1.32 V, 85 C | 1.67 ns, 83 mV, 1.89 mA | 0.127 ns | 120 / 341 ps | 586 mV (570) | 157 / 391 mV | 274 mV, 18.5 nA (15.8), 0 | 2 cycles, 0 bits lost | |
+| fs, 1.32 V, -20 C | 1.68 ns, 80 mV, 1.81 mA | 0.129 ns | 126 / 328 ps | 683 mV (667) | 143 / 435 mV | 234 mV, 12.2 nA (12.6), 0, collapsed | 2 cycles, 0 bits lost | |
+| ss bcs, 1.08 V, -20 C | 2.73 ns, 62 mV, 0.83 mA | 0.230 ns | 281 / 690 ps | 535 mV (510) | 196 / 326 mV | 273 mV, 8.6 nA (8.6), 0, collapsed | 2 cycles, 0 bits lost | |
+| ff wcs, 1.32 V, 85 C | 1.52 ns, 81 mV, 2.15 mA | 0.115 ns | 97 / 277 ps | 613 mV (594) | 93 / 498 mV | 223 mV, 79.8 nA (104.7), 0 | 2 cycles, 0 bits lost | |
+
+Two cases fall outside what the corners show. At ss, 1.08 V and 85 C the retention bench has no figure:
+the macro's operating point in retention with the inputs low was reached only through ngspice's
+transient fallback, which the bench refuses. VDDP floats there on picoamperes, and the runs that did
+converge put it anywhere from 0.26 to 0.60 V. Holding the footer's gate by `.ic` did not help, and
+holding VDDP would set the figure by hand, so the case stays listed here; the retention-wake bench at
+the same crossing keeps every bit. At the same crossing VDDP takes 3.07 ns to recover, over the header's
+3 ns budget, which the plan sets at ss_cold, and inside the 5 ns that the PD rule gives; the
+retention-wake bench, which writes in the first cycle after a release 5 ns before the rise, passes
+there. "Collapsed" marks the crossings below 0 C, where the macro starts from its collapsed periphery
+and the figure bounds the settled one from above.
 
 At ff and 1.32 V, -20 C the macro's precharge races were 110 and 174 ps. The control bench, which loads
 the control block with the columns' periphery alone, gives 99 and 251 ps there.
 
 ### Power-down leakage
 
-A 500 us transient from power-down entry at ff_hot (`make records` at commit 08ab53f, extracted) ends at 175.1 nA with
+These records come from commit 08ab53f, before the footer, and were not rerun; the footer adds its
+gate current of 8.2 nA at ff_hot in plain power-down (footer bench of `make footer-sweep`). A 500 us
+transient from power-down entry at ff_hot (`make records` at commit 08ab53f, extracted) ends at 175.1 nA with
 VDDP at 191 mV and no cell lost, against 175.1 nA from the operating point. Each leaf's own
 leakage at ff_hot (`make records` at commit 08ab53f, schematic, each leaf alone with VDDP and the bitlines at 0 V) bounds
 the macro's figure from above:
@@ -177,21 +264,24 @@ above 0 V, which gives those devices a negative gate-source voltage.
 ## Layout
 
 The column follows the kit's ordinary logic rules, with no SRAM or digital marker layer. BL and BLB run
-on Metal2 the full height, each between two supply lines (VSS, BL, VDDA, BLB, VSS), and the column's
-outer tracks are VSS, so eight columns abut with supplies between their bitlines. The word lines enter
-on Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD,
-with substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
+on Metal2 the full height, each between two supply lines (VSSA, BL, VDDA, BLB, VSSA). The cells' NMOS
+sources sit on VSSA, and the column's outer Metal2 tracks carry VSSA over the array, so eight columns
+abut with supplies between their bitlines and share a vertical VSSA mesh. Metal3 links join the tracks
+above and below the array to a 0.8 um Metal4 trunk that runs down to the column's bottom edge, where the
+footer joins it. The substrate ties reach VSS on Metal3 and a Metal4 strap. The word lines enter on
+Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD, with
+substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
 precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
-commit 74f9e1e.
+commit 2f65043.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | 0 errors |
 | LVS against `build/column/column.spice` | match |
-| LU.b, largest distance from N+ outside a well to a substrate tie (`make rules`) | 7.2 um, at most 20 um |
+| LU.b, largest distance from N+ outside a well to a substrate tie (`make rules`) | 7.4 um, at most 20 um |
 | Space beside wide metal on Metal1 to TopMetal2 (`make rules`) | 0 violations |
 | Size | 3.05 by 51.13 um, 155.9 um2 |
-| Extracted wiring | 86.2 fF |
+| Extracted wiring | 116.2 fF, mostly between the Metal4 supply straps |
 
 ## Documents
 
