@@ -222,7 +222,7 @@ Each finding is listed with its failing case, the fix in the design and the benc
      - high
      - Each sample solves the array, the footer and the clamp once, then the butterfly of a half-cell pair
        apart from the array at the VSSA that the array gave in the same sample, in 5 mV steps.
-     - retention_margin bench, timed at ff_hot before it joined CI: 4.1 to 4.3 CPU minutes a corner,
+     - retention_margin bench, timed at ff_hot before it joined CI: 4.1 to 4.3 CPU minutes a corner (4.2 to 4.9 in CI runs),
        over the plan's 3, because each sample still builds the 790-device netlist with its own mismatch
        models (1.3 s). Listed in ``signoff/pending``; the figure is in the README's table of runs.
    * - 21

@@ -66,37 +66,39 @@ model is a Python package (`model/`), and the benches' stimulus is typed out by 
 
 ## Runs and CPU time
 
-The CI run of 2f65043 (`.ci/run` in a fresh clone with an empty HOME) took 155 CPU minutes (9126 s user,
-170 s system) and 27.0 minutes of wall time on 8 cores. Each bench at each corner, in minutes of its
-single-threaded runs, taken from the times of each run's files (the bitcell, column and
-retention_margin rows add their samples). The five planted faults of the macro's configuration took
-6.6 minutes of wall time more, and the column configuration's DRC, LVS and extraction a few seconds.
+The last CI run, of 8c34950 (`.ci/run` in a fresh clone with an empty HOME), took 159 CPU minutes
+(9537 s user, 178 s system) and 28.1 minutes of wall time on 8 cores, and gave the same figures as the
+run of 2f65043 that the tables quote (155 CPU minutes, 27.0 wall). Each bench at each corner of the last
+run, in minutes of its single-threaded runs, taken from the times of each run's files (the bitcell,
+column and retention_margin rows add their samples). The five planted faults of the macro's
+configuration took about 7 minutes of wall time more, and the column configuration's DRC, LVS and
+extraction a few seconds.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 10.4 | 10.3 | 9.7 | 10.3 | 10.1 |
-| cosim | 4.4 | 4.4 | 4.0 | 4.2 | 4.1 |
-| retention_margin (100 samples) | 4.4 | 4.3 | 4.3 | 4.1 | 4.1 |
-| bitcell (100 samples) | 1.3 | 1.2 | 1.2 | 1.4 | 1.2 |
-| column (4 samples at three corners) | 1.2 | 5.8 | 5.6 | 5.6 | 1.2 |
-| model | 1.1 | 1.1 | 0.9 | 1.0 | 0.9 |
-| retention | 2.0 | 0.4 | 0.7 | 0.4 | 0.6 |
-| retention_wake | 0.8 | 0.8 | 0.8 | 0.8 | 0.7 |
-| wake | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
-| first_write | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
-| standby | 0.9 | 0.2 | 0.3 | 0.2 | 0.3 |
+| macro | 10.7 | 10.7 | 10.5 | 10.9 | 9.9 |
+| cosim | 4.7 | 4.9 | 4.3 | 4.7 | 4.5 |
+| retention_margin (100 samples) | 4.9 | 4.7 | 4.2 | 4.2 | 4.3 |
+| bitcell (100 samples) | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 |
+| column (4 samples at three corners) | 1.1 | 5.5 | 5.5 | 5.5 | 1.0 |
+| model | 1.0 | 1.1 | 1.0 | 1.0 | 1.0 |
+| retention | 2.2 | 0.4 | 0.8 | 0.4 | 0.7 |
+| retention_wake | 0.8 | 0.8 | 0.8 | 0.9 | 0.8 |
+| wake | 0.6 | 0.6 | 0.6 | 0.6 | 0.5 |
+| first_write | 0.5 | 0.5 | 0.4 | 0.5 | 0.5 |
+| standby | 0.8 | 0.2 | 0.3 | 0.2 | 0.3 |
 | model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| modes | | | 1.8 | | |
-| stopped_high | | | 0.5 | | |
-| power | 1.6 | | | | |
+| modes | | | 1.9 | | |
+| stopped_high | | | 0.7 | | |
+| power | 1.7 | | | | |
 | flow | 1.0 | | | | |
 | selftest | 0.02 | | | | |
 
-The retention margin bench costs 4.1 to 4.4 CPU minutes a corner against the plan's 3 (it stands in
+The retention margin bench costs 4.2 to 4.9 CPU minutes a corner against the plan's 3 (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
 clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
 half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
-back, which took it from 3.3 minutes to 0.5.
+back, which took it from 3.3 minutes to under one.
 
 ## Commands
 
