@@ -90,10 +90,10 @@ RET acts only through the PD latch's output, so it is ignored while PD is low an
 CLK included, while PD is high. With PD taken and RET high the footer turns off, and it turns on again
 when RET falls or when PD is released, together with the header, so leaving retention needs no edge of
 RET and costs no cycle. On entry the footer's gate falls about 2 ns after the last word line at ff_hot,
-because its NAND2 pulls down through long devices. The modes bench (extracted, ff_hot) toggles RET while
-the macro reads and writes, raises and lowers RET during power-down, raises PD with RET high just after
-a read's CLK fall and during a read, and releases PD with RET high and 1 ns after RET falls, with no
-wrong bit and no cell lost.
+because its NAND2 pulls down through long devices (2.0 ns, modes bench, extracted, CI run of commit
+2f65043). The modes bench toggles RET while the macro reads and writes, raises and lowers RET during
+power-down, raises PD with RET high just after a read's CLK fall and during a read, and releases PD with
+RET high and 1 ns after RET falls, with no wrong bit and no cell lost.
 
 Timing
 ------
@@ -247,16 +247,17 @@ highest VSSA (retention_margin bench, schematic, 100 fixed-seed samples at every
 ========= ===================== ============ ========= ===================
 Corner    VSSA, mean (sigma)    Hold margin  Sigma     Mean - 4 sigma
 ========= ===================== ============ ========= ===================
-tt        206.5 (13.8) mV       412.5 mV     8.04 mV   380.3 mV
-ss_cold   271.9 (14.9) mV       358.1 mV     9.33 mV   320.8 mV
-ff_hot    224.5 (14.2) mV       389.1 mV     9.31 mV   351.9 mV
-sf_cold   272.1 (15.6) mV       332.3 mV     10.97 mV  288.4 mV
-fs_hot    181.8 (11.3) mV       345.2 mV     8.98 mV   309.3 mV
+tt        209.6 (12.7) mV       411.6 mV     8.06 mV   379.4 mV
+ss_cold   275.1 (13.7) mV       356.4 mV     9.26 mV   319.4 mV
+ff_hot    227.7 (13.3) mV       388.5 mV     9.27 mV   351.4 mV
+sf_cold   275.4 (14.4) mV       330.5 mV     11.15 mV  285.9 mV
+fs_hot    184.5 (10.5) mV       344.6 mV     8.99 mV   308.6 mV
 ========= ===================== ============ ========= ===================
 
-The hold margins are from the CI run of commit 2f65043. The VSSA columns come from the same bench run
-outside CI on the code of commit 64f2918, whose deck and cells are unchanged since. The worst mean less
-four times the worst sigma is 288.4 mV, and the project holds it to at least 100 mV (goal
+The figures are from the CI run of commit b813d67, whose deck draws the array's mismatch in the order
+of the retention benches. The bench run outside CI on the same code gave the same figures, and its
+samples give the VSSA columns. The worst mean less four
+times the worst sigma is 285.9 mV, and the project holds it to at least 100 mV (goal
 retention_hold_4sigma), because 128 cells need about 4.3 sigma for a macro yield of 99.9%.
 
 The footer was sized by ``make footer-sweep`` (schematic, run on the code of commit 64f2918, whose
@@ -462,7 +463,8 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its worst figure over the corners, from
-the CI run of commit 2f65043. The limit is the specification's unless the row is marked as the project's.
+the CI run of commit 2f65043, and the three retention hold rows from the CI run of commit b813d67. The
+limit is the specification's unless the row is marked as the project's.
 
 .. list-table::
    :header-rows: 1
@@ -694,17 +696,17 @@ the CI run of commit 2f65043. The limit is the specification's unless the row is
      - at least 0
      - extracted, modes
    * - retention_hold_mean (stretch)
-     - 332.3 mV
+     - 330.5 mV
      - sf_cold
      - at least 100 mV
      - schematic, retention_margin, 100 samples
    * - retention_hold_sigma (stretch)
-     - 10.97 mV
+     - 11.15 mV
      - sf_cold
      - at most 100 mV
      - schematic, retention_margin, 100 samples
    * - retention_hold_4sigma (project goal)
-     - 288.4 mV
+     - 285.9 mV
      - worst mean and sigma
      - at least 100 mV
      - schematic, retention_margin, 100 samples

@@ -231,3 +231,22 @@ ngspice's transient fallback, which the bench refuses, so pd_current had no figu
 fault could not be judged. The footer's gate and VSSA were free nodes of that operating point. The
 standby stimulus now holds them by ``.ic`` at the levels that the operating point takes (the footer's
 gate at VDD, VSSA at VSS), and the operating point converges at every corner.
+
+Array operating point without its cells held
+--------------------------------------------
+
+The footer's sweeps and the retention margin first solved the array, the footer and the clamp with a
+plain operating point. ngspice's ``op`` ignores ``.ic``, and with ``.nodeset`` alone some cells fell to
+mid-supply once gmin stepping started, which gives a crowbar current and a wrong clamp level. The
+array's decks now take the operating point of a short transient, which holds each cell's high node at
+its ``.ic``, and guess VSSA and the footer's gate by ``.nodeset``, which spares the gmin stepping.
+
+Retention operating point at ss, 1.08 V and 85 C
+-----------------------------------------------
+
+At that crossing the retention bench's operating point of the whole macro, with the inputs low, was
+reached only through ngspice's transient fallback, which the bench refuses, so the crossing has no
+retention figure. VDDP floats there on picoamperes: the runs that converged put it anywhere from 0.26 to
+0.60 V. Holding the footer's gate by ``.ic`` did not help, and holding VDDP would set the figure by hand.
+The case is not mended and stands in the README's crossings table. The retention-wake bench at the same
+crossing keeps every bit.

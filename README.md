@@ -4,7 +4,8 @@ tisram is a 16-word by 8-bit single-port 6T SRAM hard macro on IHP SG13G2, built
 1.08 to 1.32 V and -20 to 85 C, to buffer the samples of a wearable ECG patch that sleeps between beats.
 It reads within 5 ns of the clock edge at 50 MHz. In power-down a PMOS header switches the periphery off
 and the array keeps its data, and in retention (PD and RET high) an NMOS footer also lets the array's
-ground rail rise to a clamp's level, which cuts the array's leakage by about two thirds at ff_hot. The
+ground rail rise to a clamp's level, which cuts the array's leakage by about two thirds at ff_hot
+(147 to 49 nA, schematic, records benches array_supply and footer_retention at commit 3010c3e). The
 reference manual, with the ports, port rules, timing, power, retention, margins, model, self-test and
 every row's figure, is `doc/datasheet.rst`.
 
@@ -53,7 +54,7 @@ records outside CI.
 | flow_routing, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 4.10 ns, 0.18 ns | slow, fast | OpenROAD flow |
 
 Every row is met, and so is every project row, retention's included (retention current 79.8 nA at
-ff_hot against 100 nA, hold margin at mean minus 4 sigma 288.4 mV against 100 mV).
+ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.9 mV against 100 mV).
 
 ## Sources
 
@@ -66,35 +67,37 @@ model is a Python package (`model/`), and the benches' stimulus is typed out by 
 
 ## Runs and CPU time
 
-The last CI run, of 8c34950 (`.ci/run` in a fresh clone with an empty HOME), took 159 CPU minutes
-(9537 s user, 178 s system) and 28.1 minutes of wall time on 8 cores, and gave the same figures as the
-run of 2f65043 that the tables quote (155 CPU minutes, 27.0 wall). Each bench at each corner of the last
-run, in minutes of its single-threaded runs, taken from the times of each run's files (the bitcell,
-column and retention_margin rows add their samples). The five planted faults of the macro's
+The last CI run, of b813d67 (`.ci/run` in a fresh clone with an empty HOME), took 169 CPU minutes
+(9936 s user, 187 s system) and 29.4 minutes of wall time on 8 cores. It gave the same figures as the
+run of 2f65043 that the tables quote (155 CPU minutes, 27.0 wall), but for the retention hold margin,
+whose deck b813d67 changed, and the datasheet gives those from b813d67. Each bench at each corner of
+the last run, in minutes of its single-threaded runs, taken from the times of each run's files (the
+bitcell, column and retention_margin rows add their samples). The five planted faults of the macro's
 configuration took about 7 minutes of wall time more, and the column configuration's DRC, LVS and
-extraction a few seconds.
+extraction a few seconds. The same code ran in 159 CPU minutes in the run of 8c34950, so the machine's
+speed moves a run by several percent.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 10.7 | 10.7 | 10.5 | 10.9 | 9.9 |
-| cosim | 4.7 | 4.9 | 4.3 | 4.7 | 4.5 |
-| retention_margin (100 samples) | 4.9 | 4.7 | 4.2 | 4.2 | 4.3 |
-| bitcell (100 samples) | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 |
-| column (4 samples at three corners) | 1.1 | 5.5 | 5.5 | 5.5 | 1.0 |
-| model | 1.0 | 1.1 | 1.0 | 1.0 | 1.0 |
-| retention | 2.2 | 0.4 | 0.8 | 0.4 | 0.7 |
-| retention_wake | 0.8 | 0.8 | 0.8 | 0.9 | 0.8 |
-| wake | 0.6 | 0.6 | 0.6 | 0.6 | 0.5 |
-| first_write | 0.5 | 0.5 | 0.4 | 0.5 | 0.5 |
-| standby | 0.8 | 0.2 | 0.3 | 0.2 | 0.3 |
+| macro | 11.4 | 11.4 | 11.2 | 11.6 | 10.8 |
+| cosim | 4.6 | 4.8 | 4.4 | 4.8 | 4.6 |
+| retention_margin (100 samples) | 4.6 | 4.8 | 4.4 | 4.2 | 4.1 |
+| bitcell (100 samples) | 1.6 | 1.4 | 1.4 | 1.3 | 1.4 |
+| column (4 samples at three corners) | 1.2 | 6.2 | 6.1 | 6.2 | 1.1 |
+| model | 1.2 | 1.2 | 1.0 | 1.0 | 0.9 |
+| retention | 2.1 | 0.4 | 0.7 | 0.4 | 0.6 |
+| retention_wake | 0.8 | 0.8 | 0.8 | 0.9 | 0.7 |
+| wake | 0.6 | 0.5 | 0.5 | 0.6 | 0.5 |
+| first_write | 0.4 | 0.4 | 0.4 | 0.5 | 0.4 |
+| standby | 1.0 | 0.2 | 0.3 | 0.3 | 0.4 |
 | model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
 | modes | | | 1.9 | | |
-| stopped_high | | | 0.7 | | |
-| power | 1.7 | | | | |
+| stopped_high | | | 0.6 | | |
+| power | 1.8 | | | | |
 | flow | 1.0 | | | | |
 | selftest | 0.02 | | | | |
 
-The retention margin bench costs 4.2 to 4.9 CPU minutes a corner against the plan's 3 (it stands in
+The retention margin bench costs 4.1 to 4.9 CPU minutes a corner against the plan's 3 (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
 clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
 half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
