@@ -14,7 +14,7 @@ COLUMN_LEAVES := bitcell precharge write_driver read_buffer
 
 .PHONY: all netlists stimulus test macro signoff check records pd-window input-window crossings clean
 
-all: netlists stimulus build/layout/column.gds cosim
+all: netlists stimulus build/layout/column.gds macro-layout cosim
 
 netlists: $(NETLISTS) build/column/column.spice
 
@@ -28,6 +28,18 @@ stimulus: build/bench/macro.spice
 # the drawn column; KLayout's Python module draws it
 build/layout/column.gds: layout/column.py layout/periphery.py
 	$(PYTHON_EXE) layout/column.py $@
+
+# the drawn macro with its LEF, and its schematic: every leaf with the levels above, as LVS reads it
+.PHONY: macro-layout
+macro-layout: build/layout/tisram.gds build/tisram/tisram.spice
+
+build/layout/tisram.gds build/layout/tisram.lef &: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/macro.py $(@D)
+
+build/tisram/tisram.spice: $(NETLISTS) spice/column.spice spice/decoder.spice spice/tisram.spice
+	@mkdir -p $(@D)
+	cat $(NETLISTS) > $@
+	sed '/^\.include/d' spice/column.spice spice/decoder.spice spice/tisram.spice >> $@
 
 build/bench/macro.spice: stimulus/plans.py stimulus/sources.py
 	$(PYTHON) -m stimulus $(@D)
@@ -103,6 +115,7 @@ doc/column.png: build/layout/column.gds layout/plot.py
 .PHONY: rules
 rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/column.gds column
+	$(PYTHON_EXE) layout/rules.py build/layout/tisram.gds tisram
 
 # what CI runs: unit tests, then every configuration whole, then the open items
 check: all test rules

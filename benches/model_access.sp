@@ -58,6 +58,9 @@ xcolumn6 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 xcolumn7 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + PCHB WEN LE D7_L PDC Q7 VDDP VDD VDDA VSSA VSS column
 
+* wiring of the drawn macro outside the columns, from its extraction
+@LOADS@
+
 .ends access
 
 .tran 20p @STOP@ 0 @TMAX@

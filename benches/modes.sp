@@ -10,7 +10,7 @@ xthresholds vtn vtp vdd 0 thresholds
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vtn) v(vdda)
-save v(xdut.xfooter.footer_on) v(xdut.vssa)
+save v(xdut.xfooter_footer_on) v(xdut.vssa)
 save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 run
@@ -35,14 +35,14 @@ let wlmax = 0.5 * (wlmax + v(xdut.wl15) + abs(wlmax - v(xdut.wl15)))
 
 set wr_singlescale
 set wr_vecnames
-wrdata modes.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) wlmax v(xdut.xfooter.footer_on) v(xdut.vssa) v(vtn)
+wrdata modes.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) wlmax v(xdut.xfooter_footer_on) v(xdut.vssa) v(vtn)
 
 * every cell at the last point, saved by the stimulus file's .save cards
 let last = length(time) - 1
 print v(vdda)[last] > cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7
-    print v(xdut.xcolumn{$bit}.xcell{$row}_q)[last] v(xdut.xcolumn{$bit}.xcell{$row}_qb)[last] >> cells.txt
+    print v(xdut.xcolumn{$bit}_xcell{$row}_q)[last] v(xdut.xcolumn{$bit}_xcell{$row}_qb)[last] >> cells.txt
   end
 end
 * quit, or batch mode runs the .tran card a second time

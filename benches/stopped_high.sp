@@ -18,7 +18,7 @@ let last = length(time) - 1
 print v(vdda)[last] > cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7
-    print v(xdut.xcolumn{$bit}.xcell{$row}_q)[last] v(xdut.xcolumn{$bit}.xcell{$row}_qb)[last] >> cells.txt
+    print v(xdut.xcolumn{$bit}_xcell{$row}_q)[last] v(xdut.xcolumn{$bit}_xcell{$row}_qb)[last] >> cells.txt
   end
 end
 * quit, or batch mode runs the .tran card a second time

@@ -8,11 +8,11 @@
 
 .tran 20p {tstop} 0 500p uic
 .meas tran vddp_asleep find v(xdut.vddp) at=2n
-.meas tran bitline_asleep find v(xdut.xcolumn0.bl) at=2n
+.meas tran bitline_asleep find v(xdut.xcolumn0_bl) at=2n
 
 .control
 set num_threads=1
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.vddp) v(xdut.xcolumn0.bl) v(vdda)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.vddp) v(xdut.xcolumn0_bl) v(vdda)
 run
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +23,7 @@ let last = length(time) - 1
 print v(vdda)[last] > cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7
-    print v(xdut.xcolumn{$bit}.xcell{$row}_q)[last] v(xdut.xcolumn{$bit}.xcell{$row}_qb)[last] >> cells.txt
+    print v(xdut.xcolumn{$bit}_xcell{$row}_q)[last] v(xdut.xcolumn{$bit}_xcell{$row}_qb)[last] >> cells.txt
   end
 end
 * quit, or batch mode runs the .tran card a second time

@@ -250,3 +250,39 @@ retention figure. VDDP floats there on picoamperes: the runs that converged put 
 0.60 V. Holding the footer's gate by ``.ic`` did not help, and holding VDDP would set the figure by hand.
 The case is not mended and stands in the README's crossings table. The retention-wake bench at the same
 crossing keeps every bit.
+
+Abutted columns against the wide-metal rules
+--------------------------------------------
+
+Eight copies of the drawn column placed side by side failed the kit's DRC in their periphery, though one
+column alone was clean. The edge tracks of two neighbours merge into one 0.44 um wide line, which asks
+0.24 um (M2.e) of the read buffer's VDD and VDDP tracks beside it, and the via on each edge track faced
+its neighbour's 0.03 um apart (V1.b, V2.b). The read buffer's VDD and VDDP tracks, the bitline in the
+periphery and one Metal2 pad moved by 20 nm, the right-hand edge vias moved 0.445 um off the left-hand
+ones on a Metal1 tab or were left out where a full-width bar already reaches a left-hand via, and the
+write driver's WEN and VSS Metal3 lines swapped places, so that its WEN stubs stay shorter than the
+1 um parallel run of the wide-metal rule. One column alone still passes DRC and LVS.
+
+Address lines shorted by Magic's contact merging
+------------------------------------------------
+
+The first LVS of the whole macro found the eight predecoder inputs and the address latches' outputs in
+one net, although every Metal layer of the drawing kept them apart. The via stacks that join the
+routing to the predecoder's pins stood 0.41 um apart, so their cuts were 0.22 um apart, the minimum
+via space. Magic's GDS input grows each cut by 0.11 um and shrinks it back, which merges cuts 0.22 um
+apart into one contact, and that contact joins the Metal layers of both stacks. The predecoder's
+address tracks now lie 0.62 um apart, and no two cuts of different nets stand closer than 0.23 um.
+
+Address latches too slow once drawn
+-----------------------------------
+
+On the first extraction of the whole macro, an address that changed 0.5 ns before the CLK rise, as the
+benches drive it, was not through its latch when the latch closed, so reads and writes went to the
+neighbouring word (68 wrong bits at tt). Both outputs of an address latch leave the cell, and each
+drove 20 to 25 fF of wiring to the predecoder, 10 fF of it the coupling between the two, which switch
+in opposite directions. Spreading the predecoder's address tracks and ordering them with each bit's
+true and complement lines apart brought each line to 12 to 19 fF and the coupling to 1 fF, which was
+not enough. A schematic run with the extracted wiring lumped on each net showed that the latch's input
+stage and output inverter, and the predecoder's NOR2 gates, need twice their width. The input latch's
+MP1, MP2 and MP3 are now 0.9 um and MN1, MN2 and MN3 0.6 um, its cell 0.75 um taller, and the
+predecoder's PMOS 0.6 um and NMOS 0.3 um.

@@ -310,6 +310,19 @@ def line_center(layout, cell, name):
     raise SystemExit(f"column: no metal3 line labelled {name} in the periphery")
 
 
+def row_origins(bottom_top=None, bottom_well=None):
+    """Bottom edge of each bitline row in um, word 15 lowest; the word line runs HEIGHT / 2 above it."""
+    if bottom_top is None:
+        _, bottom_top, bottom_well = periphery(db.Layout())
+
+    # the array's first bitline row: clear of the periphery's well by NW.b1
+    first = bottom_top + GAP_TIE[1] + 0.86
+    if bottom_well is not None:
+        first = max(first, bottom_well + WELL_SPACE + WELL_END)
+    first = round(first * 200) / 200
+    return [first + position * HEIGHT + (MIDDLE_TIE if position >= WORDS // 2 else 0.0) for position in range(WORDS)]
+
+
 def strap(pen, span, low, high):
     """Metal4 strap between two metal3 lines at heights low and high."""
     x = center(span)
@@ -318,9 +331,8 @@ def strap(pen, span, low, high):
     pen.cut("via3", x, high)
 
 
-def main(out):
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw_column(layout):
+    """The column cell, flat, with one label a port."""
     top = layout.create_cell("column")
     regions = {name: db.Region() for name in LAYERS}
     pen = Pen(regions)
@@ -330,16 +342,9 @@ def main(out):
     if bottom is not None:
         top.insert(db.CellInstArray(bottom.cell_index(), db.Trans()))
 
-    # the array's first bitline row: clear of the periphery's well by NW.b1
-    first = bottom_top + GAP_TIE[1] + 0.86
-    if bottom_well is not None:
-        first = max(first, bottom_well + WELL_SPACE + WELL_END)
-    first = round(first * 200) / 200
-
-    rows = []
-    for position in range(WORDS):
-        y = first + position * HEIGHT + (MIDDLE_TIE if position >= WORDS // 2 else 0.0)
-        rows.append(y)
+    rows = row_origins(bottom_top, bottom_well)
+    first = rows[0]
+    for position, y in enumerate(rows):
         if position % 2:
             trans = db.DTrans(db.DTrans.M0, db.DVector(0.0, y + HEIGHT))
         else:
@@ -417,6 +422,13 @@ def main(out):
     elif missing:
         raise SystemExit(f"column: no label for {' '.join(missing)}")
 
+    return top
+
+
+def main(out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw_column(layout)
     box = top.dbbox()
     print(f"column: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -13,10 +13,24 @@ TOP_CLEAR = 0.4
 # Metal2 columns (centres) and the tracks that reach the top edge
 C0, C1, C2, C3, C4, C5, C6 = 0.11, 0.54, 0.985, 1.525, 2.065, 2.51, 2.94
 M2_VSS_L = (0.0, 0.22)
-M2_BL = (0.86, 1.11)
 M2_BLB = (1.94, 2.19)
 M2_VSS_R = (2.83, 3.05)
 Q_PIN = 1.59
+
+# abutted columns merge their edge tracks into one wide line, so the read buffer's VDD and VDDP tracks,
+# which run its full height, keep the wide-metal space (M2.e) from them, and the bitline moves with VDD
+VDD_TRACK = 0.56
+VDDP_TRACK = 2.49
+M2_BL = (0.88, 1.13)
+
+# edge vias of abutted columns would face each other 0.03 apart, so the right one sits this far off
+EDGE_SHIFT = 0.445
+
+# the write driver's pull-down stacks, and its metal3 lines: WEN above the VSS line, so that the WEN
+# stubs stay short beside the edge tracks
+STACK_BOTTOM = 2.28
+WEN_LINE = STACK_BOTTOM + 0.45
+VSS_LINE = 1.95
 
 # metal3 lines of the read buffer, centre heights
 LINES = {"VDD": 0.725, "VDDP": 1.235, "PDC": 1.745, "LE": 2.255}
@@ -79,12 +93,18 @@ class Drawing:
         self.box(M3, 0, y - 0.15, W, y + 0.15)
         self.label(M3, name, W / 2, y)
 
-    # Via1 on both edge VSS tracks, with Metal1 reaching the edge so that neighbours merge
-    def vss_edges(self, y):
-        for x in (C0, C6):
-            self.via1(x, y)
+    # Via1 on both edge VSS tracks, with Metal1 reaching the edge so that neighbours merge; the right
+    # one is left out where a full-width bar reaches the left one
+    def vss_edges(self, y, right_shift=None):
+        self.via1(C0, y)
         self.box(M1, 0, y - 0.145, 0.27, y + 0.145)
         self.box(M1, W - 0.27, y - 0.145, W, y + 0.145)
+        if right_shift is not None:
+            self.right_via(y, right_shift)
+
+    def right_via(self, y, shift):
+        self.via1(C6, y + shift)
+        self.box(M1, W - 0.30, min(y, y + shift) - 0.145, W, max(y, y + shift) + 0.145)
 
     def vss_tracks(self, height):
         self.box(M2, M2_VSS_L[0], 0, M2_VSS_L[1], height)
@@ -113,22 +133,22 @@ def write_driver(layout):
     for y in (yp, yn):
         d.cont(1.27, y)
     d.cont(1.84, yp)
-    d.m1_to_via(1.84, C5, yp)
+    d.m1_to_via(1.84, VDDP_TRACK, yp)
     d.cont(1.84, yn)
     d.box(M1, 1.71, yn - 0.105, W, yn + 0.105)
 
     # well tie to VDD and substrate tie to VSS
     d.box(ACTIV, 0.38, p_bot, 0.80, p_top)
     d.cont(0.65, yp)
-    d.m1_to_via(0.65, C1, yp, reach=0.05)
+    d.m1_to_via(0.65, VDD_TRACK, yp, reach=0.05)
     d.box(ACTIV, 0.28, n_bot, 0.70, n_bot + 0.30)
     d.box(PSD, 0.22, n_bot - 0.03, 0.92, n_bot + 0.33)
     d.cont(0.55, yn)
     d.box(M1, 0, yn - 0.105, 0.68, yn + 0.105)
-    d.vss_edges(yn)
+    d.vss_edges(yn, EDGE_SHIFT)
 
     # the two pull-down stacks, bitline contacts outside, shared VSS in the middle
-    s = 2.28
+    s = STACK_BOTTOM
     x0 = 0.435
     d.box(ACTIV, x0, s, 0.975, s + 0.6)
     d.box(ACTIV, 0.975, s, 2.075, s + 1.0)
@@ -159,23 +179,23 @@ def write_driver(layout):
     # WEN pads to their Metal2 stubs
     d.m1_to_via(0.755, C1, s + 0.82)
     d.m1_to_via(W - 0.755, C5, s + 0.82)
-    wen_y = 1.95
+    wen_y = WEN_LINE
     for c in (C1, C5):
-        d.m2(c, wen_y - 0.15, s + 0.965)
+        d.m2(c, wen_y - 0.23, s + 0.965)
         d.via2(c, wen_y)
 
     # middle VSS contact up to its stub
     d.cont(1.525, s + 0.45)
     d.box(M1, 1.42, s + 0.32, 1.63, s + 0.945)
     d.via1(C3, s + 0.80)
-    vss_y = s + 0.45
+    vss_y = VSS_LINE
     d.m2(C3, vss_y - 0.23, s + 0.945)
-    for c in (C0, C3, C6):
+    for c in (C0, C3):
         d.via2(c, vss_y)
 
     # supplies leave through the bottom edge on Metal2
-    d.m2(C1, 0, yp + 0.15)
-    d.m2(C5, 0, yp + 0.15)
+    d.m2(VDD_TRACK, 0, yp + 0.15)
+    d.m2(VDDP_TRACK, 0, yp + 0.15)
 
     height = s + 1.18 + TOP_CLEAR
     d.vss_tracks(height)
@@ -193,12 +213,12 @@ def read_buffer(layout):
 
     # supplies and metal3 lines
     d.vss_tracks(height)
-    d.box(M2, 0.44, LINES["VDD"] - 0.145, 0.64, height)
-    d.box(M2, 2.41, LINES["VDDP"] - 0.145, 2.61, height)
+    d.box(M2, VDD_TRACK - 0.1, LINES["VDD"] - 0.145, VDD_TRACK + 0.1, height)
+    d.box(M2, VDDP_TRACK - 0.1, LINES["VDDP"] - 0.145, VDDP_TRACK + 0.1, height)
     for name, y in LINES.items():
         d.rail(name, y)
-    d.via2(C1, LINES["VDD"])
-    d.via2(C5, LINES["VDDP"])
+    d.via2(VDD_TRACK, LINES["VDD"])
+    d.via2(VDDP_TRACK, LINES["VDDP"])
     d.box(M1, 0, 0.10, W, 0.40)
     d.vss_edges(0.25)
 
@@ -211,10 +231,10 @@ def read_buffer(layout):
     d.box(POLY, 0.65, 0.87, 0.78, 1.745)
     d.box(POLY, 0.65, 1.745, 0.95, 3.145)
     d.poly_pad(0.80, 1.745)
-    d.box(M1, 0.70, 1.60, 1.10, 1.90)
-    d.via1(0.95, 1.745)
-    d.box(M2, 0.85, 1.385, 1.05, 2.105)
-    d.via2(0.95, 1.745)
+    d.box(M1, 0.70, 1.60, 1.12, 1.90)
+    d.via1(0.97, 1.745)
+    d.box(M2, 0.87, 1.385, 1.07, 2.105)
+    d.via2(0.97, 1.745)
 
     d.cont(0.43, 1.05)
     d.vbar(M1, 0.43, 0.25, 1.05)
@@ -231,7 +251,7 @@ def read_buffer(layout):
 
     d.cont(0.46, 2.40)
     d.box(M1, 0.38, 2.24, 0.69, 2.56)
-    d.via1(C1, 2.40)
+    d.via1(VDD_TRACK, 2.40)
 
     # latch_b gate through rows A and B
     d.box(POLY, 1.27, 0.12, 1.40, 6.24)
@@ -240,9 +260,9 @@ def read_buffer(layout):
     d.box(ACTIV, 0.24, 3.30, 0.69, 3.60)
     d.cont(0.40, 3.45)
     d.box(M1, 0.24, 3.30, 0.69, 3.60)
-    d.via1(C1, 3.45)
+    d.via1(VDD_TRACK, 3.45)
     d.box(M1, 1.54, 3.46, 2.66, 3.76)
-    d.via1(C5, 3.61)
+    d.via1(VDDP_TRACK, 3.61)
 
     # row B, keeper and latch_b inverter
     yp, yn = 4.09, 6.06
@@ -312,9 +332,9 @@ def read_buffer(layout):
     d.box(ACTIV, 0.24, 8.78, 0.56, 9.18)
     d.cont(0.40, 8.98)
     d.box(M1, 0.24, 8.83, 0.69, 9.13)
-    d.via1(C1, 8.98)
+    d.via1(VDD_TRACK, 8.98)
     d.box(M1, 0.38, 9.31, 2.66, 9.61)
-    d.via1(C5, 9.46)
+    d.via1(VDDP_TRACK, 9.46)
     d.vbar(M1, 1.52, 8.42, 9.48)
 
     # row D, LE and sense inverters
@@ -339,7 +359,7 @@ def read_buffer(layout):
     d.box(M1, 0, 11.80, 0.56, 12.10)
     d.via1(C0, 11.95)
     d.box(M1, 2.06, 11.80, W, 12.10)
-    d.via1(C6, 11.95)
+    d.right_via(11.95, -EDGE_SHIFT)
 
     # LE and BL pads
     d.box(POLY, 0.565, 12.27, 0.865, 12.57)
@@ -384,7 +404,7 @@ def draw_periphery(layout):
     d.m2(C4, 0, reader_height)
     d.label(M2, "D", C4, 0.1)
     d.label(M2, "Q", Q_PIN, 0.1)
-    d.label(M3, "WEN", W / 2, reader_height + 1.95)
+    d.label(M3, "WEN", W / 2, reader_height + WEN_LINE)
     return cell
 
 
@@ -392,10 +412,10 @@ def label_write_driver(d, height):
     d.label(M2, "BL", sum(M2_BL) / 2, height - 0.1)
     d.label(M2, "BLB", sum(M2_BLB) / 2, height - 0.1)
     d.label(M2, "D", C4, 0.1)
-    d.label(M2, "VDDP", C5, 0.1)
-    d.label(M2, "VDD", C1, 0.1)
+    d.label(M2, "VDDP", VDDP_TRACK, 0.1)
+    d.label(M2, "VDD", VDD_TRACK, 0.1)
     d.label(M2, "VSS", C0, height - 0.1)
-    d.label(M3, "WEN", W / 2, 1.95)
+    d.label(M3, "WEN", W / 2, WEN_LINE)
 
 
 def label_read_buffer(d, height):

@@ -60,7 +60,7 @@ def figures(table, cells, vdd):
     return {
         "errors": wrong(results, ("operate",)) + wrong(results, ("entry",), both=False),
         "bits_lost": cells_lost(cells, final_contents(plan), cells["v(vdda)"]),
-        "entry_order_ps": entry_order(time, table["wlmax"], table["v(xdut.xfooter.footer_on)"], vtn, entries) * 1e12,
+        "entry_order_ps": entry_order(time, table["wlmax"], table["v(xdut.xfooter_footer_on)"], vtn, entries) * 1e12,
         "vssa_read_mv": highest_in_reads(time, table["v(xdut.vssa)"], results) * 1e3,
     }
 

@@ -30,6 +30,14 @@ DECK_TMAX = "500p"
 RAMP_START = 0.2e-9
 
 
+# nets that the drawn macro routes between the access deck's blocks, those of them that also run in the
+# columns, and the predecoder's outputs inside the decoder
+ROUTED = ("clk", "clke", "pdb", "latg", "latgb", "ce_l", "we_l", "a0_l", "a0_lb", "a1_l", "a1_lb", "a2_l", "a2_lb",
+          "a3_l", "a3_lb", "pchb", "le", "wen", "pdc", "vddp", "wl0")
+COLUMN_NETS = ("pchb", "le", "wen", "pdc", "vddp", "wl0")
+PREDECODED = ("low0", "low1", "low2", "low3", "high0", "high1", "high2", "high3")
+
+
 class Corner:
     """The run's files and supply, from signoff's environment."""
 
@@ -99,11 +107,36 @@ def readout_delay(corner, start, slope):
     return fall - crossing
 
 
-def level_file(corner):
-    """The hand-written levels without their includes, whose cells the netlist holds."""
+def level_file(corner, *levels, loads=None):
+    """The hand-written levels named, without their includes, whose cells the netlist holds; loads maps a
+    level to capacitor lines placed in its subcircuit."""
+    text = ""
+    for level in levels:
+        lines = without_includes(ROOT / f"spice/{level}.spice").splitlines()
+        ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+        text += "\n".join(lines[:ends] + (loads or {}).get(level, []) + lines[ends:]) + "\n"
     path = corner.folder / "levels.spice"
-    path.write_text(without_includes(ROOT / "spice/decoder.spice") + without_includes(ROOT / "spice/tisram.spice"))
+    path.write_text(text)
     return path
+
+
+def wire_loads(netlist):
+    """The access deck's wiring from the drawn macro's extraction, as capacitor lines for the access subcircuit
+    and for the decoder: each routed net's capacitance, less what the eight columns' own extraction, which the
+    deck holds, already carries on the nets that enter them."""
+    text = Path(netlist).read_text()
+    access, decoder = [], []
+    for net in ROUTED:
+        load = port_capacitance(text, "tisram", net)
+        if net in COLUMN_NETS:
+            load -= plans.BITS * port_capacitance(text, "column", net)
+        if load <= 0:
+            raise SimulationError(f"the macro's wiring on {net} is no more than its columns' own")
+        access.append(f"cwire_{net} {net} VSS {load:.4g}")
+    for net in PREDECODED:
+        load = port_capacitance(text, "tisram", f"xdecoder_{net}")
+        decoder.append(f"cwire_{net} {net} VSS {load:.4g}")
+    return access, decoder
 
 
 def transient(corner, template, name, lines, vectors, stop, tmax, **values):
@@ -120,8 +153,9 @@ def word_line(address):
     return f"v(xdut.wl{address})"
 
 
-def bitline(bit):
-    return f"v(xdut.xcolumn{bit}.bl)"
+def bitline(bit, columns=False):
+    """BL of one column in the macro's flat extraction, or in a deck of extracted columns."""
+    return f"v(xdut.xcolumn{bit}{'.' if columns else '_'}bl)"
 
 
 def q_pin(bit):
@@ -153,10 +187,12 @@ def access(corner):
     plan = plans.model_read(addresses=(0,), first_rise=ACCESS_RISE)
     cycle = plan.cycles[0]
     zero = next(bit for bit in range(plans.BITS) if not cycle.expect >> bit & 1)
-    vectors = ["v(clk)", word_line(cycle.address), "v(xdut.le)", "v(vtn)", "v(xdut.vddp)", bitline(zero)]
+    vectors = ["v(clk)", word_line(cycle.address), "v(xdut.le)", "v(vtn)", "v(xdut.vddp)", bitline(zero, columns=True)]
+    routed, predecoded = wire_loads(corner.netlist)
     table = transient(corner, "model_access.sp", "access", sources.model_access_stimulus(plan), vectors, cycle.rise + ACCESS_AFTER_RISE,
-                      ACCESS_TMAX, levels=level_file(corner), harness=ROOT / "benches/harness.spice")
-    return access_crossings(table, corner.vdd, cycle, bitline(zero))
+                      ACCESS_TMAX, levels=level_file(corner, "decoder", loads={"decoder": predecoded}), loads="\n".join(routed),
+                      harness=ROOT / "benches/harness.spice")
+    return access_crossings(table, corner.vdd, cycle, bitline(zero, columns=True))
 
 
 def access_crossings(table, vdd, cycle, bitline_name):

@@ -154,6 +154,23 @@ def macro():
     return Sequence("macro", cycles, start, pd, cycles[-1].rise + PERIOD, release=release)
 
 
+def function():
+    """Two words at the ends of the array written with 0x55 and 0xAA and read back, then their complements, so
+    that every bit is written and read both ways and every read moves every Q bit."""
+    start = [pattern(address) for address in range(WORDS)]
+    memory, cycles = Memory(start), []
+
+    def rise():
+        return FIRST_RISE + len(cycles) * PERIOD
+
+    for data, order in ((0x55, (0, WORDS - 1)), (0xAA, (WORDS - 1, 0))):
+        cycles.append(_write(rise(), 0, data, memory, "function", check=False))
+        cycles.append(_write(rise(), WORDS - 1, complement(data), memory, "function", check=False))
+        for address in order:
+            cycles.append(_read(rise(), address, memory, "function"))
+    return Sequence("function", cycles, start, [], cycles[-1].rise + PERIOD)
+
+
 def power():
     """Writes of a word's complement alternate with reads of the complementary address."""
     start = [pattern(address) for address in range(WORDS)]

@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .plans import (BITS, HOLD, INPUTS, PRECHARGE_AFTER, RAMP, SETUP, WORD_LINE_AFTER, WORDS, column, complement, input_window,
-                    macro, modes, pattern, pd_window, power, retention_wake, stopped_high, wake)
+from .plans import (BITS, HOLD, INPUTS, PRECHARGE_AFTER, RAMP, SETUP, WORD_LINE_AFTER, WORDS, column, complement, function,
+                    input_window, macro, modes, pattern, pd_window, power, retention_wake, stopped_high, wake)
 
 
 def column_edges(sequence):
@@ -105,13 +105,14 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-def cell_node(bit, row, side):
-    """A cell's node in the macro. The column is simulated from its extracted netlist, which is flat, so
-    its cells' nodes are named xcellN_q there."""
-    return f"xdut.xcolumn{bit}.xcell{row}_{side}"
+def cell_node(bit, row, side, columns=False):
+    """A cell's node in the macro. The macro is simulated from its extracted netlist, which is flat, so the
+    schematic's path xcolumn0/xcell3/q is the node xcolumn0_xcell3_q there; a deck built of extracted columns
+    (columns) names it xcolumn0.xcell3_q."""
+    return f"xdut.xcolumn{bit}{'.' if columns else '_'}xcell{row}_{side}"
 
 
-def initial_data(contents, low="0"):
+def initial_data(contents, low="0", columns=False):
     """.ic of every cell, its 0 node at low. ngspice holds these nodes through the operating point, which a
     .nodeset does not, and a failed .nodeset leaves the cells at mid-supply."""
     lines = []
@@ -119,15 +120,15 @@ def initial_data(contents, low="0"):
         for bit in range(BITS):
             value = word >> bit & 1
             # one node a line, because ngspice rejects a line that ends in a substituted parameter
-            lines.append(f".ic v({cell_node(bit, row, 'q')})={_array(value, low)}")
-            lines.append(f".ic v({cell_node(bit, row, 'qb')})={_array(1 - value, low)}")
+            lines.append(f".ic v({cell_node(bit, row, 'q', columns)})={_array(value, low)}")
+            lines.append(f".ic v({cell_node(bit, row, 'qb', columns)})={_array(1 - value, low)}")
     return lines
 
 
 def footer_on():
     """.ic of the footer on and VSSA at VSS in plain power-down, the levels that its operating point takes; the
     operating point at tt needed ngspice's transient fallback with them left free."""
-    return [".ic v(xdut.xfooter.footer_on)={vdd}", ".ic v(xdut.vssa)=0"]
+    return [".ic v(xdut.xfooter_footer_on)={vdd}", ".ic v(xdut.vssa)=0"]
 
 
 def retention_start(contents):
@@ -146,9 +147,9 @@ def collapsed_start(retention=False):
     lines = [".ic v(vdd)={vdd}", ".ic v(vdda)={vdd_array}", ".ic v(vbench)={vdd}", ".ic v(pd)={vdd}",
              ".ic v(xdut.vddp)=0"]
     for bit in range(BITS):
-        lines += [f".ic v(xdut.xcolumn{bit}.{side})=0" for side in ("bl", "blb")]
-    always_on = {"xdut.xheader.clk_b": 1, "xdut.xheader.pd_n": 0, "xdut.xheader.pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
-                 "xdut.xheader.header_gate": 1, "xdut.xfooter.footer_on": 0 if retention else 1}
+        lines += [f".ic v(xdut.xcolumn{bit}_{side})=0" for side in ("bl", "blb")]
+    always_on = {"xdut.xheader_clk_b": 1, "xdut.xheader_pd_n": 0, "xdut.xheader_pdi": 1, "xdut.pdb": 0, "xdut.pdc": 1,
+                 "xdut.xheader_header_gate": 1, "xdut.xfooter_footer_on": 0 if retention else 1}
     lines += [f".ic v({node})={_level(level)}" for node, level in always_on.items()]
 
     # VDDP is held at 0 V for the first nanosecond, because the devices' internal nodes start at 0 V under
@@ -164,15 +165,16 @@ def collapsed_start(retention=False):
     return lines
 
 
-def read_latch_node(bit):
-    """The read latch of one column in the macro, in the extracted netlist's flat names."""
-    return f"xdut.xcolumn{bit}.xread_latch"
+def read_latch_node(bit, columns=False):
+    """The read latch of one column in the macro, in the extracted netlist's flat names, or in a deck of
+    extracted columns."""
+    return f"xdut.xcolumn{bit}{'.' if columns else '_'}xread_latch"
 
 
-def model_latches(plan):
+def model_latches(plan, columns=False):
     """Every column's read latch at the complement of the plan's first read, so that the read moves every Q bit."""
     first = plan.cycles[0].expect
-    return [f".ic v({read_latch_node(bit)})={_level(1 - (first >> bit & 1))}" for bit in range(BITS)]
+    return [f".ic v({read_latch_node(bit, columns)})={_level(1 - (first >> bit & 1))}" for bit in range(BITS)]
 
 
 def model_stimulus(plan):
@@ -192,7 +194,8 @@ def model_access_stimulus(plan):
         raise ValueError(f"the CLK rise at {cycle.rise} s leaves no room for the inputs' setup")
     found = {"clk": [(0.0, 0), (cycle.rise, 1)], "pd": [(0.0, 0)], "ret": [(0.0, 0)]}
     found |= {pin: [(0.0, 1 - level), (cycle.rise - SETUP, level)] for pin, level in plan.inputs(cycle).items()}
-    return [pwl(name, pin_edges) for name, pin_edges in found.items()] + initial_data(plan.contents) + model_latches(plan)
+    return [pwl(name, pin_edges) for name, pin_edges in found.items()] + initial_data(plan.contents, columns=True) \
+        + model_latches(plan, columns=True)
 
 
 def cell_saves():
@@ -213,7 +216,7 @@ def stimulus(sequence):
 def decks():
     """The include file of each bench: the stimulus of its sequence and the stop time."""
     found = {}
-    plans = {"macro": macro(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
+    plans = {"macro": macro(), "function": function(), "power": power(), "wake": wake("late"), "first_write": wake("edge"),
              "stopped_high": stopped_high(), "pd_window": pd_window(), "retention_wake": retention_wake(), "modes": modes()}
     for name, plan in plans.items():
         lines = [f"* {name} stimulus, written by stimulus/sources.py", f".param tstop={_picoseconds(plan.stop)}", *stimulus(plan)]

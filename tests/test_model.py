@@ -136,12 +136,12 @@ def access_table(word_line_delay=0.3e-9, enable_delay=0.4e-9, threshold=0.4, vdd
     word_line = np.clip((time - 1e-9 - word_line_delay) / 100e-12, 0, 1) * periphery
     enable = np.clip((time - 1e-9 - enable_delay) / 200e-12, 0, 1) * periphery
     return {"time": time, "v(clk)": clk, "v(xdut.wl0)": word_line, "v(xdut.le)": enable, "v(vtn)": np.full_like(time, threshold),
-            "v(xdut.vddp)": np.full_like(time, periphery), "v(xdut.xcolumn0.bl)": np.full_like(time, 1.22)}
+            "v(xdut.vddp)": np.full_like(time, periphery), "v(xdut.xcolumn0_bl)": np.full_like(time, 1.22)}
 
 
 def test_access_crossings_known_answer():
     cycle = plans.model_read(addresses=(0,), first_rise=1e-9).cycles[0]
-    start = access.access_crossings(access_table(), 1.2, cycle, "v(xdut.xcolumn0.bl)")
+    start = access.access_crossings(access_table(), 1.2, cycle, "v(xdut.xcolumn0_bl)")
     # CLK is at half supply 25 ps after 1 ns; the word line passes 0.4 V of its 1.1 V at 4/11 of its 100 ps ramp
     assert start.clock == pytest.approx(0.3e-9 + 100e-12 * 4 / 11 - 25e-12, abs=2e-12)
     # LE is timed at half of VDDP, halfway up its own ramp, not at half of VDD
@@ -157,7 +157,7 @@ def test_access_crossings_refuses_a_word_line_that_stays_low():
     table = access_table()
     table["v(xdut.wl0)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
-        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0_bl)")
 
 
 def test_access_crossings_refuses_a_latch_that_never_opens():
@@ -165,7 +165,7 @@ def test_access_crossings_refuses_a_latch_that_never_opens():
     table = access_table()
     table["v(xdut.le)"] = np.full_like(table["time"], 0.5)
     with pytest.raises(MeasureError):
-        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0.bl)")
+        access.access_crossings(table, 1.2, cycle, "v(xdut.xcolumn0_bl)")
 
 
 def latch_table(latch_delay=0.5e-9, start_high=False, vdd=1.2, periphery=1.1):
@@ -340,7 +340,7 @@ def test_check_log_refuses_failures(log):
 
 
 def test_check_log_accepts_a_solved_operating_point():
-    log = "Warning: singular matrix:  check node xdut.xcolumn1.xcell15_q\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    log = "Warning: singular matrix:  check node xdut.xcolumn1_xcell15_q\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     assert check_log(log, "deck") == log
 
 
@@ -404,7 +404,7 @@ def deck_table(plan, vdd=1.2, trip_level=0.6, word_line_delay=0.3e-9, slope=2e9,
                 tripped = start + (vdd - trip_level) / slope
                 bitline += [(start, vdd), (start + vdd / slope, 0.0), (cycle.fall + 1e-9, 0.0), (cycle.fall + 1.1e-9, vdd)]
                 q += [(tripped + readout_delay - 5e-12, vdd), (tripped + readout_delay + 5e-12, 0.0)]
-        columns[f"v(xdut.xcolumn{bit}.bl)"] = np.interp(time, *zip(*bitline))
+        columns[f"v(xdut.xcolumn{bit}_bl)"] = np.interp(time, *zip(*bitline))
         columns[f"v(q{bit})"] = np.interp(time, *zip(*q))
     return columns
 
@@ -453,7 +453,7 @@ def test_deck_reads_takes_the_slowest_one(late):
 def test_deck_reads_refuses_a_bitline_that_never_trips():
     plan = plans.model_read()
     table = deck_table(plan)
-    table["v(xdut.xcolumn2.bl)"] = np.full_like(table["time"], 1.2)
+    table["v(xdut.xcolumn2_bl)"] = np.full_like(table["time"], 1.2)
     with pytest.raises(MeasureError):
         access.deck_reads(table, plan, 1.2, 0.6, 0.6)
 
@@ -468,3 +468,46 @@ def test_deck_reads_refuses_a_latch_that_never_opens_or_a_one_that_stays():
     table["v(q5)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         access.deck_reads(table, plan, 1.2, 0.6, 0.6)
+
+
+def drawn_netlist(tmp_path, column_le="1f"):
+    """An extraction with every net that the access deck loads: 3 fF on each in the macro, and on those that
+    enter the columns 0.1 fF in the column, LE's given."""
+    lines = [".subckt tisram CLK VSS"]
+    lines += [f"Cw{index} {net} VSS 3f" for index, net in enumerate(access.ROUTED)]
+    lines += [f"Cx{index} xdecoder_{net} VSS 2f" for index, net in enumerate(access.PREDECODED)]
+    lines += [".ends tisram", ".subckt column LE VSS"]
+    lines += [f"Cw{index} {net} VSS {column_le if net == 'le' else '0.1f'}" for index, net in enumerate(access.COLUMN_NETS)]
+    lines += [".ends column"]
+    path = tmp_path / "netlist.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_wire_loads_take_the_columns_own_wiring_off_the_nets_that_enter_them(tmp_path):
+    routed, predecoded = access.wire_loads(drawn_netlist(tmp_path, column_le="0.25f"))
+    loads = {line.split()[1]: spice_number(line.split()[3]) for line in routed}
+    assert loads["clke"] == pytest.approx(3e-15)
+    assert loads["le"] == pytest.approx(3e-15 - plans.BITS * 0.25e-15)
+    assert loads["pchb"] == pytest.approx(3e-15 - plans.BITS * 0.1e-15)
+    assert {line.split()[1] for line in predecoded} == set(access.PREDECODED)
+    assert all(spice_number(line.split()[3]) == pytest.approx(2e-15) for line in predecoded)
+
+
+def test_wire_loads_refuse_a_column_that_carries_more_than_the_macro(tmp_path):
+    with pytest.raises(SimulationError):
+        access.wire_loads(drawn_netlist(tmp_path, column_le="1f"))
+    (tmp_path / "netlist.spice").write_text(".subckt tisram CLK VSS\n.ends tisram\n")
+    with pytest.raises(SimulationError):
+        access.wire_loads(tmp_path / "netlist.spice")
+
+
+def test_level_file_places_loads_inside_their_subcircuit(tmp_path):
+    class Folder:
+        folder = tmp_path
+
+    text = access.level_file(Folder, "decoder", loads={"decoder": ["cwire_low0 low0 VSS 2f"]}).read_text()
+    lines = text.splitlines()
+    assert lines.index("cwire_low0 low0 VSS 2f") == lines.index(".ends decoder") - 1
+    assert not any(line.lower().startswith(".include") for line in lines)
+    assert access.level_file(Folder).read_text() == ""

@@ -30,7 +30,7 @@ def waves(gate_delays=(2e-9, 3e-9), vssa_in_read=0.012):
     releases = [moment for moment, level in plan.pd if not level]
     for cycle, delay, release in zip(entries, gate_delays, releases):
         gate[(time >= cycle.fall + WORD_LINE_AFTER_FALL + delay) & (time < release)] = 0.0
-    found |= {"wlmax": word_line, "v(xdut.xfooter.footer_on)": gate, "v(xdut.vssa)": vssa, "v(vtn)": np.full_like(time, VTN)}
+    found |= {"wlmax": word_line, "v(xdut.xfooter_footer_on)": gate, "v(xdut.vssa)": vssa, "v(vtn)": np.full_like(time, VTN)}
     return found
 
 
@@ -71,13 +71,13 @@ def test_wrong_reads_and_lost_cells_are_counted():
 
 def test_a_footer_already_off_counts_from_the_word_line_rise():
     broken = waves()
-    broken["v(xdut.xfooter.footer_on)"] = np.zeros_like(broken["time"])
+    broken["v(xdut.xfooter_footer_on)"] = np.zeros_like(broken["time"])
     assert modes.figures(broken, cells(), VDD)["entry_order_ps"] == pytest.approx(-10100, abs=STEP * 1e12)
 
 
 def test_a_footer_that_never_turns_off_fails():
     broken = waves()
-    broken["v(xdut.xfooter.footer_on)"] = np.full_like(broken["time"], VDD)
+    broken["v(xdut.xfooter_footer_on)"] = np.full_like(broken["time"], VDD)
     with pytest.raises(MeasureError):
         modes.figures(broken, cells(), VDD)
 

@@ -46,7 +46,7 @@ def test_a_cell_lost_in_any_run_is_counted():
 @pytest.mark.parametrize("high, low, lost", [(0.85, 0.25, 0), (0.75, 0.30, 1)])
 def test_a_cell_is_judged_against_half_of_vdda_less_vssa(high, low, lost):
     weak = retention_point(20, 40)
-    weak["v(xdut.xcolumn2.xcell4_q)"], weak["v(xdut.xcolumn2.xcell4_qb)"] = high, low
+    weak["v(xdut.xcolumn2_xcell4_q)"], weak["v(xdut.xcolumn2_xcell4_qb)"] = high, low
     assert retention.figures({**runs(), ("clamp", "high"): weak}, "")["cells_lost"] == lost
 
 

@@ -14,8 +14,8 @@ def point(vdd_na, vdda_na, pin_na=0.0, flip=None):
         word = plans.pattern(row)
         for bit in range(plans.BITS):
             high = bool(word >> bit & 1) != (flip == (bit, row))
-            found[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = 1.32 if high else 0.0
-            found[f"v(xdut.xcolumn{bit}.xcell{row}_qb)"] = 0.0 if high else 1.32
+            found[f"v(xdut.xcolumn{bit}_xcell{row}_q)"] = 1.32 if high else 0.0
+            found[f"v(xdut.xcolumn{bit}_xcell{row}_qb)"] = 0.0 if high else 1.32
     return found
 
 

@@ -79,8 +79,8 @@ def test_wake_late_releases_while_clk_is_high():
 
 def test_stimulus_sets_every_cell():
     text = sources.decks()["standby"]
-    assert len(re.findall(r"^\.ic v\(xdut\.xcolumn\d\.xcell", text, re.M)) == 256
-    assert ".ic v(xdut.xfooter.footer_on)={vdd}" in text and ".ic v(xdut.vssa)=0" in text
+    assert len(re.findall(r"^\.ic v\(xdut\.xcolumn\d_xcell", text, re.M)) == 256
+    assert ".ic v(xdut.xfooter_footer_on)={vdd}" in text and ".ic v(xdut.vssa)=0" in text
     assert len(re.findall(r"xcell\d+_q\)", " ".join(re.findall(r"^\.save.*", text, re.M)))) == 128
     with pytest.raises(ValueError):
         plans.wake("never")
@@ -134,10 +134,10 @@ def test_column_read_latch_starts_at_the_complement_of_the_first_read():
 def test_retention_starts_hold_the_cells_low_nodes_and_vssa_at_the_clamp_level():
     text = sources.decks()["retention"]
     assert ".ic v(xdut.vssa)={vssa_start}" in text
-    assert len(re.findall(r"^\.ic v\(xdut\.xcolumn\d\.xcell\d+_qb?\)=\{vssa_start\}", text, re.M)) == 128
+    assert len(re.findall(r"^\.ic v\(xdut\.xcolumn\d_xcell\d+_qb?\)=\{vssa_start\}", text, re.M)) == 128
     collapsed = sources.decks()["collapsed_retention"]
-    assert ".ic v(xdut.xfooter.footer_on)=0" in collapsed and ".ic v(ret)={vdd}" in collapsed
-    assert ".ic v(xdut.xfooter.footer_on)={vdd}" in sources.decks()["collapsed"]
+    assert ".ic v(xdut.xfooter_footer_on)=0" in collapsed and ".ic v(ret)={vdd}" in collapsed
+    assert ".ic v(xdut.xfooter_footer_on)={vdd}" in sources.decks()["collapsed"]
 
 
 def test_modes_and_retention_wake_drive_ret():

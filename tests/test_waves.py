@@ -78,8 +78,8 @@ def test_settled_start_refuses_the_transient_fallback(tmp_path):
 
 def test_printed_values_by_name(tmp_path):
     path = tmp_path / "cells.txt"
-    path.write_text("v(vdda)[last] = 1.080000e+00\nv(xdut.xcolumn0.xcell3_q)[last] = -2.500000e-03\n\n")
-    assert read_printed(path) == {"v(vdda)": 1.08, "v(xdut.xcolumn0.xcell3_q)": -2.5e-3}
+    path.write_text("v(vdda)[last] = 1.080000e+00\nv(xdut.xcolumn0_xcell3_q)[last] = -2.500000e-03\n\n")
+    assert read_printed(path) == {"v(vdda)": 1.08, "v(xdut.xcolumn0_xcell3_q)": -2.5e-3}
 
 
 def test_printed_values_missing_empty_or_garbled_fail(tmp_path):
