@@ -33,7 +33,7 @@ build/layout/column.gds: layout/column.py layout/periphery.py
 .PHONY: macro-layout
 macro-layout: build/layout/tisram.gds build/tisram/tisram.spice
 
-build/layout/tisram.gds build/layout/tisram.lef &: $(wildcard layout/*.py)
+build/layout/tisram.gds build/layout/tisram.lef &: $(filter-out layout/plot.py layout/rules.py,$(wildcard layout/*.py))
 	$(PYTHON_EXE) layout/macro.py $(@D)
 
 build/tisram/tisram.spice: $(NETLISTS) spice/column.spice spice/decoder.spice spice/tisram.spice
@@ -107,9 +107,12 @@ footer-sweep: netlists
 	    --at clamp_width=$(CLAMP_WIDTHS) --at clamp_length=$(CLAMP_LENGTHS) || exit 1; \
 	  signoff sim -j $(SWEEP_CORES) records/tisram.toml footer --corner $(CORNERS); } 2>&1 | tee build/records/footer_sweep.txt
 
-# the column's layout for the documents, drawn from its GDS
+# the column's and the macro's layouts for the documents, drawn from their GDS
 doc/column.png: build/layout/column.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+doc/macro.png: build/layout/tisram.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ --cell tisram --upright --dpi 90
 
 # LU.b and the space beside wide metal on the drawn column, measured by the project's own script
 .PHONY: rules

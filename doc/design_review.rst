@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
 and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
 added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8). A third
 review covered retention and the drawn macro (findings 20 to 24), and a review of the built specification
-added six cases (R9 to R14).
+added six cases (R9 to R14). Drawing the whole macro added three cases (R15 to R17).
 Each finding is listed with its failing case, the fix in the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
@@ -237,9 +237,10 @@ Each finding is listed with its failing case, the fix in the design and the benc
    * - 22
      - The row drivers were planned at 1.87 um a row against the drawn column's 1.66 um.
      - low
-     - The column's redraw for VSSA keeps its 1.66 um row pitch, mirrored pairs and 1.2 um tie row, which the
-       drawn macro takes from the column script's constants.
-     - the column's DRC and LVS now; the macro's when it is drawn.
+     - The column's redraw for VSSA keeps its 1.66 um row pitch, mirrored pairs and 1.2 um tie row. The macro
+       script takes the rows from the column script (``row_origins``) and draws the row drivers in two
+       columns of 3.32 um slots, each slot holding a mirrored pair, with the tie gap repeated.
+     - the macro's DRC and LVS (``signoff/macro.toml``), and its function bench on the extraction.
    * - 23
      - At -20 C VSSA reaches the clamp level only after milliseconds, so a short transient never sees it.
      - low
@@ -287,3 +288,26 @@ Each finding is listed with its failing case, the fix in the design and the benc
      - It moved to a package of its own, ``stimulus``, with its tests. The stimulus files came out identical
        but for the generator named on their first line.
      - the unit tests, and a comparison of every stimulus file before and after the move.
+   * - R15
+     - Eight drawn columns side by side failed the wide-metal space and the via space in their periphery,
+       though one column alone was clean.
+     - medium
+     - The read buffer's long VDD and VDDP tracks keep 0.24 um from the merged edge tracks, the right-hand
+       edge vias sit off the left-hand ones, and the write driver's WEN stubs stay short (the Design failures
+       document gives the details).
+     - the macro's DRC, and the column's DRC and LVS alone.
+   * - R16
+     - The model's access deck took the leaves without wire loads once they were drawn, while the drawn
+       macro's routing adds 10 to 40 fF to CLKE, LE, PCHB, WEN, PDC, the latches' clocks and the address
+       lines.
+     - medium
+     - The access deck takes each routed net's capacitance from the macro's extraction, less what the
+       columns' own extraction already holds, as a lumped load on that net (``wire_loads``).
+     - model bench (model_agreement) at every corner, and the model's unit tests.
+   * - R17
+     - Drawn, the address latches and the predecoder were too slow for the 0.5 ns setup, and the larger
+       latches then loaded LATGB so that the 0.3 ns hold failed at ss_cold.
+     - high
+     - The latch's input stage and output inverter and the predecoder's gates have twice their width, and
+       the control block's LATGB inverter is 3.6 um.
+     - the macro bench (function, function_tt) and the macro's function bench at every corner.

@@ -286,3 +286,13 @@ not enough. A schematic run with the extracted wiring lumped on each net showed 
 stage and output inverter, and the predecoder's NOR2 gates, need twice their width. The input latch's
 MP1, MP2 and MP3 are now 0.9 um and MN1, MN2 and MN3 0.6 um, its cell 0.75 um taller, and the
 predecoder's PMOS 0.6 um and NMOS 0.3 um.
+
+Latch hold lost at ss_cold after the resize
+-------------------------------------------
+
+With the larger input latches, the macro's function bench lost 32 bits at ss_cold: CE's latch let the
+input's change 0.3 ns after the CLK rise through, CLKE fell again 1.5 ns into the cycle, and no word
+line fired. LATG falls quickly at the rise, but LATGB rose 0.35 ns after it, because its load had grown
+with the fourteen 0.9 um PMOS that it gates, and until then the latch's PMOS input path stayed open. On
+the extraction, MP_LATGB at 2.4 um still lost 8 bits and at 3.6 um none, so the control block's LATGB
+inverter now has a 3.6 um PMOS, in two fingers, and the cell grew 0.3 um in height.

@@ -377,7 +377,8 @@ def control_rows():
         pchb += [d("PCHB", "PCHB", "pchb") if finger % 2 else d("VDDP", "VSS"),
                  g("precharge", (1.50, short), (0.375, short), "pchb_in")]
     row3 = [
-        [d("LATGB", "LATGB", "latgb"), g("LATG", (1.20, short), (0.30, short), "latgb_in"), d("VDDP", "VSS")],
+        [d("VDDP", None), g("LATG", (1.80, short), None, "latgb_in"), d("LATGB", "LATGB", "latgb"),
+         g("LATG", (1.80, short), (0.30, short), "latgb_in"), d("VDDP", "VSS")],
         [d("LATG", "VSS", "latg_p"), g("PCHB", (0.30, short), (0.30, short), "latg_pchb"), d("-", "LATG", "latg_n"),
          g("CLK", (0.30, short), (0.80, short), "latg_clk")] + pchb + [d("VDDP", "VSS")],
         [d("VDDP", "VSS"), g("CLK", (0.40, short), (1.00, short), "precharge_clk1"), d("-", "precharge", "precharge_n1"),
@@ -417,9 +418,12 @@ def pad(row, gate, k, x=None):
     x = center if x is None else x
     half = gate["channel"] / 2
     pen.box("poly", min(x - 0.15, center - half), y - 0.15, max(x + 0.15, center + half), y + 0.15)
-    if not (gate["p"] and gate["n"]):
+    if not gate["p"]:
         end = row.n_top + 0.18
         pen.box("poly", center - half, end - 0.13, center + half, y)
+    if not gate["n"]:
+        end = row.p_bottom - 0.18
+        pen.box("poly", center - half, y, center + half, end + 0.13)
     pen.cut("cont", x, y)
     pen.box("metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
     return x
@@ -473,15 +477,17 @@ def draw_control(layout):
     cell = layout.create_cell("control")
     regions = {name: db.Region() for name in LAYERS}
     pen = Pen(regions)
-    start = 0.90
     width = 8.85
     groups = control_rows()
-    shapes = ((0.60, 1.20, False), (1.20, 1.50, True), (1.00, 1.50, False))
+    shapes = ((0.60, 1.20, False), (1.20, 1.50, True), (1.00, 1.80, False))
+    # the LATGB inverter's outer P finger starts row 3 further left, under the CLK riser
+    starts = (0.90, 0.90, 0.39)
     gaps = ((0.21, 0.21, 0.21), (0.21, 0.61), (0.21, 0.21))
     rows = []
     y = 0.15
-    for items, (n_width, p_width, flip), spacing in zip(groups, shapes, gaps):
+    for items, (n_width, p_width, flip), spacing, start in zip(groups, shapes, gaps, starts):
         row = Row(pen, y, n_width, p_width, 3, flip)
+        row.start = start
         x = start
         row.groups = items
         for k, group in enumerate(items):
@@ -560,8 +566,9 @@ def draw_control(layout):
     output(three, high["latgb"])
     riser(three, high["latg_p"], "p", 2)
     riser(three, high["latg_n"], "n", 2)
-    pad(three, high["latgb_in"], 2)
-    link(three, 2, high["latgb_in"]["x"], high["latg_n"]["x"]["n"])
+    for gate in high["latgb_in"]:
+        pad(three, gate, 2)
+    link(three, 2, high["latgb_in"][0]["x"], high["latg_n"]["x"]["n"])
     for item in high["pchb"]:
         output(three, item, 1)
     pad(three, high["latg_pchb"], 1)
@@ -624,7 +631,7 @@ def draw_control(layout):
 
     # wells, implant and ties
     for row in rows:
-        row.pen.box("psd", start - 0.18, row.p_bottom - 0.30, row.end + 0.18, row.height)
+        row.pen.box("psd", row.start - 0.18, row.p_bottom - 0.30, row.end + 0.18, row.height)
     well_1 = one.global_y(one.p_bottom - N_EDGE)
     well_2 = two.global_y(two.p_bottom - N_EDGE)
     well_3 = three.global_y(three.p_bottom - N_EDGE)

@@ -201,9 +201,11 @@ LATCH_GAP = 0.30
 LEFT_LATCHES = ("A3", "A2", "A1", "A0", "CE", "WE")
 MIRRORED = ("A3", "A2", "A1", "A0")
 
-# the control block turned over left of the header, clear of the address lines, and the header
-# turned on its side; the footer's gate sits right of the array at the height of the PDC line
-CONTROL_AT = (-17.36, 3.30)
+# the control block turned over left of the header, clear of the address lines, its top edge just below
+# the decoder's pins, and the header turned on its side; the footer's gate sits right of the array at the
+# height of the PDC line
+CONTROL_LEFT = -17.36
+CONTROL_TOP = 16.48
 HEADER_AT = (-7.89, 7.70)
 FOOTER_GATE_AT = (25.05, 0.045)
 PIN_HEIGHT = 0.50
@@ -579,7 +581,8 @@ def core(layout):
     decoder_cell, decoder_pins = draw_decoder(layout)
     strip_texts(layout, decoder_cell)
     decoder = Placed(top, decoder_cell, decoder_pins, db.DTrans())
-    control = place(layout, top, draw_control(layout), *CONTROL_AT, db.DTrans.M90)
+    drawn = draw_control(layout)
+    control = place(layout, top, drawn, CONTROL_LEFT, CONTROL_TOP - drawn[0].dbbox().height(), db.DTrans.M90)
     header = place(layout, top, draw_header(layout), *HEADER_AT, db.DTrans.R90)
     gate = place(layout, top, draw_footer_gate(layout), *FOOTER_GATE_AT)
     plates = decaps(layout, top, pen, bottom)

@@ -19,7 +19,7 @@ from .spice import ROOT, SimulationError, environment, fill, port_capacitance, p
 CHARGE_RAMP = 0.5e-9
 # the access deck's inputs switch at their setup time before this rise
 ACCESS_RISE = 0.6e-9
-ACCESS_AFTER_RISE = 1e-9
+ACCESS_AFTER_RISE = 2.5e-9
 ACCESS_TMAX = "20p"
 LATCH_EDGE = 0.1e-9
 LATCH_AFTER_EDGE = 2e-9

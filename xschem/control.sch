@@ -340,14 +340,14 @@ C {lab_pin.sym} 380 6450 0 0 {lab=PCHB}
 C {lab_pin.sym} 420 6480 0 1 {lab=VSS}
 C {lab_pin.sym} 420 6450 0 1 {lab=VSS}
 T {W 0.3u: only holds the node} 320 6495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 6000 0 0 {name=MP_LATGB w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6000 0 0 {name=MP_LATGB w=3.6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.224p ad=0.684p ps=8.56u pd=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 5970 0 1 {lab=VDDP}
 C {lab_pin.sym} 780 6000 0 0 {lab=LATG}
 C {lab_pin.sym} 820 6030 0 1 {lab=LATGB}
 C {lab_pin.sym} 820 6000 0 1 {lab=VDD}
-T {W 1.2u: 14 latch gates, short hold} 720 6045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 6300 0 0 {name=MN_LATGB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {W 3.6u: 14 latch gates of 0.9u, short hold} 720 6045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 6300 0 0 {name=MN_LATGB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.114p ps=1.28u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 6270 0 1 {lab=LATGB}
 C {lab_pin.sym} 780 6300 0 0 {lab=LATG}
