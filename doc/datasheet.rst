@@ -448,13 +448,50 @@ the macro's setup of 0.5 ns and hold of 0.3 ns for the outputs and a read access
 Layout and area
 ---------------
 
-One bitline column is drawn: 16 cells mirrored in pairs, the precharge and equalizer above them, and the
-write driver and read buffer below, 3.05 by 51.13 um (155.9 um2), on the kit's ordinary logic rules. BL
-and BLB run on Metal2 between supply lines (VSSA, BL, VDDA, BLB, VSSA), so that eight columns abut with
-supplies between their bitlines. The cells' NMOS sources sit on VSSA, whose edge tracks join a Metal4
-trunk down to the column's bottom edge, and the substrate ties sit on VSS. The decoder, control, header
-and footer are not drawn, so the macro's area is not given. The column passes the kit's DRC with 0
-errors, matches its schematic in LVS, and holds 116.2 fF of extracted wiring (CI run of commit 2f65043).
+The whole macro is drawn by ``layout/macro.py`` with KLayout's Python module, on the kit's ordinary
+logic rules, and measures 46.65 by 58.70 um (2738.4 um2), against 6270 um2 for 128 sg13g2_dfrbpq_1.
+Eight bitline columns of 3.05 by 51.13 um abut in the middle, so that their edge tracks carry VSSA and
+VSS between neighbours. Left of the array the row drivers stand in two columns of 3.32 um slots at the
+array's rows, each slot a mirrored pair, with the predecoders beside them. Below the decoder sit the
+control block and the header, which is turned on its side. Under each column a slice of the footer joins
+the column's VSSA trunk, and below the slices a row of fourteen input latches holds one latch a pin: A3 to
+A0, CE and WE on the left, D0 to D7 under their columns. The footer's gate and clamp sit right of the
+array. The header's three MIM plates of 14 by 14 um stand in three stacks over the left part of the
+macro, over the periphery and clear of the bitlines, their bottom plates on VSS and their top plates on
+VDDP. Over the array a Metal5 mesh joins the columns' VSSA trunks, and VDDA reaches the cells from Metal3
+lines at the rows' supply edges and a Metal4 strap right of the last column.
+
+All signal pins lie on Metal2 at the bottom edge, each 0.5 by 0.5 um, and the supplies are vertical
+TopMetal1 stripes 2 um wide from the bottom edge to the top, which a digital top joins from its power grid.
+The positions are those of the LEF, with the origin at the macro's lower left corner:
+
+========= ===================== =========== ======================================================
+Pin       Layer                 x (um)      Notes
+========= ===================== =========== ======================================================
+A3..A0    Metal2                2.80..12.45 3.05 um apart, A3 leftmost
+CE        Metal2                13.15
+PD        Metal2                14.14
+WE        Metal2                16.20
+CLK       Metal2                17.19
+D0, Q0    Metal2                19.25, 20.24 then every 3.05 um to D7 at 40.60 and Q7 at 41.59
+RET       Metal2                44.95
+VDD       TopMetal1, 2 stripes  19.45, 32.05 left edges, 2 um wide
+VSS       TopMetal1, 2 stripes  23.65, 36.25
+VDDA      TopMetal1, 2 stripes  27.85, 40.45
+========= ===================== =========== ======================================================
+
+The same script writes the LEF abstract (``build/layout/tisram.lef``): CLASS BLOCK, the size, every pin
+on its own metal, and obstructions over the rest of Metal1 to Metal5 and over the decap's TopMetal1,
+which is VDDP. The macro passes the kit's DRC with 0 errors and matches ``spice/tisram.spice`` with
+its leaves in LVS, and signoff's lef check passes. The project's rule script finds no wide-metal space
+violation and a largest distance of 13.06 um from N+ outside a well to a substrate tie (LU.b, at most
+20 um). The extraction holds 1405 MOS devices and three MIM plates with 1460 fF of wiring capacitance
+(``signoff/macro.toml``, the CI run named in Results).
+
+.. image:: macro.png
+   :alt: the drawn macro, array at the right, decoder and decap at the left, latches along the bottom
+
+The column alone passes the kit's DRC with 0 errors and matches its schematic in LVS:
 
 .. image:: column.png
    :alt: the drawn column, precharge at the right

@@ -296,3 +296,17 @@ line fired. LATG falls quickly at the rise, but LATGB rose 0.35 ns after it, bec
 with the fourteen 0.9 um PMOS that it gates, and until then the latch's PMOS input path stayed open. On
 the extraction, MP_LATGB at 2.4 um still lost 8 bits and at 3.6 um none, so the control block's LATGB
 inverter now has a 3.6 um PMOS, in two fingers, and the cell grew 0.3 um in height.
+
+Input latches closed after a wake
+---------------------------------
+
+The CI run of 2af55c3 lost the first write after power-down at ss_cold (8 wrong bits, 12 bits lost)
+and read no correct word after a retention wake at ss_cold and fs_hot, on the extraction. After the
+periphery has collapsed, LATG must rise to open the fourteen input latches before the first cycle
+samples them, and its pull-up was two 0.3 um PMOS in series charging about 35 fF of gates and wiring.
+At ss_cold the latches were still closed at the first CLK rise, so they held the words of the collapsed
+state. MP_LATG_CLK and MP_LATG_PCHB are now 0.9 um, in the same cell; on copies of that run's netlists
+the first write at ss_cold and the retention wake at ss_cold and fs_hot then pass.
+The same CI run stopped the macro bench at fs_hot with "timestep too small" at 1.778 us, on the
+write driver's node of column 4; with the new LATG pull-up the bench at fs_hot runs through and passes
+(11.6 CPU minutes), but the stop moves with any change of the netlist, as the first entry above says.

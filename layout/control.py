@@ -379,8 +379,8 @@ def control_rows():
     row3 = [
         [d("VDDP", None), g("LATG", (1.80, short), None, "latgb_in"), d("LATGB", "LATGB", "latgb"),
          g("LATG", (1.80, short), (0.30, short), "latgb_in"), d("VDDP", "VSS")],
-        [d("LATG", "VSS", "latg_p"), g("PCHB", (0.30, short), (0.30, short), "latg_pchb"), d("-", "LATG", "latg_n"),
-         g("CLK", (0.30, short), (0.80, short), "latg_clk")] + pchb + [d("VDDP", "VSS")],
+        [d("LATG", "VSS", "latg_p"), g("PCHB", (0.90, short), (0.30, short), "latg_pchb"), d("-", "LATG", "latg_n"),
+         g("CLK", (0.90, short), (0.80, short), "latg_clk")] + pchb + [d("VDDP", "VSS")],
         [d("VDDP", "VSS"), g("CLK", (0.40, short), (1.00, short), "precharge_clk1"), d("-", "precharge", "precharge_n1"),
          g("clock_delayed", (0.40, short), (0.30, short), "precharge_delayed"), d("precharge", "VSS", "precharge_p"),
          g("CLK", None, (1.00, short), "precharge_clk2"), d(None, "precharge", "precharge_n2")],

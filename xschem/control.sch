@@ -295,7 +295,7 @@ C {lab_pin.sym} 380 5450 0 0 {lab=clock_delayed}
 C {lab_pin.sym} 420 5480 0 1 {lab=VSS}
 C {lab_pin.sym} 420 5450 0 1 {lab=VSS}
 T {W 0.3u: only holds the node} 320 5495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 5000 0 0 {name=MP_PCHB w=6u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=1.323p ad=1.14p ps=9.32u pd=7.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 5000 0 0 {name=MP_PCHB w=6u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=1.344p ad=1.14p ps=9.32u pd=7.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 4970 0 1 {lab=VDDP}
 C {lab_pin.sym} 780 5000 0 0 {lab=precharge}
@@ -312,20 +312,20 @@ T {W 1.5u: turn-on is not critical} 720 5345 0 0 0.2 0.2 {}
 T {LATG = nor(CLK, PCHB)} -20 5880 0 0 0.3 0.3 {}
 T {CLK closes the input latches one gate after its rise, which keeps the hold
 short at ff_hot. PCHB reopens them only once precharge is back on.} -20 5820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6000 0 0 {name=MP_LATG_CLK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.243p ad=0.057p ps=1.88u pd=0.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6000 0 0 {name=MP_LATG_CLK w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.264p ad=0.171p ps=1.88u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5970 0 1 {lab=VDDP}
 C {lab_pin.sym} -20 6000 0 0 {lab=CLK}
 C {lab_pin.sym} 20 6030 0 1 {lab=latg_stack}
 C {lab_pin.sym} 20 6000 0 1 {lab=VDD}
-T {W 0.3u: opening is not critical} -80 6045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MP_LATG_PCHB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.057p ad=0.102p ps=0.68u pd=1.28u
+T {W 0.9u: 35 fF on LATG, latches open in time after a wake} -80 6045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MP_LATG_PCHB w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.171p ad=0.306p ps=1.28u pd=2.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 6170 0 1 {lab=latg_stack}
 C {lab_pin.sym} -20 6200 0 0 {lab=PCHB}
 C {lab_pin.sym} 20 6230 0 1 {lab=LATG}
 C {lab_pin.sym} 20 6200 0 1 {lab=VDD}
-T {W 0.3u: as above} -80 6245 0 0 0.2 0.2 {}
+T {W 0.9u: as above} -80 6245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6450 0 0 {name=MN_LATG_CLK w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1371p ad=0.1345p ps=1.18u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 6420 0 1 {lab=LATG}

@@ -59,11 +59,14 @@ ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.9 mV against 100 mV
 ## Sources
 
 Every leaf is an xschem schematic (`xschem/`). The column, the decoder and the macro are hand-written
-SPICE (`spice/`). The Makefile netlists the leaves into `build/`. One bitline column is also drawn, by
-`layout/column.py` and `layout/periphery.py` with KLayout's Python module, into
-`build/layout/column.gds`, and every whole-macro bench simulates eight copies of its extracted netlist
-(capacitance only). The self-test is SystemVerilog (`rtl/selftest.sv`), the read-delay and margin
-model is a Python package (`model/`), and the benches' stimulus is typed out by the `stimulus` package.
+SPICE (`spice/`). The Makefile netlists the leaves into `build/`. The whole macro is drawn by script with
+KLayout's Python module: `layout/column.py` and `layout/periphery.py` draw the bitline column,
+`layout/decoder.py` the row drivers and predecoders, `layout/control.py` the control block and the input
+latch, `layout/power.py` the header, the footer and the decap plates, and `layout/macro.py` places them,
+wires them, and writes `build/layout/tisram.gds` and its LEF abstract `build/layout/tisram.lef`. Every
+whole-macro bench simulates the macro's extracted netlist (capacitance only). The self-test is
+SystemVerilog (`rtl/selftest.sv`), the read-delay and margin model is a Python package (`model/`), and
+the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
@@ -108,16 +111,17 @@ back, which took it from 3.3 minutes to under one.
 | Command | What it does |
 |---|---|
 | `./setup.sh` | Installs what the make targets need beyond the EDA tools and the PDK: make, g++ and the Python packages of `requirements.txt` (pytest, NumPy, KLayout's module and matplotlib), into `python3` and into `PYTHON_EXE` where it is set |
-| `make macro` | Builds the netlists, the column's layout, the stimulus and the self-test's Verilator library, and runs the macro bench at the typical corner |
+| `make macro` | Builds the netlists, the column's and the macro's layouts, the stimulus and the self-test's Verilator library, and runs the macro bench at the typical corner |
+| `make macro-layout` | Draws the macro and its LEF into `build/layout/`, and writes its schematic with every leaf, as LVS reads it, into `build/tisram/` |
 | `make selftest`, `make flow` | The self-test's Icarus benches, and its OpenROAD flow (about one CPU minute) |
-| `make rules` | Measures LU.b and the space beside wide metal on the drawn column (`layout/rules.py`) |
+| `make rules` | Measures LU.b and the space beside wide metal on the drawn column and on the drawn macro (`layout/rules.py`) |
 | `make records` | The 500 us power-down transient and the per-leaf leakage at ff_hot, outside CI (about one minute) |
 | `make crossings` | Each block's shortest bench and the two retention benches at the seven crossings, and the macro at two, outside CI (about 25 minutes on 8 cores) |
 | `make footer-sweep` | The footer's width and the clamp's size swept at the five corners, and the footer leaf as drawn, outside CI |
 | `make pd-window` | PD's setup and hold about the CLK rise of a write at every corner, outside CI |
 | `make input-window` | Setup and hold of CE, WE, A and D at every corner, outside CI (50 runs of 45 CPU seconds) |
 | `make curves` | The model's curves over supply and temperature, with the read deck and the bitcell bench at the five corners, outside CI (about 20 CPU minutes) |
-| `make doc/column.png` | Draws the column's layout from its GDS |
+| `make doc/column.png`, `make doc/macro.png` | Draw the column's and the macro's layouts from their GDS |
 | `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `make test` runs the unit tests alone. `make check` is the part of `.ci/run` after the installation.
@@ -127,12 +131,15 @@ CI needs xschem, ngspice, Icarus Verilog, Verilator with g++, Yosys, OpenROAD wi
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine, to judge its rows.
-Only its last line SIGNOFF PASS means signed off. There are two configurations. `signoff/column.toml`
+Only its last line SIGNOFF PASS means signed off. There are three configurations. `signoff/column.toml`
 judges the drawn column alone: DRC in the kit's deck, LVS, and the column bench on the extracted
-netlist. `signoff/tisram.toml` judges the macro: it lists the leaves, gives the column its layout, so
-that the whole-macro benches simulate its extraction, and defines the benches. Each includes its locked
-limits (`signoff/*.limits.toml`). signoff prints the whole-macro rows as "on the schematic", because
-every leaf but the column is one. The datasheet gives each figure's source.
+netlist. `signoff/macro.toml` judges the drawn macro: DRC, LVS against `spice/tisram.spice` with its
+leaves, signoff's lef check on the LEF, and a short function bench on the extraction at every corner.
+`signoff/tisram.toml` judges the design: it lists the leaves, gives the column and the macro their
+layouts, so that every whole-macro bench simulates the macro's extraction, and defines the benches. Each
+includes its locked limits (`signoff/*.limits.toml`). signoff prints the rows of `signoff/tisram.toml` as
+"on the schematic", though the whole-macro benches simulate the extraction (the leaves are listed too,
+for the benches that take them alone). The datasheet gives each figure's source.
 
 The project's own rows, which are not in the specification, hold the two precharge race margins, the
 peak word line during power-down, the wake-up and first write from the fully collapsed state, the data
@@ -142,7 +149,7 @@ mean minus 3 sigma (at least 50 and 200 mV), and retention: the highest VSSA in 
 the retention current (at most 100 nA) and data, the wake-up from retention (at most 3 cycles, no bit
 lost), the mode changes of RET and PD at ff_hot (no wrong bit, no cell lost, the footer off only after
 the last word line). Goals hold the model's worst read-margin sigma within 20% of the bitcell bench's,
-and the retention hold margin's worst mean less four times its worst sigma to at least 100 mV. Six
+and the retention hold margin's worst mean less four times its worst sigma to at least 100 mV. Seven
 planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, must be
 caught:
 
@@ -152,6 +159,7 @@ caught:
 | bitcell pull-ups drawn at 0.13 um instead of 0.4 um in the schematic | write_margin |
 | the same, against the model | model_write_margin |
 | pull-up source contact left out of the drawn cell | the column's LVS |
+| via from every row driver's clamp gate to PDC left out of the drawing | the macro's LVS |
 | self-test compares the low nibble only | selftest_bench |
 | footer's gate taken from RET alone, its PD inputs tied to VDD | entry_order_ps |
 
@@ -162,6 +170,7 @@ CI prints that list.
 
 | Bench | What it runs |
 |---|---|
+| macro_function | The drawn macro alone (`signoff/macro.toml`): 0x55 and 0xAA written to words 0 and 15 and read back, then their complements, so that every bit is written and read both ways |
 | macro | The whole macro: the self-test pattern written from the complement, every word read in pairs of complementary addresses, a read, a write of other data and a CE-low write cycle with Q checked at CLK fall and just before the next rise, a write whose CLK rise also raises PD, three write attempts with PD high, 1 us asleep, release 5 ns before a rise, three reads of the last word written, and every word read again |
 | bitcell | One cell at 1.08 V over 100 mismatch samples: read noise margin from the butterfly with the word line on and the bitlines at the supply, and write margin from a falling bitline |
 | standby | The whole macro in power-down with CLK low, every cell held by `.ic` through the operating point, then released for 20 ns; below 0 C from the fully collapsed state. Current into VDD, VDDA and every input pin, inputs high and inputs low |
@@ -196,9 +205,10 @@ stimulus of the whole-macro benches is typed out by the `stimulus` package into 
 figures are read from each run by the `measure` and `model` packages, which have their own tests in
 `tests/`.
 
-The drawn leaves (bitcell, precharge, write_driver, read_buffer) carry the junction areas of the drawing
-and no wire loads, which the extraction supplies. The other leaves carry estimated junction areas and,
-in the control block and the header, estimated wire loads in the kit's `cparasitic`. Every bench runs at
+Every leaf is drawn, and each schematic carries the junction areas and finger counts of its drawing and
+no estimated wire loads, which the extraction supplies. The model's access deck, which takes the leaves
+from their schematics, adds the routed wiring of the drawn macro as lumped loads read from its
+extraction. Every bench runs at
 reltol 1e-4 with the KLU solver, and the macro's configuration sets trtol to 5, for the reasons given in
 the Design failures document. The co-simulation keeps that trtol, which ngspice otherwise lowers to 1
 where XSPICE devices are present.
@@ -268,25 +278,30 @@ above 0 V, which gives those devices a negative gate-source voltage.
 
 ## Layout
 
-The column follows the kit's ordinary logic rules, with no SRAM or digital marker layer. BL and BLB run
-on Metal2 the full height, each between two supply lines (VSSA, BL, VDDA, BLB, VSSA). The cells' NMOS
-sources sit on VSSA, and the column's outer Metal2 tracks carry VSSA over the array, so eight columns
-abut with supplies between their bitlines and share a vertical VSSA mesh. Metal3 links join the tracks
-above and below the array to a 0.8 um Metal4 trunk that runs down to the column's bottom edge, where the
-footer joins it. The substrate ties reach VSS on Metal3 and a Metal4 strap. The word lines enter on
-Metal3 from the left edge. The array's n-well sits on VDDA, apart from the periphery's on VDD, with
-substrate ties in the well gaps and a tie row in the middle of the array. VDD and VDDP reach the
-precharge from the bottom periphery on two Metal4 straps. The checks below come from the CI run of
-commit 2f65043.
+The whole macro is drawn on the kit's ordinary logic rules, with no SRAM or digital marker layer, and
+measures 46.65 by 58.70 um (2738.4 um2, against 6270 um2 for 128 sg13g2_dfrbpq_1). Eight columns abut in
+the middle. In each, BL and BLB run on Metal2 between supply lines (VSSA, BL, VDDA, BLB, VSSA), the
+cells' NMOS sources sit on VSSA, and the outer Metal2 tracks, shared with the neighbour, carry VSSA over
+the array to a 0.8 um Metal4 trunk per column. The trunks run down into a footer slice under each column,
+and a Metal5 mesh joins them over the array. The row drivers stand left of the array in two columns of
+3.32 um slots at the array's rows (1.66 um a row, mirrored in pairs, the 1.2 um tie row repeated), with
+the predecoders beside them, and the control block and the header sit below the decoder. Fourteen input
+latches line the bottom edge, one under each pin that they take. The header's three MIM plates stand
+over the left part, clear of the bitlines. Signal pins are Metal2 at the bottom edge, and VDD, VSS and
+VDDA are vertical TopMetal1 stripes from the bottom edge to the top; the datasheet has the pin map. The
+script also writes the LEF abstract. The checks below come from @CI@.
 
-| Check | Result |
-|---|---|
-| DRC, the kit's deck | 0 errors |
-| LVS against `build/column/column.spice` | match |
-| LU.b, largest distance from N+ outside a well to a substrate tie (`make rules`) | 7.4 um, at most 20 um |
-| Space beside wide metal on Metal1 to TopMetal2 (`make rules`) | 0 violations |
-| Size | 3.05 by 51.13 um, 155.9 um2 |
-| Extracted wiring | 116.2 fF, mostly between the Metal4 supply straps |
+| Check | Macro | Column alone |
+|---|---|---|
+| DRC, the kit's deck | 0 errors | 0 errors |
+| LVS | match against `spice/tisram.spice` with its leaves | match against `build/column/column.spice` |
+| LEF, signoff's lef check | pass | |
+| LU.b, largest distance from N+ outside a well to a substrate tie (`make rules`) | 13.06 um, at most 20 um | 7.4 um |
+| Space beside wide metal on Metal1 to TopMetal2 (`make rules`) | 0 violations | 0 violations |
+| Size | 46.65 by 58.70 um, 2738.4 um2 | 3.05 by 51.13 um, 155.9 um2 |
+| Extracted | 1405 MOS devices, 3 MIM plates, 1460 fF of wiring | 116.2 fF of wiring |
+
+![the drawn macro](doc/macro.png)
 
 ## Documents
 
