@@ -31,7 +31,8 @@ aflags [done_digital pass_digital] [selftest_done selftest_pass] flag
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model flag dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
-.tran 20p {tstop} 0 500p
+* TMAX 2 ns, as in the macro bench: steps in the quiet half of each cycle are set by it
+.tran 20p {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -5,7 +5,9 @@ tisram macro bench
 
 xthresholds vtn vtp vdd 0 thresholds
 
-.tran 20p {tstop} 0 500p
+* TMAX 2 ns: the steps in each cycle's quiet half and in the sleep are set by it, and the extracted run at
+* tt took 5% fewer iterations than at 500 ps with every figure within 0.02%
+.tran 20p {tstop} 0 2n
 
 .control
 set num_threads=1

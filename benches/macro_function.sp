@@ -3,7 +3,8 @@ tisram function bench
 .include dut.spice
 .param vdd=1.2 vdd_array=1.2
 
-.tran 20p {tstop} 0 500p
+* TMAX 2 ns, as in the macro bench: steps in the quiet half of each cycle are set by it
+.tran 20p {tstop} 0 2n
 
 .control
 set num_threads=1

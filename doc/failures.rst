@@ -310,3 +310,19 @@ the first write at ss_cold and the retention wake at ss_cold and fs_hot then pas
 The same CI run stopped the macro bench at fs_hot with "timestep too small" at 1.778 us, on the
 write driver's node of column 4; with the new LATG pull-up the bench at fs_hot runs through and passes
 (11.6 CPU minutes), but the stop moves with any change of the netlist, as the first entry above says.
+
+CI run over its CPU budget with the drawn macro
+-----------------------------------------------
+
+The CI run of 2af55c3, the first with every whole-macro bench on the extraction, took 191 CPU minutes
+against the 180 that the project allows, 68 of them in the macro bench's five corners and 32 in the
+co-simulation's. ngspice's ``rusage`` on the macro bench at tt (720 s alone) puts 86% of the time in
+loading the 1415 devices' models, at 3.8 Newton iterations a time point, with 18566 points accepted and
+5540 rejected, and about 280 points in each 20 ns cycle, most of them within a nanosecond of a clock
+or input edge. The locked rows fix what the bench runs (every word written and read back, 1 us asleep),
+so the attempts went to the solver. ``reltol=1e-3`` on that bench stopped with "timestep too small" at
+334 ns at ss_cold and also at sf_cold, as in the first entry above. ``trtol=7`` took 8% of the iterations
+off at tt, ss_cold and fs_hot with the figures within 0.3%, but is the setting that stopped the macro
+bench at fs_hot before, and stays out. A TMAX of 2 ns in place of 500 ps took 5% of the iterations off
+with every figure within 0.02% at the same three corners, and the macro, function and co-simulation
+benches now use it.
