@@ -5,9 +5,9 @@ tisram macro bench
 
 xthresholds vtn vtp vdd 0 thresholds
 
-* TMAX 2 ns: the steps in each cycle's quiet half and in the sleep are set by it, and the extracted run at
-* tt took 5% fewer iterations than at 500 ps with every figure within 0.02%
-.tran 20p {tstop} 0 2n
+* TMAX 500 ps: at 2 ns the run took 5% fewer iterations with the same figures, but stopped with
+* "timestep too small" at ff_hot while the periphery collapses
+.tran 20p {tstop} 0 500p
 
 .control
 set num_threads=1

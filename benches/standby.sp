@@ -17,7 +17,9 @@ vret_source ret_source 0 0
 * Below 0 C that point is held by femtoamperes and does not converge. There the bench reads the
 * collapsed periphery instead, started without an operating point (uic) from the cells' and the PD
 * path's .ic with VDDP, the bitlines and the rest of the periphery at 0 V. The header and the access
-* devices leak most in that state, so its figure is an upper bound.
+* devices leak most in that state, so its figure is an upper bound. An input level whose settled
+* point fails at any other temperature takes the collapsed start too, and the log says so
+* (fallback_high, fallback_low), so that a macro whose VDDP settles part way still gives a figure.
 .control
 set num_threads=1
 set filetype=ascii
@@ -30,11 +32,36 @@ if $temp < 0
 else
   echo collapsed_start = 0
 end
+
+echo start of inputs high
 tran 100p 20n 0 1n $start
+if length(time) > 0
+  echo fallback_high = 0
+else
+  echo fallback_high = 1
+  alterparam collapsed=1
+  reset
+  tran 100p 20n 0 1n uic
+end
 write standby_high.raw
+
+echo start of inputs low
 alterparam level=0
+if $temp < 0
+  alterparam collapsed=1
+else
+  alterparam collapsed=0
+end
 reset
 tran 100p 20n 0 1n $start
+if length(time) > 0
+  echo fallback_low = 0
+else
+  echo fallback_low = 1
+  alterparam collapsed=1
+  reset
+  tran 100p 20n 0 1n uic
+end
 write standby_low.raw
 .endc
 .end

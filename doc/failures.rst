@@ -324,5 +324,21 @@ so the attempts went to the solver. ``reltol=1e-3`` on that bench stopped with "
 334 ns at ss_cold and also at sf_cold, as in the first entry above. ``trtol=7`` took 8% of the iterations
 off at tt, ss_cold and fs_hot with the figures within 0.3%, but is the setting that stopped the macro
 bench at fs_hot before, and stays out. A TMAX of 2 ns in place of 500 ps took 5% of the iterations off
-with every figure within 0.02% at the same three corners, and the macro, function and co-simulation
-benches now use it.
+with every figure within 0.02% at the same three corners, but in the CI run of 19d6a97 it stopped the
+macro bench at ff_hot with "timestep too small" at 855 ns, 114 ns into the sleep, where the same netlist
+runs through at 500 ps. The macro bench keeps 500 ps; the function and co-simulation benches, which
+passed at every corner with 2 ns in that run, keep 2 ns. That run took 182 CPU minutes with the macro
+bench at ff_hot cut short.
+
+Planted header fault with no figure at fs_hot
+---------------------------------------------
+
+Once the header fault was planted in the drawing as well as the schematic, the CI run of 19d6a97 gave
+541, 439 and 15496 nA of power-down current at ss_cold, ff_hot and sf_cold, far over 250 nA, but did not
+count the fault as caught: at fs_hot, with the inputs low, the faulted macro's settled operating point,
+with VDDP held part way up by the half-on header, failed by gmin stepping, source stepping and ngspice's
+transient fallback, and a run with no figure is an error. The standby bench now takes the collapsed
+start for an input level whose settled point fails at any temperature, as it does below 0 C, and says so
+in its log; its measurement refuses a transient fallback in the run that gives the figure. On that
+run's faulted netlist the bench then gives 29.1 uA at fs_hot with the inputs low. The macro as drawn
+takes no fallback at tt, ff_hot or fs_hot.

@@ -1,5 +1,6 @@
 """Figures of the standby bench: the settled power-down current and the data that it holds."""
 
+import re
 import sys
 
 from stimulus import plans, sources
@@ -27,16 +28,37 @@ def cells_lost(point, contents, vdd_array):
     return lost
 
 
+def case_logs(log_text):
+    """The run log of each input level, (high, low), split at the bench's case markers."""
+    before, marker, low = log_text.partition("start of inputs low")
+    if not marker or "start of inputs high" not in before:
+        raise MeasureError("the run log holds no case markers of the standby bench")
+    return before.split("start of inputs high", 1)[1], low
+
+
+def collapsed_fallback(text, name):
+    """1 where the level's settled point failed and the collapsed start stands in, else 0. Refused where
+    ngspice's transient fallback gave the point that the figure comes from."""
+    flag = re.search(rf"^fallback_{name} = ([01])\s*$", text, re.M)
+    if not flag:
+        raise MeasureError(f"the run log does not say whether inputs {name} fell back to the collapsed start")
+    if flag.group(1) == "1":
+        refuse_fallback(text[flag.end():])
+        return 1
+    refuse_fallback(text)
+    return 0
+
+
 def figures(high, low, log_text):
-    refuse_fallback(log_text)
     contents = [plans.pattern(address) for address in range(plans.WORDS)]
     found = {}
-    for name, point in (("high", high), ("low", low)):
+    for (name, point), text in zip((("high", high), ("low", low)), case_logs(log_text)):
         supplies, pins = current_na(point)
         found[f"idd_inputs_{name}_na"] = supplies + pins
         found[f"pins_inputs_{name}_na"] = pins
         found[f"cells_lost_inputs_{name}"] = cells_lost(point, contents, point["v(vdda)"])
         found[f"vddp_inputs_{name}_mv"] = point["v(xdut.vddp)"] * 1e3
+        found[f"fallback_inputs_{name}"] = collapsed_fallback(text, name)
     found["idd_na"] = max(found["idd_inputs_high_na"], found["idd_inputs_low_na"])
     found["cells_lost"] = found["cells_lost_inputs_high"] + found["cells_lost_inputs_low"]
     return found

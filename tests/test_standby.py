@@ -19,6 +19,9 @@ def point(vdd_na, vdda_na, pin_na=0.0, flip=None):
     return found
 
 
+SETTLED = "start of inputs high\nfallback_high = 0\nstart of inputs low\nfallback_low = 0\n"
+
+
 def test_current_counts_both_supplies_and_a_pin_either_way():
     supplies, pins = standby.current_na(point(150, 40, pin_na=5))
     assert supplies == pytest.approx(190)
@@ -30,25 +33,51 @@ def test_idd_is_the_worse_of_inputs_high_and_low(order):
     runs = [point(150, 40), point(100, 40, pin_na=80)]
     if order:
         runs.reverse()
-    found = standby.figures(*runs, "")
+    found = standby.figures(*runs, SETTLED)
     assert found["idd_na"] == pytest.approx(220)
 
 
 def test_a_cell_that_lost_its_data_is_counted():
-    assert standby.figures(point(1, 1, flip=(7, 3)), point(1, 1), "")["cells_lost"] == 1
-    assert standby.figures(point(1, 1), point(1, 1), "")["cells_lost"] == 0
+    assert standby.figures(point(1, 1, flip=(7, 3)), point(1, 1), SETTLED)["cells_lost"] == 1
+    assert standby.figures(point(1, 1), point(1, 1), SETTLED)["cells_lost"] == 0
 
 
-def test_a_transient_fallback_fails():
+@pytest.mark.parametrize("log", [
+    "start of inputs high\nNote: Transient op finished successfully\nfallback_high = 0\nstart of inputs low\nfallback_low = 0\n",
+    "start of inputs high\nfallback_high = 0\nstart of inputs low\nNote: Transient op finished successfully\nfallback_low = 0\n",
+])
+def test_a_transient_fallback_fails(log):
     with pytest.raises(MeasureError):
-        standby.figures(point(1, 1), point(1, 1), "Transient op finished successfully")
+        standby.figures(point(1, 1), point(1, 1), log)
+
+
+def test_a_failed_settled_point_takes_the_collapsed_start_of_that_level_only():
+    log = ("start of inputs high\nfallback_high = 0\nstart of inputs low\nNote: Transient op started\n"
+           "Error: Transient op failed, timestep too small\nfallback_low = 1\n")
+    found = standby.figures(point(1, 1), point(300, 40), log)
+    assert (found["fallback_inputs_high"], found["fallback_inputs_low"]) == (0, 1)
+    assert found["idd_na"] == pytest.approx(340)
+
+
+def test_a_transient_fallback_after_the_collapsed_start_fails():
+    log = "start of inputs high\nfallback_high = 1\nNote: Transient op started\nstart of inputs low\nfallback_low = 0\n"
+    with pytest.raises(MeasureError):
+        standby.figures(point(1, 1), point(1, 1), log)
+
+
+@pytest.mark.parametrize("log", ["", "start of inputs high\nfallback_high = 0\n",
+                                 "start of inputs high\nfallback_high = 0\nstart of inputs low\n",
+                                 "start of inputs high\nfallback_high = maybe\nstart of inputs low\nfallback_low = 0\n"])
+def test_a_log_without_its_markers_fails(log):
+    with pytest.raises(MeasureError):
+        standby.figures(point(1, 1), point(1, 1), log)
 
 
 def test_a_missing_vector_fails():
     broken = point(1, 1)
     del broken["i(v.xharness.vsense_pd)"]
     with pytest.raises(KeyError):
-        standby.figures(broken, point(1, 1), "")
+        standby.figures(broken, point(1, 1), SETTLED)
 
 
 def test_settling_counts_pins_and_data():
