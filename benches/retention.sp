@@ -1,5 +1,5 @@
 tisram retention bench
-.param vdd=1.2 vdd_array=1.2 level=1 collapsed=0 stage=0 vssa_start=0
+.param vdd=1.2 vdd_array=1.2 level=1 inputs_fall=1 collapsed=0 stage=0 vssa_start=0
 
 * Stage 0 is the array, the footer and the clamp alone, whose operating point gives the clamp level.
 * VSSA takes microseconds at 85 C and milliseconds at -20 C to rise there, so the macro starts from

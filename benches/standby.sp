@@ -1,7 +1,7 @@
 tisram standby bench
 .include ../build/bench/standby.spice
 .include powerdown.spice
-.param vdd=1.2 vdd_array=1.2 level=1 collapsed=0
+.param vdd=1.2 vdd_array=1.2 level=1 collapsed=0 inputs_fall=20n
 
 .if (collapsed == 1)
 .include ../build/bench/collapsed.spice
@@ -10,58 +10,38 @@ tisram standby bench
 * plain power-down from the start, RET low
 vpd_source pd_source 0 {vdd}
 vret_source ret_source 0 0
+.save v(ce_source)
 
-* The settled power-down state is the operating point with every cell held by .ic, which
-* converges where a .nodeset falls back to mid-supply cells. A short transient then lets the
-* cells go, and the last point is read.
-* Below 0 C that point is held by femtoamperes and does not converge. There the bench reads the
+* Above 0 C one transient reads both input levels. It starts from the settled power-down state with the
+* inputs high: the operating point with every cell held by .ic, which converges where a .nodeset falls
+* back to mid-supply cells. The cells are let go, and the point at 20 ns is read. The inputs then fall,
+* and the run goes on to 500 us, by when VDDP has settled again behind its decap (it moves 8 mV over
+* 200 us at fs_hot after the inputs' fall), and the last point is read. The inputs-low state is reached
+* from the inputs-high one rather than from an operating point of its own, which fails where VDDP
+* settles part way, as with a header gate pulled up from VDDP.
+* Below 0 C the settled point is held by femtoamperes and does not converge. There the bench reads the
 * collapsed periphery instead, started without an operating point (uic) from the cells' and the PD
-* path's .ic with VDDP, the bitlines and the rest of the periphery at 0 V. The header and the access
-* devices leak most in that state, so its figure is an upper bound. An input level whose settled
-* point fails at any other temperature takes the collapsed start too, and the log says so
-* (fallback_high, fallback_low), so that a macro whose VDDP settles part way still gives a figure.
+* path's .ic with VDDP, the bitlines and the rest of the periphery at 0 V, 20 ns with the inputs high
+* and 20 ns with the inputs low. The header and the access devices leak most in that state, so its
+* figures are upper bounds.
 .control
 set num_threads=1
 set filetype=ascii
-set start = ""
 if $temp < 0
-  alterparam collapsed=1
-  reset
-  set start = uic
   echo collapsed_start = 1
+  alterparam collapsed=1
+  alterparam inputs_fall=1
+  reset
+  tran 100p 20n 0 1n uic
+  write standby_high.raw
+  alterparam level=0
+  reset
+  tran 100p 20n 0 1n uic
+  write standby_low.raw
 else
   echo collapsed_start = 0
+  tran 100p 500u 0 1u
+  write standby.raw
 end
-
-echo start of inputs high
-tran 100p 20n 0 1n $start
-if length(time) > 0
-  echo fallback_high = 0
-else
-  echo fallback_high = 1
-  alterparam collapsed=1
-  reset
-  tran 100p 20n 0 1n uic
-end
-write standby_high.raw
-
-echo start of inputs low
-alterparam level=0
-if $temp < 0
-  alterparam collapsed=1
-else
-  alterparam collapsed=0
-end
-reset
-tran 100p 20n 0 1n $start
-if length(time) > 0
-  echo fallback_low = 0
-else
-  echo fallback_low = 1
-  alterparam collapsed=1
-  reset
-  tran 100p 20n 0 1n uic
-end
-write standby_low.raw
 .endc
 .end

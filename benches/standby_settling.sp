@@ -1,7 +1,7 @@
 tisram standby settling, 500 us from power-down entry
 .include ../build/bench/standby.spice
 .include powerdown.spice
-.param vdd=1.2 vdd_array=1.2 level=1
+.param vdd=1.2 vdd_array=1.2 level=1 inputs_fall=1
 
 * power-down entry at 10 ns
 vpd_source pd_source 0 pwl(0 0 10n 0 10.05n {vdd})

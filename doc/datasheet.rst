@@ -7,11 +7,13 @@ between beats. It reads within 5 ns of the clock edge at 50 MHz and keeps its da
 a PMOS header switches the periphery off while the array stays on its own supply, and in retention,
 where the array's ground rail is also raised behind an NMOS footer to cut the array's leakage.
 
-Every figure below names its source. "Extracted" is a whole-macro bench with eight copies of the drawn
-column's extracted netlist (capacitance only) and the rest of the macro from its schematics, or a bench
-of the extracted column alone. "Schematic" is a bench of schematic leaves only, and "model" is the
-Python read-delay and margin model. Unless a table says otherwise, the figures come from the CI run of
-commit 2f65043 (``.ci/run`` in a fresh clone).
+Every figure below names its source. "Extracted" is a whole-macro bench on the extracted netlist of the
+whole drawn macro (capacitance only), or a bench of the extracted column alone. Where a figure comes
+from a run made before the whole macro was drawn, its text names that run and says "extracted column":
+eight copies of the drawn column's extraction with the rest of the macro from its schematics.
+"Schematic" is a bench of schematic leaves only, and "model" is the Python read-delay and margin model.
+Unless a table says otherwise, the figures come from the CI run of commit b8d8259 (``.ci/run`` in a
+fresh clone).
 
 Block diagram
 -------------
@@ -170,10 +172,12 @@ fs_hot    47.2 nA            0.94 mA                     64 mV
 ========= ================== =========================== ==================
 
 The power-down current counts VDD, VDDA and every input pin, inputs high or low, whichever is worse
-(standby bench, extracted). The specification's limit is 250 nA at ff_hot. At tt, ff_hot and fs_hot it is
-the settled state with PD high. At ss_cold and sf_cold that operating point does not converge, and the
-figure comes from the fully collapsed state (VDDP and the bitlines at 0 V), which bounds it from above,
-because the header and the access devices leak most there. The figures include the on footer's gate
+(standby bench, extracted). The specification's limit is 250 nA at ff_hot. At tt, ff_hot and fs_hot the
+bench starts from the settled state with PD high and the inputs high, which it reads at 20 ns; the
+inputs then fall, and it reads the inputs-low state at 500 us, by when VDDP has settled again behind
+its decap. At ss_cold and sf_cold the settled operating point does not converge, and the bench reads
+20 ns from the fully collapsed state (VDDP and the bitlines at 0 V) for each input level, which bounds
+the figure from above, because the header and the access devices leak most there. The figures include the on footer's gate
 current (8.2 nA at ff_hot), which raised ff_hot's figure from 175.1 nA before the footer. A 500 us run from
 power-down entry at ff_hot ended at 175.1 nA before the footer (``make records`` at commit 08ab53f,
 extracted), equal to that bench's figure then, and was not rerun. Inrush and droop are taken when the
@@ -485,7 +489,7 @@ on its own metal, and obstructions over the rest of Metal1 to Metal5 and over th
 which is VDDP. The macro passes the kit's DRC with 0 errors and matches ``spice/tisram.spice`` with
 its leaves in LVS, and signoff's lef check passes. The project's rule script finds no wide-metal space
 violation and a largest distance of 13.06 um from N+ outside a well to a substrate tie (LU.b, at most
-20 um). The extraction holds 1405 MOS devices and three MIM plates with 1460 fF of wiring capacitance
+20 um). The extraction holds 1406 MOS devices and three MIM plates with 1460 fF of wiring capacitance
 (``signoff/macro.toml``, the CI run named in Results).
 
 .. image:: macro.png

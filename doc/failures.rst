@@ -337,8 +337,20 @@ Once the header fault was planted in the drawing as well as the schematic, the C
 541, 439 and 15496 nA of power-down current at ss_cold, ff_hot and sf_cold, far over 250 nA, but did not
 count the fault as caught: at fs_hot, with the inputs low, the faulted macro's settled operating point,
 with VDDP held part way up by the half-on header, failed by gmin stepping, source stepping and ngspice's
-transient fallback, and a run with no figure is an error. The standby bench now takes the collapsed
-start for an input level whose settled point fails at any temperature, as it does below 0 C, and says so
-in its log; its measurement refuses a transient fallback in the run that gives the figure. On that
-run's faulted netlist the bench then gives 29.1 uA at fs_hot with the inputs low. The macro as drawn
-takes no fallback at tt, ff_hot or fs_hot.
+transient fallback, and a run with no figure is an error. The first repair, in commit b8d8259, let the
+bench's control block take the collapsed start for an input level whose settled point had failed. It
+gave 29.1 uA at fs_hot by hand, but the CI run of that commit still counted no figure there, since the
+sign-off voids any run whose log holds an ngspice error, whatever the deck does after it; and 29.1 uA
+was the collapsed start's own transient, not the faulted macro's state. The bench now reaches the
+inputs-low state from the inputs-high one in a single transient: it starts from the settled operating
+point with the inputs high, which converges for the faulted macro too, lets the inputs fall at 20 ns and
+runs on to 500 us, by when VDDP has settled again behind its decap. On the good macro at fs_hot that
+run ends at the settled operating point's figures with the inputs low (47.476 nA from the supplies and
+VDDP at 120.26 mV, against 47.477 nA and 120.26 mV), and 20 ns after the fall it would still have read
+5% low. On the faulted
+netlist of that run it gives 93.7 nA at fs_hot, where the diode-connected header holds VDDP at 882 mV,
+and 439.3 nA at ff_hot, over the limit, with no ngspice error. Below 0 C the bench keeps its two
+collapsed starts of 20 ns, one for each input level: a single 500 us run from the collapsed start
+stopped the faulted macro at ss_cold with "timestep too small" 63 ns after the inputs' fall, and the
+measurement, which had read that run's last point as if it were the end, now refuses a run that
+stopped short. With the two starts the faulted macro gives 541.4 nA at ss_cold.

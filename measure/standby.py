@@ -3,9 +3,11 @@
 import re
 import sys
 
+import numpy as np
+
 from stimulus import plans, sources
 
-from .waves import MeasureError, post, read_last_point, read_log, refuse_fallback, run_folder
+from .waves import MeasureError, post, read_last_point, read_log, read_raw, refuse_fallback, run_folder
 
 PINS = ["clk", "ce", "we", "a3", "a2", "a1", "a0", *(f"d{bit}" for bit in range(7, -1, -1)), "pd", "ret"]
 
@@ -28,37 +30,60 @@ def cells_lost(point, contents, vdd_array):
     return lost
 
 
-def case_logs(log_text):
-    """The run log of each input level, (high, low), split at the bench's case markers."""
-    before, marker, low = log_text.partition("start of inputs low")
-    if not marker or "start of inputs high" not in before:
-        raise MeasureError("the run log holds no case markers of the standby bench")
-    return before.split("start of inputs high", 1)[1], low
+def level_points(run):
+    """Indices of the point with the inputs high, the last before they fall, and of the last point,
+    with the inputs low, from CE's source, which the bench saves."""
+    inputs = run["v(ce_source)"]
+    top = float(np.max(inputs))
+    if top < 0.5:
+        raise MeasureError("the inputs never stand high")
+    high = np.nonzero(inputs >= top * (1 - 1e-6))[0]
+    if high[0] != 0 or np.any(np.diff(high) != 1):
+        raise MeasureError("the inputs are not high from the start in one stretch")
+    if inputs[-1] > 0.1 * top:
+        raise MeasureError("the inputs do not end low")
+    return int(high[-1]), len(inputs) - 1
 
 
-def collapsed_fallback(text, name):
-    """1 where the level's settled point failed and the collapsed start stands in, else 0. Refused where
-    ngspice's transient fallback gave the point that the figure comes from."""
-    flag = re.search(rf"^fallback_{name} = ([01])\s*$", text, re.M)
+def at(run, index):
+    return {name: float(values[index]) for name, values in run.items()}
+
+
+def settled_points(run):
+    """The points with the inputs high and low of the run from the settled state, and how far the current
+    with the inputs low still moved over the second half of its stretch, in percent."""
+    high, low = level_points(run)
+    time = run["time"]
+    middle = int(np.searchsorted(time, (time[high] + time[low]) / 2))
+    end, half_way = (sum(current_na(at(run, index))) for index in (low, middle))
+    return at(run, high), at(run, low), (end - half_way) / end * 100
+
+
+def collapsed_start(log_text):
+    """True where the bench started from the collapsed periphery, as its log says."""
+    flag = re.search(r"^collapsed_start = ([01])\s*$", log_text, re.M)
     if not flag:
-        raise MeasureError(f"the run log does not say whether inputs {name} fell back to the collapsed start")
-    if flag.group(1) == "1":
-        refuse_fallback(text[flag.end():])
-        return 1
-    refuse_fallback(text)
-    return 0
+        raise MeasureError("the run log does not say whether the bench started from the collapsed periphery")
+    return flag.group(1) == "1"
+
+
+def refuse_stop(log_text):
+    """A transient that stopped short leaves its last point anywhere in the run."""
+    if re.search(r"timestep too small|simulation\(s\) aborted", log_text, re.I):
+        raise MeasureError("a transient of the bench stopped short")
 
 
 def figures(high, low, log_text):
+    refuse_fallback(log_text)
+    refuse_stop(log_text)
     contents = [plans.pattern(address) for address in range(plans.WORDS)]
     found = {}
-    for (name, point), text in zip((("high", high), ("low", low)), case_logs(log_text)):
+    for name, point in (("high", high), ("low", low)):
         supplies, pins = current_na(point)
         found[f"idd_inputs_{name}_na"] = supplies + pins
         found[f"pins_inputs_{name}_na"] = pins
         found[f"cells_lost_inputs_{name}"] = cells_lost(point, contents, point["v(vdda)"])
         found[f"vddp_inputs_{name}_mv"] = point["v(xdut.vddp)"] * 1e3
-        found[f"fallback_inputs_{name}"] = collapsed_fallback(text, name)
     found["idd_na"] = max(found["idd_inputs_high_na"], found["idd_inputs_low_na"])
     found["cells_lost"] = found["cells_lost_inputs_high"] + found["cells_lost_inputs_low"]
     return found
@@ -81,8 +106,11 @@ def main(arguments):
             return settling(read_last_point(folder / "standby_settling.raw"))
         if arguments:
             raise MeasureError(f"unknown arguments {arguments}")
-        return figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
-                       log_text)
+        if collapsed_start(log_text):
+            return figures(read_last_point(folder / "standby_high.raw"), read_last_point(folder / "standby_low.raw"),
+                           log_text)
+        high, low, drift = settled_points(read_raw(folder / "standby.raw"))
+        return figures(high, low, log_text) | {"drift_inputs_low_pct": drift}
     return post("standby", compute)
 
 

@@ -84,8 +84,8 @@ def value_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
-def read_last_point(path):
-    """{lower-case vector name: value} at the last point of an ASCII raw file."""
+def read_raw(path):
+    """{lower-case vector name: array over the points} of an ASCII raw file, with its scale first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -97,14 +97,21 @@ def read_last_point(path):
         names = [lines[start + index].split()[1].lower() for index in range(count)]
         begin = lines.index("Values:") + 1
         words = " ".join(lines[begin:]).split()
-        if points < 1 or len(words) != points * (count + 1) or int(words[-count - 1]) != points - 1:
+        if points < 1 or len(words) != points * (count + 1):
             raise ValueError
-        values = [float(word) for word in words[-count:]]
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+        if np.any(table[:, 0] != np.arange(points)):
+            raise ValueError
     except (StopIteration, ValueError, IndexError):
         raise MeasureError(f"{path}: not a whole ASCII raw file") from None
-    if not all(map(math.isfinite, values)):
+    if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value that is not finite")
-    return dict(zip(names, values))
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_last_point(path):
+    """{lower-case vector name: value} at the last point of an ASCII raw file."""
+    return {name: float(values[-1]) for name, values in read_raw(path).items()}
 
 
 def read_printed(path):

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.waves import MeasureError, read_last_point, read_printed, read_table, settled_start
+from measure.waves import MeasureError, read_last_point, read_printed, read_raw, read_table, settled_start
 
 TABLE = " time v(clk) v(q0)\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n"
 
@@ -55,6 +55,21 @@ def test_last_of_several_points(tmp_path):
     path = tmp_path / "tran.raw"
     path.write_text(RAW.replace("No. Points: 1", "No. Points: 2") + " 1\t1.30\n\t-3.5e-07\n")
     assert read_last_point(path) == {"v(vdd)": 1.30, "i(vdd)": -3.5e-07}
+
+
+def test_every_point_of_a_raw_file_in_order(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_text(RAW.replace("No. Points: 1", "No. Points: 2") + " 1\t1.30\n\t-3.5e-07\n")
+    found = read_raw(path)
+    assert list(found["v(vdd)"]) == [1.32, 1.30]
+    assert list(found["i(vdd)"]) == [-2.5e-07, -3.5e-07]
+
+
+def test_points_out_of_order_fail(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_text(RAW.replace("No. Points: 1", "No. Points: 2").replace(" 0\t1.32", " 1\t1.32") + " 0\t1.30\n\t-3.5e-07\n")
+    with pytest.raises(MeasureError):
+        read_raw(path)
 
 
 @pytest.mark.parametrize("text", ["", RAW.replace("No. Variables: 2", "No. Variables: 3"), RAW.replace("-2.5e-07", "oops"),

@@ -173,7 +173,7 @@ CI prints that list.
 | macro_function | The drawn macro alone (`signoff/macro.toml`): 0x55 and 0xAA written to words 0 and 15 and read back, then their complements, so that every bit is written and read both ways |
 | macro | The whole macro: the self-test pattern written from the complement, every word read in pairs of complementary addresses, a read, a write of other data and a CE-low write cycle with Q checked at CLK fall and just before the next rise, a write whose CLK rise also raises PD, three write attempts with PD high, 1 us asleep, release 5 ns before a rise, three reads of the last word written, and every word read again |
 | bitcell | One cell at 1.08 V over 100 mismatch samples: read noise margin from the butterfly with the word line on and the bitlines at the supply, and write margin from a falling bitline |
-| standby | The whole macro in power-down with CLK low, every cell held by `.ic` through the operating point, then released for 20 ns; below 0 C from the fully collapsed state. Current into VDD, VDDA and every input pin, inputs high and inputs low |
+| standby | The whole macro in power-down with CLK low and the inputs high, every cell held by `.ic` through the operating point, then released; the inputs fall at 20 ns and the run goes on to 500 us; below 0 C 20 ns from the fully collapsed state for each input level. Current into VDD, VDDA and every input pin, inputs high and inputs low |
 | wake | The macro from the fully collapsed state, PD released 0.5 ns after a CLK rise with CE and WE high, then two reads of one word, and every cell's nodes at the end |
 | first_write | The macro from the fully collapsed state, PD released 5 ns before the first rise, which writes, then that word read back, and every cell's nodes at the end |
 | stopped_high | At ff_hot: CLK stopped high for 40 ns after a read, PD raised, then CLK falls. PD must be taken at the fall and Q forced low; after the sleep one word is read and every cell's nodes are checked |
@@ -299,7 +299,7 @@ script also writes the LEF abstract. The checks below come from @CI@.
 | LU.b, largest distance from N+ outside a well to a substrate tie (`make rules`) | 13.06 um, at most 20 um | 7.4 um |
 | Space beside wide metal on Metal1 to TopMetal2 (`make rules`) | 0 violations | 0 violations |
 | Size | 46.65 by 58.70 um, 2738.4 um2 | 3.05 by 51.13 um, 155.9 um2 |
-| Extracted | 1405 MOS devices, 3 MIM plates, 1460 fF of wiring | 116.2 fF of wiring |
+| Extracted | 1406 MOS devices, 3 MIM plates, 1460 fF of wiring | 116.2 fF of wiring |
 
 ![the drawn macro](doc/macro.png)
 
