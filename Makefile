@@ -121,9 +121,15 @@ rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/tisram.gds tisram
 
 # what CI runs: unit tests, then every configuration whole, then the open items
+# the configurations run side by side, each in its own folder, and their logs print in turn
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test rules
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; \
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; \
+	   echo "signoff run $$config finished") & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; exit $$status
 
 clean:

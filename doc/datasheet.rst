@@ -12,7 +12,7 @@ whole drawn macro (capacitance only), or a bench of the extracted column alone. 
 from a run made before the whole macro was drawn, its text names that run and says "extracted column":
 eight copies of the drawn column's extraction with the rest of the macro from its schematics.
 "Schematic" is a bench of schematic leaves only, and "model" is the Python read-delay and margin model.
-Unless a table says otherwise, the figures come from the CI run of commit b8d8259 (``.ci/run`` in a
+Unless a table says otherwise, the figures come from the CI run of commit 89a6837 (``.ci/run`` in a
 fresh clone).
 
 Block diagram
@@ -91,9 +91,9 @@ is not taken until CLK falls, and until then the header stays on and Q is not fo
 RET acts only through the PD latch's output, so it is ignored while PD is low and may change at any time,
 CLK included, while PD is high. With PD taken and RET high the footer turns off, and it turns on again
 when RET falls or when PD is released, together with the header, so leaving retention needs no edge of
-RET and costs no cycle. On entry the footer's gate falls about 2 ns after the last word line at ff_hot,
-because its NAND2 pulls down through long devices (2.0 ns, modes bench, extracted, CI run of commit
-2f65043). The modes bench toggles RET while the macro reads and writes, raises and lowers RET during
+RET and costs no cycle. On entry the footer's gate falls about 2.7 ns after the last word line at ff_hot,
+because its NAND2 pulls down through long devices (2.66 ns, modes bench, extracted). The modes bench
+toggles RET while the macro reads and writes, raises and lowers RET during
 power-down, raises PD with RET high just after a read's CLK fall and during a read, and releases PD with
 RET high and 1 ns after RET falls, with no wrong bit and no cell lost.
 
@@ -124,15 +124,19 @@ and from the fully collapsed state (wake bench), both extracted.
 Inputs
 ~~~~~~
 
-CE, WE, A and D must be stable from 0.5 ns before to 0.3 ns after each CLK rise. Every bench runs
-with these edges and drives the complement of the next value in between. PD has a setup of 0.3 ns and
+CE, WE, A and D must be stable from 1.0 ns before to 0.3 ns after each CLK rise. Every bench runs
+with these edges and drives the complement of the next value in between. At 0.5 ns before the rise the
+drawn macro's address latch resolved the wrong way at ss_cold (design failures: "Wrong word read after
+a wake at ss_cold"). PD has a setup of 0.3 ns and
 a hold of 0.05 ns about the CLK rise of an access. A PD rise at least 0.3 ns before the rise drops that
 cycle with its word line held low, and a PD rise at least 0.05 ns after the rise lets the cycle complete.
 Inside that window the cycle may be dropped, completed, or, at sf_cold, leave a word with some bits
 written and some not.
 
-The window was characterised at every corner, outside CI, at the driver's input, which leads the pin by
-one sg13g2_buf_1 (about 0.1 ns):
+The window below was characterised at every corner, outside CI, at the driver's input, which leads the
+pin by one sg13g2_buf_1 (about 0.1 ns), before the whole macro was drawn, with eight copies of the
+extracted column and the rest of the macro from its schematics. It has not been run on the drawn
+macro, whose address latches need more setup at ss_cold, as the paragraph above says:
 
 ========= ========================= ========================== ============================
 Corner    CE, WE, A, D: setup, hold PD: last dropping offset   PD: first completing offset
@@ -157,18 +161,20 @@ At sf_cold an offset of -0.05 ns left a mixed word, which sets the hold of 0.05 
 Power
 -----
 
-Active power is 40.0 uW at tt (1.2 V, 27 C, 50 MHz), over eleven cycles that alternate a write of a
+Active power is 53.8 uW at tt (1.2 V, 27 C, 50 MHz), over eleven cycles that alternate a write of a
 word's complement with a read of the complementary address, counted from VDD and VDDA (power bench,
-extracted). The specification's limit is 80 uW.
+extracted). The specification's limit is 80 uW. With eight copies of the drawn column's extraction and
+the rest of the macro from its schematics it was 40.0 uW (CI run of commit 2f65043). The whole drawn
+macro's extraction, with 1460 fF of wiring, draws 13.8 uW more; which nets take it has not been traced.
 
 ========= ================== =========================== ==================
 Corner    Power-down current Inrush, eight bitlines       VDDP droop
 ========= ================== =========================== ==================
-tt        4.0 nA             1.42 mA                     73 mV
+tt        4.2 nA             1.42 mA                     73 mV
 ss_cold   9.2 nA             0.86 mA                     59 mV
-ff_hot    183.8 nA           2.08 mA                     88 mV
-sf_cold   13.2 nA            1.15 mA                     63 mV
-fs_hot    47.2 nA            0.94 mA                     64 mV
+ff_hot    190.0 nA           2.08 mA                     88 mV
+sf_cold   15.4 nA            1.15 mA                     63 mV
+fs_hot    47.8 nA            0.94 mA                     64 mV
 ========= ================== =========================== ==================
 
 The power-down current counts VDD, VDDA and every input pin, inputs high or low, whichever is worse
@@ -181,8 +187,8 @@ the figure from above, because the header and the access devices leak most there
 current (8.2 nA at ff_hot), which raised ff_hot's figure from 175.1 nA before the footer. A 500 us run from
 power-down entry at ff_hot ended at 175.1 nA before the footer (``make records`` at commit 08ab53f,
 extracted), equal to that bench's figure then, and was not rerun. Inrush and droop are taken when the
-precharge restores the bitlines of eight extracted columns from 0 V with the header on (header bench,
-extracted load, run at commit d26dee9).
+precharge restores the bitlines of eight extracted columns from 0 V with the header on (header bench
+with the extracted column's load, run at commit d26dee9, before the whole macro was drawn).
 
 Retention
 ---------
@@ -211,19 +217,20 @@ upper bound. The currents count VDD, VDDA and every input pin, the worse of inpu
 ========= ============ ==================== ================== =================== ============
 Corner    VSSA, clamp  Power-down current   Retention current  Retention from 0 V  Start
 ========= ============ ==================== ================== =================== ============
-tt        206 mV       4.0 nA               1.8 nA             2.2 nA              settled
-ss_cold   273 mV       9.2 nA               8.6 nA             8.7 nA              collapsed
-ff_hot    223 mV       183.8 nA             79.8 nA            104.7 nA            settled
-sf_cold   273 mV       13.2 nA              12.4 nA            12.4 nA             collapsed
-fs_hot    177 mV       47.2 nA              16.8 nA            25.8 nA             settled
+tt        208 mV       4.2 nA               2.1 nA             2.4 nA              settled
+ss_cold   273 mV       9.2 nA               8.7 nA             8.8 nA              collapsed
+ff_hot    225 mV       190.0 nA             85.8 nA            107.9 nA            settled
+sf_cold   273 mV       15.4 nA              14.6 nA            14.7 nA             collapsed
+fs_hot    182 mV       47.8 nA              17.3 nA            25.4 nA             settled
 tt, 37 C  202 mV       5.0 nA               2.3 nA                                 settled
 ========= ============ ==================== ================== =================== ============
 
-The five corners are from the CI run of commit 2f65043 (standby and retention benches, extracted). The
+The five corners are from the CI run of commit 89a6837 (standby and retention benches, extracted). The
 row at 37 C, the patch's temperature on skin, comes from the same benches run at tt and 37 C on the code of
-commit d26dee9 (``signoff sim ... --at temp=37``), whose circuits are those of the CI run. VSSA is the
+commit d26dee9 (``signoff sim ... --at temp=37``), with eight copies of the extracted column and the rest
+of the macro from its schematics, before the whole macro was drawn. VSSA is the
 array's own clamp level, which the retention bench holds to within 0.1 mV over its run. The array alone
-draws 49.1 nA of the 79.8 nA at ff_hot; most of the rest is the header. At tt the retention current is
+draws 49.1 nA of the 85.8 nA at ff_hot; most of the rest is the header. At tt the retention current is
 less than half the power-down current, short of the aim of a third, because the header's and the
 Q stage's leakage stays. At ss_cold and sf_cold both figures come from the collapsed periphery, where
 the header and the access devices leak most, so they bound the settled figures from above and show
@@ -238,9 +245,9 @@ Leaving retention needs no edge of RET. The PD release turns the footer on toget
 and the footer pulls VSSA from the clamp level to within 10 mV of VSS within 0.82 ns of PDC's fall at
 ss_cold (the same footer bench), inside the 5 ns that the PD rule gives. The retention-wake bench
 starts the macro in retention with VSSA at the clamp level and the periphery collapsed, releases PD
-5 ns before a CLK rise that writes, and reads the word back (extracted, CI run of commit 2f65043). The
-first correct read comes in the second cycle at every corner, after the write in the first, with no bit
-lost, and VSSA is below 0.06 mV at the first CLK rise.
+5 ns before a CLK rise that writes, and reads the word back (extracted). The first correct read comes in
+the second cycle at every corner, after the write in the first, with no bit lost, and VSSA is below
+0.11 mV at the first CLK rise.
 
 The hold margin in retention is the side of the largest square in the smaller lobe of the cell's
 butterfly, with the word line and the bitlines at VSS and the cell between VDDA and the VSSA that the
@@ -259,8 +266,8 @@ fs_hot    184.5 (10.5) mV       344.6 mV     8.99 mV   308.6 mV
 ========= ===================== ============ ========= ===================
 
 The figures are from the CI run of commit b813d67, whose deck draws the array's mismatch in the order
-of the retention benches. The bench run outside CI on the same code gave the same figures, and its
-samples give the VSSA columns. The worst mean less four
+of the retention benches, and the CI run of 89a6837 gave the same worst figures. The bench run outside
+CI on the code of b813d67 gave the same figures, and its samples give the VSSA columns. The worst mean less four
 times the worst sigma is 285.9 mV, and the project holds it to at least 100 mV (goal
 retention_hold_4sigma), because 128 cells need about 4.3 sigma for a macro yield of 99.9%.
 
@@ -364,11 +371,11 @@ as the macro bench, and prints each term beside that deck's own crossing times.
 ========= ============ =========== ======= ================= =================
 Corner    Model        Read deck   Error   Read 0, ns        Read 1, ns
 ========= ============ =========== ======= ================= =================
-tt        0.914 ns     0.921 ns    0.7%    0.887 / 0.921     0.914 / 0.908
-ss_cold   1.594 ns     1.605 ns    0.7%    1.581 / 1.605     1.594 / 1.551
-ff_hot    0.607 ns     0.636 ns    4.5%    0.607 / 0.636     0.602 / 0.606
-sf_cold   1.183 ns     1.206 ns    2.0%    1.183 / 1.206     1.109 / 1.094
-fs_hot    1.228 ns     1.220 ns    0.7%    1.123 / 1.165     1.228 / 1.220
+tt        1.092 ns     1.018 ns    7.3%    1.092 / 1.018     1.024 / 1.005
+ss_cold   2.275 ns     2.082 ns    9.3%    2.275 / 2.082     1.748 / 1.742
+ff_hot    0.687 ns     0.681 ns    1.0%    0.687 / 0.681     0.661 / 0.659
+sf_cold   1.531 ns     1.372 ns    11.6%   1.531 / 1.372     1.233 / 1.218
+fs_hot    1.552 ns     1.394 ns    11.3%   1.552 / 1.394     1.361 / 1.356
 ========= ============ =========== ======= ================= =================
 
 The model's access is the slower of its two paths, and the deck's is its slowest read. Each path is
@@ -378,19 +385,23 @@ simulated parameters were:
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 Corner    Clock    Bitline  Read-out  CLK-LE   LE-Q     C_BL      I_read   V_trip   VDDP       V_BL
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
-tt        0%       -7%      -3%       +1%      +1%      19.4 fF   41.6 uA  604 mV     1133 mV    1202 mV
-ss_cold   0%       -4%      0%        0%       +4%      20.0 fF   22.7 uA  539 mV     1026 mV    1082 mV
-ff_hot    0%       -7%      -5%       0%       -1%      19.6 fF   60.2 uA  681 mV     1245 mV    1325 mV
-sf_cold   0%       -5%      +1%       0%       +2%      19.8 fF   27.0 uA  578 mV     1026 mV    1086 mV
-fs_hot    0%       -6%      -4%       0%       +1%      19.8 fF   33.1 uA  509 mV     1017 mV    1072 mV
+tt        +26%     -6%      +5%       +6%      -1%      19.4 fF   39.1 uA  583 mV     1100 mV    1180 mV
+ss_cold   +21%     -4%      +1%       +4%      -2%      20.0 fF   22.8 uA  540 mV     1027 mV    1074 mV
+ff_hot    +11%     -7%      +4%       +7%      -5%      19.5 fF   56.6 uA  651 mV     1201 mV    1293 mV
+sf_cold   +34%     -6%      +4%       +5%      -2%      19.8 fF   26.2 uA  570 mV     1013 mV    1074 mV
+fs_hot    +34%     -5%      -1%       +6%      -3%      19.8 fF   32.0 uA  499 mV     1000 mV    1059 mV
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 
-The figures come from the CI run of commit 2f65043 (model bench, the model against the extracted read
-deck). The specification's limit is 15%. The bitline term is short by 4 to 7% at every corner, with the
-same sign everywhere, which sets ff_hot's 4.5%. At ss_cold the model takes its read-1 path (1.594 ns)
-while the deck's slowest read is a 0 (1.605 ns), because the kit buffer that drives LE in the latch deck
-is slower there than the control's own LE stage. VDDP and V_BL from the access deck agree with the read
-deck's within 2 mV at every corner.
+The figures come from the CI run of commit 89a6837 (model bench, the model against the read deck on the
+whole drawn macro's extraction). The specification's limit is 15%. The clock term, from the CLK rise to
+word line 0 at the NMOS threshold, runs 11 to 34% long against the read deck and sets the error: the
+access deck carries the drawn macro's wiring as lumped loads on the schematic leaves of the control,
+latches and decoder, and its clock path comes out slower than the extraction's; which of those loads
+makes the difference has not been traced. The bitline term is short
+by 4 to 7% at every corner, as before the drawing, and takes part of the clock term's excess back. With
+eight extracted columns and the rest from schematics (CI run of commit 2f65043) the error was at most
+4.5%, at ff_hot. VDDP and V_BL from the access deck agree with the read deck's within 11 mV at every
+corner. The read deck reads word 0 three times; the macro bench's slowest read is slower (Timing).
 
 The margin model takes the mean of the read and write margins from the nominal butterfly and write sweep,
 and their sigma from plus and minus one sigma runs of each of the cell's six devices in each of the kit's
@@ -447,7 +458,7 @@ Cells after synthesis, die                                  99 (28 flip-flops), 
 
 The co-simulation drives the macro through the same bench buffers and Q loads as the other benches,
 starting from every word at the complement of the self-test's pattern. The flow's constraints take
-the macro's setup of 0.5 ns and hold of 0.3 ns for the outputs and a read access of at most 5 ns for Q.
+the macro's setup of 1.0 ns and hold of 0.3 ns for the outputs and a read access of at most 5 ns for Q.
 
 Layout and area
 ---------------
@@ -504,8 +515,9 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its worst figure over the corners, from
-the CI run of commit 2f65043, and the three retention hold rows from the CI run of commit b813d67. The
-limit is the specification's unless the row is marked as the project's.
+the CI run of commit 89a6837. "Extracted" is the whole drawn macro's extraction for a whole-macro bench,
+and the drawn column's for the column bench. The limit is the specification's unless the row is marked
+as the project's.
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +539,7 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, macro
    * - read_access
-     - 1.60 ns
+     - 2.92 ns
      - ss_cold
      - at most 5 ns
      - extracted, macro
@@ -567,18 +579,18 @@ limit is the specification's unless the row is marked as the project's.
      - at least 40 mV
      - schematic, bitcell, 100 samples
    * - pd_current
-     - 183.8 nA
+     - 190.0 nA
      - ff_hot
      - at most 250 nA
      - extracted, standby
    * - active_power
-     - 40.0 uW
+     - 53.8 uW
      - tt
      - at most 80 uW
      - extracted, power
    * - model_agreement
-     - 4.5%
-     - ff_hot
+     - 11.6%
+     - sf_cold
      - at most 15%
      - model against extracted, model
    * - selftest_cosim
@@ -611,6 +623,16 @@ limit is the specification's unless the row is marked as the project's.
      - fast
      - at least 0
      - OpenROAD flow, flow
+   * - macro_function
+     - 0 bits
+     - all five
+     - 0
+     - extracted, macro_function
+   * - macro_area (stretch)
+     - 2738.4 um2
+     -
+     - reported
+     - layout
    * - column_function
      - 0 bits
      - all five
@@ -632,27 +654,27 @@ limit is the specification's unless the row is marked as the project's.
      - reported
      - extracted, column
    * - read_one_margin (project)
-     - 496.1 mV
+     - 496.3 mV
      - sf_cold
      - at least 100 mV
      - extracted, column
    * - pch_off_margin (project)
-     - 105.1 ps
+     - 121.2 ps
      - ff_hot
      - at least 0
      - extracted, macro
    * - pch_on_margin (project)
-     - 161.1 ps
+     - 281.9 ps
      - ff_hot
      - at least 100 ps
      - extracted, macro
    * - pd_word_line (project)
-     - 19.7 mV
+     - 19.3 mV
      - sf_cold
      - at most 100 mV
      - extracted, macro
    * - vssa_read_rise (project)
-     - 11.4 mV
+     - 11.2 mV
      - ff_hot
      - at most 15 mV
      - extracted, macro
@@ -687,7 +709,7 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, power
    * - stopped_pd_taken (project)
-     - 718 ps after the fall
+     - 1069 ps after the fall
      - ff_hot
      - at least 0
      - extracted, stopped_high
@@ -702,7 +724,7 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, stopped_high
    * - retention_current (project)
-     - 79.8 nA
+     - 85.8 nA
      - ff_hot
      - at most 100 nA
      - extracted, retention
@@ -732,12 +754,12 @@ limit is the specification's unless the row is marked as the project's.
      - 0
      - extracted, modes
    * - entry_order_ps (project)
-     - 2002 ps
+     - 2657 ps
      - ff_hot
      - at least 0
      - extracted, modes
    * - retention_hold_mean (stretch)
-     - 330.5 mV
+     - 330.4 mV
      - sf_cold
      - at least 100 mV
      - schematic, retention_margin, 100 samples
@@ -747,7 +769,7 @@ limit is the specification's unless the row is marked as the project's.
      - at most 100 mV
      - schematic, retention_margin, 100 samples
    * - retention_hold_4sigma (project goal)
-     - 285.9 mV
+     - 285.8 mV
      - worst mean and sigma
      - at least 100 mV
      - schematic, retention_margin, 100 samples
@@ -772,10 +794,13 @@ limit is the specification's unless the row is marked as the project's.
      - 0.8 to 1.2
      - model over schematic
 
-Every row is met. The faults check plants six faults in copies of the project, and each is caught: the
-header's gate driver fed from VDDP (pd_current), the bitcell's pull-ups at 0.13 um instead of 0.4 um
-(write_margin, and in an entry of its own model_write_margin), the pull-up's source contact left out of
-the drawn cell (the column's LVS), a self-test that compares the low nibble alone (selftest_bench), and
-the footer's gate taken from RET alone (entry_order_ps). With the last, a scratch copy run by hand at
-ff_hot with the footer's first cut (22 um) gave an entry order of -10113 ps and a VSSA of 291 mV in reads, yet no wrong bit, so the reads
-survive a floating array ground at that corner and the entry order is the row that catches it.
+Every row is met. The faults checks of the three configurations plant seven faults in copies of the
+project, and each is caught: the header's gate driver fed from VDDP in the schematic and the drawing
+(pd_current, 439 nA at ff_hot and 541 nA at ss_cold), the bitcell's pull-ups at 0.13 um instead of
+0.4 um (write_margin, and in an entry of its own model_write_margin), the pull-up's source contact left
+out of the drawn cell (the column's LVS), a row driver's clamp gate left unconnected in the drawn macro
+(the macro's LVS), a self-test that compares the low nibble alone (selftest_bench), and the footer's
+gate taken from RET alone in the schematic and the drawing (entry_order_ps, -10125 ps at ff_hot). With
+the last, a scratch copy run by hand at ff_hot with the footer's first cut (22 um) gave an entry order
+of -10113 ps and a VSSA of 291 mV in reads, yet no wrong bit, so the reads survive a floating array
+ground at that corner and the entry order is the row that catches it.

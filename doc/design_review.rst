@@ -309,5 +309,7 @@ Each finding is listed with its failing case, the fix in the design and the benc
        latches then loaded LATGB so that the 0.3 ns hold failed at ss_cold.
      - high
      - The latch's input stage and output inverter and the predecoder's gates have twice their width, and
-       the control block's LATGB inverter is 3.6 um.
-     - the macro bench (function, function_tt) and the macro's function bench at every corner.
+       the control block's LATGB inverter is 3.6 um. The address latch still resolved the wrong way at
+       ss_cold in a wake-up read with 0.5 ns of setup, so the inputs' setup is 1.0 ns.
+     - the macro bench (function, function_tt, which count the wake-up reads after the first correct
+       one) and the macro's function bench at every corner.

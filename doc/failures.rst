@@ -354,3 +354,23 @@ collapsed starts of 20 ns, one for each input level: a single 500 us run from th
 stopped the faulted macro at ss_cold with "timestep too small" 63 ns after the inputs' fall, and the
 measurement, which had read that run's last point as if it were the end, now refuses a run that
 stopped short. With the two starts the faulted macro gives 541.4 nA at ss_cold.
+
+Wrong word read after a wake at ss_cold
+---------------------------------------
+
+In the CI run of 89a6837 the macro bench at ss_cold read word 7 in place of word 6 in the third
+wake-up cycle, and no row saw it: the bench counted the wake-up cycles up to the first correct read
+and judged no read after it until the final reads. A run of the same netlist with the latch nodes
+saved showed why. The bench drives each input to the complement of the next value between the hold
+and the setup edges, so A0 fell at its pin only about 0.4 ns before the CLK rise. The A0 latch's QB
+then rose through its two 0.9 um PMOS in series into 19 fF of wiring and the predecoder's gates, was
+at 0.72 V when LATG closed the latch, and the latch took 2.5 to 3.5 ns to resolve, once the right way
+and once the wrong way. Every read's word line waited for it, which also set the read access of
+2.92 ns at ss_cold. On copies of that netlist, address latches of twice the width read every word
+right (worst read 2.66 ns), while all fourteen latches at 1.5 or 2 times the width lost the hold of
+WE and CE and read no word right, because their gates load LATG and LATGB. The fourteen latches share
+one drawn cell whose rails run through the latch row, so wider address latches alone need a cell of
+their own on the same rails. The inputs' setup is now 1.0 ns, in the benches, the datasheet and the
+self-test's flow constraints, and on the same netlist at ss_cold every read is right with the worst
+at 2.45 ns. The macro bench now also counts a wrong bit in any wake-up read after the first correct
+one as an error of the function row.

@@ -6,7 +6,7 @@ set to_macro [get_ports {ce we a[*] d[*] pd}]
 set status [get_ports {done pass}]
 
 # outputs leave on the CLK fall for the macro's latches, which close at the rise
-set_output_delay -clock clk -max 0.5 $to_macro
+set_output_delay -clock clk -max 1.0 $to_macro
 set_output_delay -clock clk -min -0.3 $to_macro
 set_output_delay -clock clk -max 0.5 $status
 set_output_delay -clock clk -min -0.3 $status

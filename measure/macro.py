@@ -61,6 +61,16 @@ def highest_in_reads(time, values, results):
     return float(values[reads].max())
 
 
+def wake_errors(results, plan):
+    """Wrong bits in the reads of the wake-up cycles after the first correct one, at the CLK fall and
+    before the next rise: once the macro has woken, every read counts."""
+    wake = [result for result in results if result["rise"] > plan.release and result["cycle"].phase == "wake"]
+    first = next((index for index, result in enumerate(wake)
+                  if readout.wrong_bits(result["at_fall"], result["cycle"].expect) == 0), len(wake))
+    return sum(readout.wrong_bits(result["at_fall"], result["cycle"].expect)
+               + readout.wrong_bits(result["before_next"], result["cycle"].expect) for result in wake[first + 1:])
+
+
 def wake_cycles(results, plan):
     after = [result for result in results if result["rise"] > plan.release]
     reads = [(result["cycle"].address if result["cycle"].ce and not result["cycle"].we else None,
@@ -83,7 +93,8 @@ def figures(table, vdd, plan=None):
     time = table["time"]
     asleep = (time > entry["fall"] + 1e-9) & (time < plan.release)
     return {
-        "errors": wrong(results, BEFORE_PD),
+        "errors": wrong(results, BEFORE_PD) + wake_errors(results, plan),
+        "wake_errors": wake_errors(results, plan),
         "read_access_ns": access * 1e9,
         "reads_timed": measured,
         "reads_total": reads,

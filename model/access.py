@@ -18,7 +18,7 @@ from .spice import ROOT, SimulationError, environment, fill, port_capacitance, p
 # the C_BL ramp takes about as long as a read's bitline swing
 CHARGE_RAMP = 0.5e-9
 # the access deck's inputs switch at their setup time before this rise
-ACCESS_RISE = 0.6e-9
+ACCESS_RISE = 1.1e-9
 ACCESS_AFTER_RISE = 2.5e-9
 ACCESS_TMAX = "20p"
 LATCH_EDGE = 0.1e-9

@@ -6,7 +6,9 @@ WORDS = 16
 BITS = 8
 PERIOD = 20e-9
 HIGH = 10e-9
-SETUP = 0.5e-9
+# the inputs' setup before each CLK rise, at the bench drivers' inputs. At 0.5 ns the drawn macro's A0
+# latch resolved the wrong way at ss_cold, its QB rising into 19 fF of wiring and the predecoder
+SETUP = 1.0e-9
 HOLD = 0.3e-9
 RAMP = 50e-12
 FIRST_RISE = 20e-9

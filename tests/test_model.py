@@ -199,10 +199,10 @@ def test_latch_crossing_refuses_a_q_that_is_already_high_or_never_rises():
 
 
 def test_model_access_stimulus_switches_every_input_at_setup():
-    plan = plans.model_read(addresses=(0,), first_rise=0.6e-9)
+    plan = plans.model_read(addresses=(0,), first_rise=1.1e-9)
     lines = sources.model_access_stimulus(plan)
     sources_by_pin = {line.split()[0][1:-len("_source")]: line for line in lines if line.startswith("v")}
-    assert sources_by_pin["clk"] == "vclk_source clk_source 0 pwl(0 0 600.0p 0 650.0p {vdd})"
+    assert sources_by_pin["clk"] == "vclk_source clk_source 0 pwl(0 0 1100.0p 0 1150.0p {vdd})"
     assert sources_by_pin["pd"] == "vpd_source pd_source 0 pwl(0 0)"
     assert sources_by_pin["ret"] == "vret_source ret_source 0 pwl(0 0)"
     # the read takes CE high, WE low and address 0 at 0.1 ns, from their complements

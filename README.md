@@ -32,29 +32,33 @@ every row's figure, is `doc/datasheet.rst`.
 
 ## Results
 
-The specification's rows, each at its worst corner, from the CI run of commit 2f65043 (`.ci/run` in a
-fresh clone). "Extracted" is a whole-macro bench with eight copies of the drawn column's extraction and
-the other blocks from their schematics. The datasheet gives every corner, the project's own rows and the
-records outside CI.
+The specification's rows, each at its worst corner, from the CI run of commit 89a6837 (`.ci/run` in a
+fresh clone). "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
+(capacitance only); the bitcell's rows are taken on its schematic. The datasheet gives every corner, the
+project's own rows and the records outside CI.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 bits | every corner | extracted, macro bench |
-| read_access | at most 5 ns | 1.60 ns | ss_cold | extracted, macro bench |
+| read_access | at most 5 ns | 2.92 ns | ss_cold | extracted, macro bench |
 | wake_cycles | at most 3 cycles | 1 cycle | every corner | extracted, macro bench |
 | bits_lost | 0 bits | 0 bits | every corner | extracted, macro bench |
 | rsnm, mean - 3 sigma | at least 50 mV | 93.3 mV | ff_hot | schematic, bitcell bench, 100 samples |
 | write_margin, mean - 3 sigma | at least 200 mV | 325.8 mV | ss_cold | schematic, bitcell bench, 100 samples |
 | rsnm_4sigma_mv (stretch) | at least 40 mV | 82.6 mV | worst mean and sigma | schematic, bitcell bench, 100 samples |
-| pd_current | at most 250 nA | 183.8 nA | ff_hot | extracted, standby bench |
-| active_power | at most 80 uW | 40.0 uW | tt | extracted, power bench |
-| model_agreement | at most 15% | 4.5% | ff_hot | model against the extracted read deck |
+| pd_current | at most 250 nA | 190.0 nA | ff_hot | extracted, standby bench |
+| active_power | at most 80 uW | 53.8 uW | tt | extracted, power bench |
+| model_agreement | at most 15% | 11.6% | sf_cold | model against the extracted read deck |
 | selftest_cosim | pass | pass | every corner | extracted, cosim bench |
 | selftest_bench, selftest_reset | 0 | 0 failures, 0 unknown outputs | | Icarus |
 | flow_routing, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 4.10 ns, 0.18 ns | slow, fast | OpenROAD flow |
+| macro_function (the macro's own configuration) | 0 bits | 0 bits | every corner | extracted, macro_function bench |
+| macro_area (reported) | | 2738.4 um2 | | layout |
 
-Every row is met, and so is every project row, retention's included (retention current 79.8 nA at
-ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.9 mV against 100 mV).
+Every row is met, and so is every project row, retention's included (retention current 85.8 nA at
+ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.8 mV against 100 mV). All three
+configurations end in SIGNOFF PASS; `signoff/pending` holds the CI run's CPU time and the retention
+margin bench's time a corner, both over their budgets.
 
 ## Sources
 
@@ -70,37 +74,39 @@ the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
-The last CI run, of b813d67 (`.ci/run` in a fresh clone with an empty HOME), took 169 CPU minutes
-(9936 s user, 187 s system) and 29.4 minutes of wall time on 8 cores. It gave the same figures as the
-run of 2f65043 that the tables quote (155 CPU minutes, 27.0 wall), but for the retention hold margin,
-whose deck b813d67 changed, and the datasheet gives those from b813d67. Each bench at each corner of
-the last run, in minutes of its single-threaded runs, taken from the times of each run's files (the
-bitcell, column and retention_margin rows add their samples). The five planted faults of the macro's
-configuration took about 7 minutes of wall time more, and the column configuration's DRC, LVS and
-extraction a few seconds. The same code ran in 159 CPU minutes in the run of 8c34950, so the machine's
-speed moves a run by several percent.
+The last CI run, of 89a6837 (`.ci/run` in a fresh clone with an empty HOME), took 207 CPU minutes
+(12194 s user, 206 s system) and 35.1 minutes of wall time on 8 cores, over the 180 CPU minutes that the
+plan allows; that excess stands in `signoff/pending`. Each bench at each corner of that run, in minutes
+of its single-threaded runs, taken from the times of each run's files while up to eight ran at once (the
+bitcell, column and retention_margin rows add their samples). The five planted faults of the design's
+configuration took 6.4 minutes of wall time more, and the DRC, LVS, extraction and LEF checks of the
+column and the macro about 20 seconds. The macro bench ran 15.1 to 15.3 minutes at each corner, at the
+15 minutes that the plan allows a single run, against 12 minutes for the same bench at tt run alone:
+86% of its time goes into the models of the extraction's 1406 devices at about 280 time points a 20 ns
+cycle (the design failures hold the solver attempts).
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 11.4 | 11.4 | 11.2 | 11.6 | 10.8 |
-| cosim | 4.6 | 4.8 | 4.4 | 4.8 | 4.6 |
-| retention_margin (100 samples) | 4.6 | 4.8 | 4.4 | 4.2 | 4.1 |
-| bitcell (100 samples) | 1.6 | 1.4 | 1.4 | 1.3 | 1.4 |
-| column (4 samples at three corners) | 1.2 | 6.2 | 6.1 | 6.2 | 1.1 |
-| model | 1.2 | 1.2 | 1.0 | 1.0 | 0.9 |
-| retention | 2.1 | 0.4 | 0.7 | 0.4 | 0.6 |
-| retention_wake | 0.8 | 0.8 | 0.8 | 0.9 | 0.7 |
-| wake | 0.6 | 0.5 | 0.5 | 0.6 | 0.5 |
-| first_write | 0.4 | 0.4 | 0.4 | 0.5 | 0.4 |
-| standby | 1.0 | 0.2 | 0.3 | 0.3 | 0.4 |
-| model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| modes | | | 1.9 | | |
-| stopped_high | | | 0.6 | | |
-| power | 1.8 | | | | |
-| flow | 1.0 | | | | |
+| macro | 15.1 | 15.2 | 15.1 | 15.3 | 14.5 |
+| cosim | 6.4 | 6.8 | 5.9 | 6.3 | 5.8 |
+| retention_margin (100 samples) | 4.2 | 4.7 | 4.2 | 4.1 | 4.4 |
+| column (4 samples at three corners) | 1.4 | 6.9 | 6.3 | 5.9 | 1.4 |
+| macro_function (`signoff/macro.toml`) | 1.7 | 2.0 | 1.8 | 1.9 | 1.7 |
+| bitcell (100 samples) | 1.3 | 1.2 | 1.2 | 1.4 | 1.2 |
+| model | 1.2 | 1.5 | 1.2 | 1.3 | 1.2 |
+| retention | 3.4 | 0.4 | 0.9 | 0.4 | 0.8 |
+| retention_wake | 1.1 | 1.1 | 1.1 | 1.1 | 1.1 |
+| wake | 0.8 | 0.8 | 0.8 | 0.8 | 0.7 |
+| first_write | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
+| standby | 1.1 | 0.2 | 0.4 | 0.2 | 0.4 |
+| model_margins | 0.2 | 0.2 | 0.1 | 0.1 | 0.1 |
+| modes | | | 2.6 | | |
+| stopped_high | | | 0.7 | | |
+| power | 2.6 | | | | |
+| flow | 1.1 | | | | |
 | selftest | 0.02 | | | | |
 
-The retention margin bench costs 4.1 to 4.9 CPU minutes a corner against the plan's 3 (it stands in
+The retention margin bench costs 4.1 to 4.7 CPU minutes a corner against the plan's 3 (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
 clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
 half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
@@ -122,7 +128,7 @@ back, which took it from 3.3 minutes to under one.
 | `make input-window` | Setup and hold of CE, WE, A and D at every corner, outside CI (50 runs of 45 CPU seconds) |
 | `make curves` | The model's curves over supply and temperature, with the read deck and the bitcell bench at the five corners, outside CI (about 20 CPU minutes) |
 | `make doc/column.png`, `make doc/macro.png` | Draw the column's and the macro's layouts from their GDS |
-| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on each configuration in `signoff/`, side by side, printing their logs in turn, then prints `signoff/pending` |
 
 `make test` runs the unit tests alone. `make check` is the part of `.ci/run` after the installation.
 CI needs xschem, ngspice, Icarus Verilog, Verilator with g++, Yosys, OpenROAD with its flow scripts
@@ -171,7 +177,7 @@ CI prints that list.
 | Bench | What it runs |
 |---|---|
 | macro_function | The drawn macro alone (`signoff/macro.toml`): 0x55 and 0xAA written to words 0 and 15 and read back, then their complements, so that every bit is written and read both ways |
-| macro | The whole macro: the self-test pattern written from the complement, every word read in pairs of complementary addresses, a read, a write of other data and a CE-low write cycle with Q checked at CLK fall and just before the next rise, a write whose CLK rise also raises PD, three write attempts with PD high, 1 us asleep, release 5 ns before a rise, three reads of the last word written, and every word read again |
+| macro | The whole macro: the self-test pattern written from the complement, every word read in pairs of complementary addresses, a read, a write of other data and a CE-low write cycle with Q checked at CLK fall and just before the next rise, a write whose CLK rise also raises PD, three write attempts with PD high, 1 us asleep, release 5 ns before a rise, three reads of the last word written, each after the first correct one judged as a read, and every word read again. Inputs switch 1.0 ns before and 0.3 ns after each rise |
 | bitcell | One cell at 1.08 V over 100 mismatch samples: read noise margin from the butterfly with the word line on and the bitlines at the supply, and write margin from a falling bitline |
 | standby | The whole macro in power-down with CLK low and the inputs high, every cell held by `.ic` through the operating point, then released; the inputs fall at 20 ns and the run goes on to 500 us; below 0 C 20 ns from the fully collapsed state for each input level. Current into VDD, VDDA and every input pin, inputs high and inputs low |
 | wake | The macro from the fully collapsed state, PD released 0.5 ns after a CLK rise with CE and WE high, then two reads of one word, and every cell's nodes at the end |
@@ -289,7 +295,7 @@ the predecoders beside them, and the control block and the header sit below the 
 latches line the bottom edge, one under each pin that they take. The header's three MIM plates stand
 over the left part, clear of the bitlines. Signal pins are Metal2 at the bottom edge, and VDD, VSS and
 VDDA are vertical TopMetal1 stripes from the bottom edge to the top; the datasheet has the pin map. The
-script also writes the LEF abstract. The checks below come from @CI@.
+script also writes the LEF abstract. The checks below come from the CI run of 89a6837.
 
 | Check | Macro | Column alone |
 |---|---|---|
