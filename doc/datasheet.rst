@@ -12,7 +12,7 @@ whole drawn macro (capacitance only), or a bench of the extracted column alone. 
 from a run made before the whole macro was drawn, its text names that run and says "extracted column":
 eight copies of the drawn column's extraction with the rest of the macro from its schematics.
 "Schematic" is a bench of schematic leaves only, and "model" is the Python read-delay and margin model.
-Unless a table says otherwise, the figures come from the CI run of commit 89a6837 (``.ci/run`` in a
+Unless a table says otherwise, the figures come from the CI run of commit b0beb37 (``.ci/run`` in a
 fresh clone).
 
 Block diagram
@@ -108,16 +108,23 @@ its own.
 ========= =========== ============= =============== =========================
 Corner    Read access VDDP recovery Wake-up         Supply, temperature
 ========= =========== ============= =============== =========================
-tt        0.92 ns     1.96 ns       1 cycle         1.20 V, 27 C
-ss_cold   1.60 ns     2.96 ns       1 cycle         1.08 V, -20 C
-ff_hot    0.64 ns     1.41 ns       1 cycle         1.32 V, 85 C
-sf_cold   1.21 ns     2.21 ns       1 cycle         1.08 V, -20 C
-fs_hot    1.22 ns     2.61 ns       1 cycle         1.08 V, 85 C
+tt        1.00 ns     1.96 ns       1 cycle         1.20 V, 27 C
+ss_cold   2.17 ns     2.96 ns       1 cycle         1.08 V, -20 C
+ff_hot    0.68 ns     1.41 ns       1 cycle         1.32 V, 85 C
+sf_cold   1.32 ns     2.21 ns       1 cycle         1.08 V, -20 C
+fs_hot    1.34 ns     2.61 ns       1 cycle         1.08 V, 85 C
 ========= =========== ============= =============== =========================
 
-Read access is extracted (macro bench). VDDP recovery is the time from the PD fall to VDDP at 90% with
-VDDP and the bitlines of eight extracted columns starting at 0 V (header bench, extracted load, run at
-commit d26dee9).
+Read access is extracted (macro bench), over the reads before power-down and the sixteen final reads;
+the three reads of the wake-up after 1 us asleep, which the wake-up count judges, took at most 2.25 ns
+(ss_cold). With eight copies of the drawn column's extraction and the rest of the macro from its
+schematics, read access was 1.60 ns at ss_cold (CI run of commit 2f65043). The whole drawn macro is
+slower there; with the earlier setup of 0.5 ns its address latches resolved late and delayed the word
+line (2.92 ns at ss_cold in the CI run of 89a6837), and which paths take the rest of the difference has
+not been traced. VDDP
+recovery is the time from the PD fall to VDDP at 90% with VDDP and the bitlines of eight extracted
+columns starting at 0 V (header bench with the extracted column's load, run at commit d26dee9, before
+the whole macro was drawn).
 Wake-up counts cycles from the PD release to the first correct read, after 1 us asleep (macro bench)
 and from the fully collapsed state (wake bench), both extracted.
 
@@ -127,8 +134,8 @@ Inputs
 CE, WE, A and D must be stable from 1.0 ns before to 0.3 ns after each CLK rise. Every bench runs
 with these edges and drives the complement of the next value in between. At 0.5 ns before the rise the
 drawn macro's address latch resolved the wrong way at ss_cold (design failures: "Wrong word read after
-a wake at ss_cold"). PD has a setup of 0.3 ns and
-a hold of 0.05 ns about the CLK rise of an access. A PD rise at least 0.3 ns before the rise drops that
+a wake at ss_cold"). PD has a setup of 0.3 ns and a hold of 0.05 ns about the CLK rise of an
+access. A PD rise at least 0.3 ns before the rise drops that
 cycle with its word line held low, and a PD rise at least 0.05 ns after the rise lets the cycle complete.
 Inside that window the cycle may be dropped, completed, or, at sf_cold, leave a word with some bits
 written and some not.
@@ -148,12 +155,12 @@ sf_cold   0.1 ns, 0.1 ns            -0.10 ns                   0 ns
 fs_hot    0.1 ns, 0.1 ns            -0.15 ns                   -0.10 ns
 ========= ========================= ========================== ============================
 
-The inputs' columns come from ``make input-window`` (extracted, on the benches of commit 459f78c): the
+The inputs' columns come from ``make input-window`` (extracted column, on the benches of commit 459f78c): the
 inputs of a write and of the read that follows hold their values only from the setup before to the
 hold after the rise, with the complement outside, stepped from 0 to 0.4 ns in 0.1 ns steps with the
 other limit at 0.5 or 0.3 ns. At 0 ns either limit leaves a wrong word at every corner, and from 0.1 ns
 on the word and the complementary word read back correctly. The PD columns come from the PD window bench
-(extracted), which raises PD in 50 ps steps about the CLK rise of a write and reads the word back. An
+(extracted column), which raises PD in 50 ps steps about the CLK rise of a write and reads the word back. An
 offset is the PD rise less the CLK rise. ss_cold and ff_hot ran from -0.6 to 0.1 ns at commit 44a9c86
 (``make pd-window``), and tt, sf_cold and fs_hot from -0.4 to 0.05 ns on the benches of commit ee05ec2.
 At sf_cold an offset of -0.05 ns left a mixed word, which sets the hold of 0.05 ns.
@@ -186,7 +193,7 @@ its decap. At ss_cold and sf_cold the settled operating point does not converge,
 the figure from above, because the header and the access devices leak most there. The figures include the on footer's gate
 current (8.2 nA at ff_hot), which raised ff_hot's figure from 175.1 nA before the footer. A 500 us run from
 power-down entry at ff_hot ended at 175.1 nA before the footer (``make records`` at commit 08ab53f,
-extracted), equal to that bench's figure then, and was not rerun. Inrush and droop are taken when the
+extracted column), equal to that bench's figure then, and was not rerun. Inrush and droop are taken when the
 precharge restores the bitlines of eight extracted columns from 0 V with the header on (header bench
 with the extracted column's load, run at commit d26dee9, before the whole macro was drawn).
 
@@ -225,7 +232,7 @@ fs_hot    182 mV       47.8 nA              17.3 nA            25.4 nA          
 tt, 37 C  202 mV       5.0 nA               2.3 nA                                 settled
 ========= ============ ==================== ================== =================== ============
 
-The five corners are from the CI run of commit 89a6837 (standby and retention benches, extracted). The
+The five corners are from the CI run of commit b0beb37 (standby and retention benches, extracted). The
 row at 37 C, the patch's temperature on skin, comes from the same benches run at tt and 37 C on the code of
 commit d26dee9 (``signoff sim ... --at temp=37``), with eight copies of the extracted column and the rest
 of the macro from its schematics, before the whole macro was drawn. VSSA is the
@@ -266,7 +273,7 @@ fs_hot    184.5 (10.5) mV       344.6 mV     8.99 mV   308.6 mV
 ========= ===================== ============ ========= ===================
 
 The figures are from the CI run of commit b813d67, whose deck draws the array's mismatch in the order
-of the retention benches, and the CI run of 89a6837 gave the same worst figures. The bench run outside
+of the retention benches, and the CI run of b0beb37 gave the same worst figures. The bench run outside
 CI on the code of b813d67 gave the same figures, and its samples give the VSSA columns. The worst mean less four
 times the worst sigma is 285.9 mV, and the project holds it to at least 100 mV (goal
 retention_hold_4sigma), because 128 cells need about 4.3 sigma for a macro yield of 99.9%.
@@ -371,11 +378,11 @@ as the macro bench, and prints each term beside that deck's own crossing times.
 ========= ============ =========== ======= ================= =================
 Corner    Model        Read deck   Error   Read 0, ns        Read 1, ns
 ========= ============ =========== ======= ================= =================
-tt        1.092 ns     1.018 ns    7.3%    1.092 / 1.018     1.024 / 1.005
-ss_cold   2.275 ns     2.082 ns    9.3%    2.275 / 2.082     1.748 / 1.742
-ff_hot    0.687 ns     0.681 ns    1.0%    0.687 / 0.681     0.661 / 0.659
-sf_cold   1.531 ns     1.372 ns    11.6%   1.531 / 1.372     1.233 / 1.218
-fs_hot    1.552 ns     1.394 ns    11.3%   1.552 / 1.394     1.361 / 1.356
+tt        1.002 ns     0.998 ns    0.4%    1.002 / 0.998     0.999 / 0.984
+ss_cold   1.829 ns     1.758 ns    4.0%    1.829 / 1.758     1.774 / 1.699
+ff_hot    0.675 ns     0.680 ns    0.8%    0.675 / 0.680     0.646 / 0.651
+sf_cold   1.335 ns     1.304 ns    2.4%    1.335 / 1.304     1.224 / 1.193
+fs_hot    1.350 ns     1.327 ns    1.8%    1.282 / 1.264     1.350 / 1.327
 ========= ============ =========== ======= ================= =================
 
 The model's access is the slower of its two paths, and the deck's is its slowest read. Each path is
@@ -385,23 +392,23 @@ simulated parameters were:
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 Corner    Clock    Bitline  Read-out  CLK-LE   LE-Q     C_BL      I_read   V_trip   VDDP       V_BL
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
-tt        +26%     -6%      +5%       +6%      -1%      19.4 fF   39.1 uA  583 mV     1100 mV    1180 mV
-ss_cold   +21%     -4%      +1%       +4%      -2%      20.0 fF   22.8 uA  540 mV     1027 mV    1074 mV
-ff_hot    +11%     -7%      +4%       +7%      -5%      19.5 fF   56.6 uA  651 mV     1201 mV    1293 mV
-sf_cold   +34%     -6%      +4%       +5%      -2%      19.8 fF   26.2 uA  570 mV     1013 mV    1074 mV
-fs_hot    +34%     -5%      -1%       +6%      -3%      19.8 fF   32.0 uA  499 mV     1000 mV    1059 mV
+tt        +8%      -7%      +3%       +6%      -1%      19.4 fF   39.9 uA  590 mV     1110 mV    1204 mV
+ss_cold   +12%     -5%      +5%       +6%      +4%      20.0 fF   21.7 uA  529 mV     1008 mV    1081 mV
+ff_hot    +9%      -7%      -1%       +7%      -6%      19.5 fF   58.5 uA  665 mV     1222 mV    1333 mV
+sf_cold   +8%      -6%      +7%       +6%      +1%      19.8 fF   25.8 uA  566 mV     1007 mV    1088 mV
+fs_hot    +9%      -5%      +2%       +6%      -1%      19.8 fF   31.6 uA  494 mV     993 mV     1069 mV
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 
-The figures come from the CI run of commit 89a6837 (model bench, the model against the read deck on the
+The figures come from the CI run of commit b0beb37 (model bench, the model against the read deck on the
 whole drawn macro's extraction). The specification's limit is 15%. The clock term, from the CLK rise to
-word line 0 at the NMOS threshold, runs 11 to 34% long against the read deck and sets the error: the
+word line 0 at the NMOS threshold, runs 8 to 12% long against the read deck, and the bitline term 5 to
+7% short, at every corner, so that the two partly cancel; ss_cold's 4.0% is the largest error. The
 access deck carries the drawn macro's wiring as lumped loads on the schematic leaves of the control,
-latches and decoder, and its clock path comes out slower than the extraction's; which of those loads
-makes the difference has not been traced. The bitline term is short
-by 4 to 7% at every corner, as before the drawing, and takes part of the clock term's excess back. With
-eight extracted columns and the rest from schematics (CI run of commit 2f65043) the error was at most
-4.5%, at ff_hot. VDDP and V_BL from the access deck agree with the read deck's within 11 mV at every
-corner. The read deck reads word 0 three times; the macro bench's slowest read is slower (Timing).
+latches and decoder. With the earlier setup of 0.5 ns its address latches resolved late, the clock term
+ran 11 to 34% long and the error reached 11.6% at sf_cold (CI run of commit 89a6837); with eight
+extracted columns and the rest from schematics it was at most 4.5% (CI run of commit 2f65043). VDDP and
+V_BL from the access deck agree with the read deck's within 8 mV at every corner. The read deck reads word 0 three times; the macro bench's slowest read is 0.4 ns slower at ss_cold
+(Timing).
 
 The margin model takes the mean of the read and write margins from the nominal butterfly and write sweep,
 and their sigma from plus and minus one sigma runs of each of the cell's six devices in each of the kit's
@@ -412,7 +419,8 @@ one's mean and sigma follow from the two lobes' joint normal spread.
 Outside CI, ``make curves`` runs the model's terms and margins at tt over 1.08, 1.2 and 1.32 V and -20,
 27 and 85 C, and the read deck and the 100-sample bitcell bench at the five corners. The plot below shows
 the model's read access at tt (model, with the extracted column in C_BL and the read-out) beside the read
-deck's at the five corners (extracted), from that target's run on the code of commit ab8f7ea.
+deck's at the five corners (extracted column), from that target's run on the code of commit ab8f7ea,
+before the whole macro was drawn.
 
 .. image:: read_access.png
    :alt: read access from the model against supply and temperature, with the read deck at the corners
@@ -515,7 +523,7 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its worst figure over the corners, from
-the CI run of commit 89a6837. "Extracted" is the whole drawn macro's extraction for a whole-macro bench,
+the CI run of commit b0beb37. "Extracted" is the whole drawn macro's extraction for a whole-macro bench,
 and the drawn column's for the column bench. The limit is the specification's unless the row is marked
 as the project's.
 
@@ -539,7 +547,7 @@ as the project's.
      - 0
      - extracted, macro
    * - read_access
-     - 2.92 ns
+     - 2.17 ns
      - ss_cold
      - at most 5 ns
      - extracted, macro
@@ -589,8 +597,8 @@ as the project's.
      - at most 80 uW
      - extracted, power
    * - model_agreement
-     - 11.6%
-     - sf_cold
+     - 4.0%
+     - ss_cold
      - at most 15%
      - model against extracted, model
    * - selftest_cosim
@@ -659,22 +667,22 @@ as the project's.
      - at least 100 mV
      - extracted, column
    * - pch_off_margin (project)
-     - 121.2 ps
+     - 120.4 ps
      - ff_hot
      - at least 0
      - extracted, macro
    * - pch_on_margin (project)
-     - 281.9 ps
+     - 282.5 ps
      - ff_hot
      - at least 100 ps
      - extracted, macro
    * - pd_word_line (project)
-     - 19.3 mV
+     - 21.1 mV
      - sf_cold
      - at most 100 mV
      - extracted, macro
    * - vssa_read_rise (project)
-     - 11.2 mV
+     - 11.4 mV
      - ff_hot
      - at most 15 mV
      - extracted, macro
@@ -754,7 +762,7 @@ as the project's.
      - 0
      - extracted, modes
    * - entry_order_ps (project)
-     - 2657 ps
+     - 2656 ps
      - ff_hot
      - at least 0
      - extracted, modes

@@ -328,7 +328,12 @@ with every figure within 0.02% at the same three corners, but in the CI run of 1
 macro bench at ff_hot with "timestep too small" at 855 ns, 114 ns into the sleep, where the same netlist
 runs through at 500 ps. The macro bench keeps 500 ps; the function and co-simulation benches, which
 passed at every corner with 2 ns in that run, keep 2 ns. That run took 182 CPU minutes with the macro
-bench at ff_hot cut short.
+bench at ff_hot cut short. The run of 89a6837, with the macro bench at 500 ps at every corner, took
+207 CPU minutes and 35.1 minutes of wall time, the macro bench 15.1 to 15.3 minutes a corner while eight
+runs shared the cores. With the three configurations side by side, as the plan says where the wall time
+passes 30 minutes, and the inputs' setup at 1.0 ns, the run of b0beb37 took 197 CPU minutes and 31.0
+minutes of wall time, but the macro bench then took 17.4 to 18.6 minutes of wall time a corner, since
+up to 24 runs shared the 8 cores at the start. Both stand in the pending list.
 
 Planted header fault with no figure at fs_hot
 ---------------------------------------------
@@ -371,6 +376,10 @@ right (worst read 2.66 ns), while all fourteen latches at 1.5 or 2 times the wid
 WE and CE and read no word right, because their gates load LATG and LATGB. The fourteen latches share
 one drawn cell whose rails run through the latch row, so wider address latches alone need a cell of
 their own on the same rails. The inputs' setup is now 1.0 ns, in the benches, the datasheet and the
-self-test's flow constraints, and on the same netlist at ss_cold every read is right with the worst
-at 2.45 ns. The macro bench now also counts a wrong bit in any wake-up read after the first correct
-one as an error of the function row.
+self-test's flow constraints. On the same netlist at ss_cold every read was then right (a run by hand
+to 1.83 us), and in the CI run of b0beb37 every read is right at every corner, with read access at
+2.17 ns at ss_cold and the wake-up reads at up to 2.25 ns. The macro bench now also counts a wrong bit
+in any wake-up read after the first correct one as an error of the function row. The wake, first-write
+and retention-wake benches still judge only their first correct read and the cells at the end; in
+that run their later reads were all right, by the macro bench's wake-up check run on their tables
+outside CI.

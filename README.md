@@ -32,7 +32,7 @@ every row's figure, is `doc/datasheet.rst`.
 
 ## Results
 
-The specification's rows, each at its worst corner, from the CI run of commit 89a6837 (`.ci/run` in a
+The specification's rows, each at its worst corner, from the CI run of commit b0beb37 (`.ci/run` in a
 fresh clone). "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
 (capacitance only); the bitcell's rows are taken on its schematic. The datasheet gives every corner, the
 project's own rows and the records outside CI.
@@ -40,7 +40,7 @@ project's own rows and the records outside CI.
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 bits | every corner | extracted, macro bench |
-| read_access | at most 5 ns | 2.92 ns | ss_cold | extracted, macro bench |
+| read_access | at most 5 ns | 2.17 ns | ss_cold | extracted, macro bench |
 | wake_cycles | at most 3 cycles | 1 cycle | every corner | extracted, macro bench |
 | bits_lost | 0 bits | 0 bits | every corner | extracted, macro bench |
 | rsnm, mean - 3 sigma | at least 50 mV | 93.3 mV | ff_hot | schematic, bitcell bench, 100 samples |
@@ -48,7 +48,7 @@ project's own rows and the records outside CI.
 | rsnm_4sigma_mv (stretch) | at least 40 mV | 82.6 mV | worst mean and sigma | schematic, bitcell bench, 100 samples |
 | pd_current | at most 250 nA | 190.0 nA | ff_hot | extracted, standby bench |
 | active_power | at most 80 uW | 53.8 uW | tt | extracted, power bench |
-| model_agreement | at most 15% | 11.6% | sf_cold | model against the extracted read deck |
+| model_agreement | at most 15% | 4.0% | ss_cold | model against the extracted read deck |
 | selftest_cosim | pass | pass | every corner | extracted, cosim bench |
 | selftest_bench, selftest_reset | 0 | 0 failures, 0 unknown outputs | | Icarus |
 | flow_routing, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 4.10 ns, 0.18 ns | slow, fast | OpenROAD flow |
@@ -74,39 +74,43 @@ the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
-The last CI run, of 89a6837 (`.ci/run` in a fresh clone with an empty HOME), took 207 CPU minutes
-(12194 s user, 206 s system) and 35.1 minutes of wall time on 8 cores, over the 180 CPU minutes that the
-plan allows; that excess stands in `signoff/pending`. Each bench at each corner of that run, in minutes
-of its single-threaded runs, taken from the times of each run's files while up to eight ran at once (the
-bitcell, column and retention_margin rows add their samples). The five planted faults of the design's
-configuration took 6.4 minutes of wall time more, and the DRC, LVS, extraction and LEF checks of the
-column and the macro about 20 seconds. The macro bench ran 15.1 to 15.3 minutes at each corner, at the
-15 minutes that the plan allows a single run, against 12 minutes for the same bench at tt run alone:
-86% of its time goes into the models of the extraction's 1406 devices at about 280 time points a 20 ns
-cycle (the design failures hold the solver attempts).
+The last CI run, of b0beb37 (`.ci/run` in a fresh clone with an empty HOME), took 197 CPU minutes
+(11622 s user, 187 s system) and 31.0 minutes of wall time on 8 cores, over the project's budget of
+180 CPU minutes; that excess stands in `signoff/pending`. The three configurations ran side by side,
+each with up to eight runs at once, so that up to 24 single-threaded runs shared the 8 cores until the
+column's and the macro's configurations ended, about eight minutes after they started. The run of 89a6837, with the
+configurations one after another, took 207 CPU minutes and 35.1 minutes of wall time. The table gives
+each bench at each corner of the run of b0beb37 in minutes of wall time, taken from the times of each
+run's files (the bitcell, column and retention_margin rows add their samples). Because the runs shared
+the cores, these minutes are longer than the runs' CPU time, most in those first minutes: the macro
+bench ran 17.4 to 18.6 minutes a corner there, against 15.1 to 15.3 minutes in the run of 89a6837 and
+12 minutes at tt alone, over the 15 minutes that the plan allows a single run. 86% of its time goes into
+the models of the extraction's 1406 devices at about 280 time points a 20 ns cycle (the design failures
+hold the solver attempts). The five planted faults of the design's configuration took 5.9 minutes of
+wall time after the rest.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 15.1 | 15.2 | 15.1 | 15.3 | 14.5 |
-| cosim | 6.4 | 6.8 | 5.9 | 6.3 | 5.8 |
-| retention_margin (100 samples) | 4.2 | 4.7 | 4.2 | 4.1 | 4.4 |
-| column (4 samples at three corners) | 1.4 | 6.9 | 6.3 | 5.9 | 1.4 |
-| macro_function (`signoff/macro.toml`) | 1.7 | 2.0 | 1.8 | 1.9 | 1.7 |
-| bitcell (100 samples) | 1.3 | 1.2 | 1.2 | 1.4 | 1.2 |
-| model | 1.2 | 1.5 | 1.2 | 1.3 | 1.2 |
-| retention | 3.4 | 0.4 | 0.9 | 0.4 | 0.8 |
-| retention_wake | 1.1 | 1.1 | 1.1 | 1.1 | 1.1 |
-| wake | 0.8 | 0.8 | 0.8 | 0.8 | 0.7 |
-| first_write | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| standby | 1.1 | 0.2 | 0.4 | 0.2 | 0.4 |
-| model_margins | 0.2 | 0.2 | 0.1 | 0.1 | 0.1 |
-| modes | | | 2.6 | | |
-| stopped_high | | | 0.7 | | |
+| macro | 18.6 | 18.1 | 18.2 | 18.4 | 17.4 |
+| cosim | 5.7 | 6.0 | 5.3 | 5.6 | 5.2 |
+| retention_margin (100 samples) | 3.9 | 3.8 | 3.6 | 3.5 | 3.8 |
+| column (4 samples at three corners) | 3.5 | 16.3 | 15.2 | 12.8 | 3.4 |
+| macro_function (`signoff/macro.toml`) | 4.4 | 5.3 | 4.6 | 4.8 | 4.5 |
+| bitcell (100 samples) | 3.0 | 2.7 | 3.1 | 3.0 | 2.7 |
+| model | 1.3 | 1.6 | 1.1 | 1.3 | 1.0 |
+| retention | 3.1 | 0.3 | 0.8 | 0.3 | 0.6 |
+| retention_wake | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 |
+| wake | 0.7 | 0.6 | 0.6 | 0.6 | 0.6 |
+| first_write | 0.5 | 0.5 | 0.5 | 0.6 | 0.5 |
+| standby | 1.6 | 0.5 | 0.7 | 0.5 | 0.6 |
+| model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 |
+| modes | | | 2.5 | | |
+| stopped_high | | | 0.6 | | |
 | power | 2.6 | | | | |
-| flow | 1.1 | | | | |
+| flow | 1.0 | | | | |
 | selftest | 0.02 | | | | |
 
-The retention margin bench costs 4.1 to 4.7 CPU minutes a corner against the plan's 3 (it stands in
+The retention margin bench costs 3.5 to 4.7 minutes a corner in these runs against the plan's 3 CPU minutes (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
 clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
 half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
@@ -295,7 +299,7 @@ the predecoders beside them, and the control block and the header sit below the 
 latches line the bottom edge, one under each pin that they take. The header's three MIM plates stand
 over the left part, clear of the bitlines. Signal pins are Metal2 at the bottom edge, and VDD, VSS and
 VDDA are vertical TopMetal1 stripes from the bottom edge to the top; the datasheet has the pin map. The
-script also writes the LEF abstract. The checks below come from the CI run of 89a6837.
+script also writes the LEF abstract. The checks below come from the CI run of b0beb37.
 
 | Check | Macro | Column alone |
 |---|---|---|
