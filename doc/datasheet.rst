@@ -116,8 +116,8 @@ fs_hot    1.34 ns     2.61 ns       1 cycle         1.08 V, 85 C
 ========= =========== ============= =============== =========================
 
 Read access is extracted (macro bench), over the reads before power-down and the sixteen final reads;
-the three reads of the wake-up after 1 us asleep, which the wake-up count judges, took at most 2.25 ns
-(ss_cold). With eight copies of the drawn column's extraction and the rest of the macro from its
+the three reads of the wake-up after 1 us asleep, which the wake-up count judges and, after the first
+correct one, the function row, took at most 2.25 ns (ss_cold). With eight copies of the drawn column's extraction and the rest of the macro from its
 schematics, read access was 1.60 ns at ss_cold (CI run of commit 2f65043). The whole drawn macro is
 slower there; with the earlier setup of 0.5 ns its address latches resolved late and delayed the word
 line (2.92 ns at ss_cold in the CI run of 89a6837), and which paths take the rest of the difference has

@@ -78,7 +78,9 @@ The last CI run, of b0beb37 (`.ci/run` in a fresh clone with an empty HOME), too
 (11622 s user, 187 s system) and 31.0 minutes of wall time on 8 cores, over the project's budget of
 180 CPU minutes; that excess stands in `signoff/pending`. The three configurations ran side by side,
 each with up to eight runs at once, so that up to 24 single-threaded runs shared the 8 cores until the
-column's and the macro's configurations ended, about eight minutes after they started. The run of 89a6837, with the
+column's and the macro's configurations ended, about eight minutes after they started. A run of 10261c6,
+which changes only the documents, gave the same figures in 204 CPU minutes (12024 s user, 193 s system)
+and 32.5 minutes of wall time, so the machine moves a run by a few percent. The run of 89a6837, with the
 configurations one after another, took 207 CPU minutes and 35.1 minutes of wall time. The table gives
 each bench at each corner of the run of b0beb37 in minutes of wall time, taken from the times of each
 run's files (the bitcell, column and retention_margin rows add their samples). Because the runs shared
