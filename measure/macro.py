@@ -62,13 +62,12 @@ def highest_in_reads(time, values, results):
 
 
 def wake_errors(results, plan):
-    """Wrong bits in the reads of the wake-up cycles after the first correct one, at the CLK fall and
-    before the next rise: once the macro has woken, every read counts."""
-    wake = [result for result in results if result["rise"] > plan.release and result["cycle"].phase == "wake"]
-    first = next((index for index, result in enumerate(wake)
-                  if readout.wrong_bits(result["at_fall"], result["cycle"].expect) == 0), len(wake))
+    """Wrong bits in the wake-up reads after the first correct read that the wake-up count finds, at the CLK
+    fall and before the next rise: once the macro has woken, every read counts."""
+    after = [result for result in results if result["rise"] > plan.release]
     return sum(readout.wrong_bits(result["at_fall"], result["cycle"].expect)
-               + readout.wrong_bits(result["before_next"], result["cycle"].expect) for result in wake[first + 1:])
+               + readout.wrong_bits(result["before_next"], result["cycle"].expect)
+               for result in after[wake_cycles(results, plan):] if result["cycle"].phase == "wake")
 
 
 def wake_cycles(results, plan):
@@ -92,9 +91,10 @@ def figures(table, vdd, plan=None):
     entry = next(result for result in results if result["cycle"].phase == "entry")
     time = table["time"]
     asleep = (time > entry["fall"] + 1e-9) & (time < plan.release)
+    late = wake_errors(results, plan)
     return {
-        "errors": wrong(results, BEFORE_PD) + wake_errors(results, plan),
-        "wake_errors": wake_errors(results, plan),
+        "errors": wrong(results, BEFORE_PD) + late,
+        "wake_errors": late,
         "read_access_ns": access * 1e9,
         "reads_timed": measured,
         "reads_total": reads,
