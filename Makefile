@@ -121,13 +121,16 @@ rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/tisram.gds tisram
 
 # what CI runs: unit tests, then every configuration whole, then the open items
-# the configurations run side by side, each in its own folder, and their logs print in turn
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn blocks' configurations run side by side on half the cores each, then the design's alone on
+# all of them, so that the macro bench's runs share the cores only with each other; the logs print in turn
+BLOCKS := $(filter-out %.limits.toml signoff/tisram.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(BLOCKS) signoff/tisram.toml
 check: all test rules
-	@mkdir -p build/check; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; \
+	@mkdir -p build/check; half=$$(( ($$(nproc) + 1) / 2 )); \
+	for config in $(BLOCKS); do name=$$(basename $$config .toml); \
+	  (signoff run $$config -j $$half > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; \
 	   echo "signoff run $$config finished") & done; wait; \
+	signoff run signoff/tisram.toml > build/check/tisram.log 2>&1; echo $$? > build/check/tisram.status; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  cat build/check/$$name.log; [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; exit $$status

@@ -134,7 +134,7 @@ back, which took it from 3.3 minutes to under one.
 | `make input-window` | Setup and hold of CE, WE, A and D at every corner, outside CI (50 runs of 45 CPU seconds) |
 | `make curves` | The model's curves over supply and temperature, with the read deck and the bitcell bench at the five corners, outside CI (about 20 CPU minutes) |
 | `make doc/column.png`, `make doc/macro.png` | Draw the column's and the macro's layouts from their GDS |
-| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on each configuration in `signoff/`, side by side, printing their logs in turn, then prints `signoff/pending` |
+| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on the column's and the macro's configurations side by side on half the cores each, then on the design's alone, printing their logs in turn, then prints `signoff/pending` |
 
 `make test` runs the unit tests alone. `make check` is the part of `.ci/run` after the installation.
 CI needs xschem, ngspice, Icarus Verilog, Verilator with g++, Yosys, OpenROAD with its flow scripts
