@@ -333,7 +333,13 @@ bench at ff_hot cut short. The run of 89a6837, with the macro bench at 500 ps at
 runs shared the cores. With the three configurations side by side, as the plan says where the wall time
 passes 30 minutes, and the inputs' setup at 1.0 ns, the run of b0beb37 took 197 CPU minutes and 31.0
 minutes of wall time, but the macro bench then took 17.4 to 18.6 minutes of wall time a corner, since
-up to 24 runs shared the 8 cores at the start. Both stand in the pending list.
+up to 24 runs shared the 8 cores at the start. In the run of f41b935, with the same code but for the
+measurement's arrangement, the macro bench at tt was still running at its time-out of 20 minutes, and
+its rows had no figure. The column's and the macro's configurations now run side by side on half the
+cores each, and the design's configuration after them alone, so that the macro bench's five runs share
+the cores only with the design's other benches, as in the run of 89a6837. The run of 7468a27 then took
+190 CPU minutes and 32.2 minutes of wall time, with the macro bench at 13.4 to 14.1 minutes a corner.
+The CPU budget stands in the pending list.
 
 Planted header fault with no figure at fs_hot
 ---------------------------------------------

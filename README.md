@@ -33,7 +33,7 @@ every row's figure, is `doc/datasheet.rst`.
 ## Results
 
 The specification's rows, each at its worst corner, from the CI run of commit b0beb37 (`.ci/run` in a
-fresh clone). "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
+fresh clone); the runs of 10261c6 and 7468a27 gave the same figures. "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
 (capacitance only); the bitcell's rows are taken on its schematic. The datasheet gives every corner, the
 project's own rows and the records outside CI.
 
@@ -74,43 +74,40 @@ the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
-The last CI run, of b0beb37 (`.ci/run` in a fresh clone with an empty HOME), took 197 CPU minutes
-(11622 s user, 187 s system) and 31.0 minutes of wall time on 8 cores, over the project's budget of
-180 CPU minutes; that excess stands in `signoff/pending`. The three configurations ran side by side,
-each with up to eight runs at once, so that up to 24 single-threaded runs shared the 8 cores until the
-column's and the macro's configurations ended, about eight minutes after they started. A run of 10261c6,
-which changes only the documents, gave the same figures in 204 CPU minutes (12024 s user, 193 s system)
-and 32.5 minutes of wall time, so the machine moves a run by a few percent. The run of 89a6837, with the
-configurations one after another, took 207 CPU minutes and 35.1 minutes of wall time. The table gives
-each bench at each corner of the run of b0beb37 in minutes of wall time, taken from the times of each
-run's files (the bitcell, column and retention_margin rows add their samples). Because the runs shared
-the cores, these minutes are longer than the runs' CPU time, most in those first minutes: the macro
-bench ran 17.4 to 18.6 minutes a corner there, against 15.1 to 15.3 minutes in the run of 89a6837 and
-12 minutes at tt alone, over the 15 minutes that the plan allows a single run. 86% of its time goes into
-the models of the extraction's 1406 devices at about 280 time points a 20 ns cycle (the design failures
-hold the solver attempts). The five planted faults of the design's configuration took 5.9 minutes of
-wall time after the rest.
+The last CI run, of 7468a27 (`.ci/run` in a fresh clone with an empty HOME), took 190 CPU minutes
+(11209 s user, 185 s system) and 32.2 minutes of wall time on 8 cores, over the project's budget of
+180 CPU minutes; that excess stands in `signoff/pending`. The column's and the macro's configurations
+ran side by side on four cores each, then the design's alone on eight. The table gives each bench at
+each corner of that run in minutes of wall time, taken from the times of each run's files while up to
+eight runs shared the cores (the bitcell, column and retention_margin rows add their samples). The
+macro bench ran 13.4 to 14.1 minutes a corner, under the 15 minutes that the plan allows a single run;
+86% of its time goes into the models of the extraction's 1406 devices at about 280 time points a 20 ns
+cycle (the design failures hold the solver attempts). The five planted faults of the design's
+configuration took 6.3 minutes of wall time after the rest. Earlier runs, in the design failures: 207
+CPU minutes and 35.1 minutes with the configurations one after another (89a6837), and 197 to 204 CPU
+minutes and 31 to 33 minutes with all three side by side (b0beb37, 10261c6), where the macro bench took
+17.4 to 19.1 minutes a corner and at f41b935 passed its 20-minute time-out at tt.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 18.6 | 18.1 | 18.2 | 18.4 | 17.4 |
-| cosim | 5.7 | 6.0 | 5.3 | 5.6 | 5.2 |
-| retention_margin (100 samples) | 3.9 | 3.8 | 3.6 | 3.5 | 3.8 |
-| column (4 samples at three corners) | 3.5 | 16.3 | 15.2 | 12.8 | 3.4 |
-| macro_function (`signoff/macro.toml`) | 4.4 | 5.3 | 4.6 | 4.8 | 4.5 |
-| bitcell (100 samples) | 3.0 | 2.7 | 3.1 | 3.0 | 2.7 |
-| model | 1.3 | 1.6 | 1.1 | 1.3 | 1.0 |
-| retention | 3.1 | 0.3 | 0.8 | 0.3 | 0.6 |
-| retention_wake | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 |
-| wake | 0.7 | 0.6 | 0.6 | 0.6 | 0.6 |
-| first_write | 0.5 | 0.5 | 0.5 | 0.6 | 0.5 |
-| standby | 1.6 | 0.5 | 0.7 | 0.5 | 0.6 |
-| model_margins | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 |
-| modes | | | 2.5 | | |
+| macro | 14.1 | 14.0 | 13.8 | 14.1 | 13.4 |
+| cosim | 5.8 | 6.2 | 5.6 | 5.6 | 5.2 |
+| retention_margin (100 samples) | 3.8 | 4.5 | 4.0 | 3.9 | 4.5 |
+| column (4 samples at three corners) | 1.0 | 4.7 | 4.6 | 4.6 | 0.9 |
+| macro_function (`signoff/macro.toml`) | 1.5 | 1.8 | 1.5 | 1.7 | 1.4 |
+| bitcell (100 samples) | 1.2 | 1.1 | 1.2 | 1.1 | 1.1 |
+| model | 1.1 | 1.3 | 1.1 | 1.3 | 1.1 |
+| retention | 3.1 | 0.4 | 0.8 | 0.3 | 0.7 |
+| retention_wake | 1.0 | 1.0 | 1.0 | 1.0 | 0.9 |
+| wake | 0.7 | 0.7 | 0.8 | 0.7 | 0.7 |
+| first_write | 0.6 | 0.6 | 0.6 | 0.5 | 0.5 |
+| standby | 0.9 | 0.2 | 0.4 | 0.2 | 0.4 |
+| model_margins | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| modes | | | 2.4 | | |
 | stopped_high | | | 0.6 | | |
-| power | 2.6 | | | | |
-| flow | 1.0 | | | | |
-| selftest | 0.02 | | | | |
+| power | 2.3 | | | | |
+| flow | 0.9 | | | | |
+| selftest | under 0.01 | | | | |
 
 The retention margin bench costs 3.5 to 4.7 minutes a corner in these runs against the plan's 3 CPU minutes (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
