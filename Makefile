@@ -81,15 +81,15 @@ input-window: all
 	{ signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_setup=$(SETUPS) || exit 1; \
 	  signoff sim records/tisram.toml input_window --corner $(CORNERS) --at input_hold=$(HOLDS); } 2>&1 | tee build/records/input_window.txt
 
-# each block's shortest bench and the two retention benches at the crossings of supply, temperature,
-# process and passives, outside CI; the whole macro at the first two
-CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
+# each block's shortest bench, the first write after a wake and the two retention benches at the
+# crossings of supply, temperature, process and passives, outside CI; the whole macro at three
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 crossings: all
 	@mkdir -p build/records
-	{ for bench in header decoder control bitcell retention retention_wake; do \
+	{ for bench in header decoder control bitcell first_write retention retention_wake; do \
 	    signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
 	  signoff sim records/column_crossings.toml column --corner $(CROSSINGS) || exit 1; \
-	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold; } 2>&1 | tee build/records/crossings.txt
+	  signoff sim records/crossings.toml macro --corner ss_hot,ff_cold,ss_hot_wcs; } 2>&1 | tee build/records/crossings.txt
 
 # the footer's sizing sweeps, outside CI: the footer's width against the highest VSSA in a read and a
 # write of eight columns, the clamp's size against the array's retention level and current, and the
@@ -121,9 +121,9 @@ rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/tisram.gds tisram
 
 # what CI runs: unit tests, then every configuration whole, then the open items
-# the drawn blocks' configurations run side by side on half the cores each, then the design's alone on
+# the other configurations run side by side on half the cores each, then the design's alone on
 # all of them, so that the macro bench's runs share the cores only with each other; the logs print in turn
-BLOCKS := $(filter-out %.limits.toml signoff/tisram.toml,$(wildcard signoff/*.toml))
+BLOCKS := $(filter-out %.limits.toml %.corners.toml signoff/tisram.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(BLOCKS) signoff/tisram.toml
 check: all test rules
 	@mkdir -p build/check; half=$$(( ($$(nproc) + 1) / 2 )); \

@@ -365,11 +365,11 @@ def control_rows():
          g("clke_b", (1.50, short), (0.75, short), "clke_in2"), d("VDDP", "VSS"),
          g("enable", (0.30, short), (1.20, short), "clke_enable"), d("clke_b", "-", "clke_b_p"),
          g("CLK", (0.60, short), (1.20, short), "clke_clk"), d("VDDP", "clke_b", "clke_b_n")],
-        [d("delay1", "delay1", "delay1"), g("CLK", (0.15, short), (0.15, short), "delay1_in"),
+        [d("delay1", "delay1", "delay1"), g("CLK", (0.30, short), (0.15, short), "delay1_in"),
          d("VDDP", "VSS"), g("delay1", (0.30, short), (0.15, 0.60), "delay2_in"),
          d("delay2", "delay2", "delay2")],
         [d("delay3", "delay3", "delay3"), g("delay2", (0.15, 0.60), (0.30, short), "delay3_in"),
-         d("VDDP", "VSS"), g("delay3", (0.30, short), (0.30, short), "delay4_in"),
+         d("VDDP", "VSS"), g("delay3", (0.15, 0.45), (0.30, short), "delay4_in"),
          d("clock_delayed", "clock_delayed", "clock_delayed")],
     ]
     pchb = []
@@ -378,11 +378,11 @@ def control_rows():
                  g("precharge", (1.50, short), (0.375, short), "pchb_in")]
     row3 = [
         [d("VDDP", None), g("LATG", (1.80, short), None, "latgb_in"), d("LATGB", "LATGB", "latgb"),
-         g("LATG", (1.80, short), (0.30, short), "latgb_in"), d("VDDP", "VSS")],
-        [d("LATG", "VSS", "latg_p"), g("PCHB", (0.90, short), (0.30, short), "latg_pchb"), d("-", "LATG", "latg_n"),
-         g("CLK", (0.90, short), (0.80, short), "latg_clk")] + pchb + [d("VDDP", "VSS")],
-        [d("VDDP", "VSS"), g("CLK", (0.40, short), (1.00, short), "precharge_clk1"), d("-", "precharge", "precharge_n1"),
-         g("clock_delayed", (0.40, short), (0.30, short), "precharge_delayed"), d("precharge", "VSS", "precharge_p"),
+         g("LATG", (1.80, short), (1.00, short), "latgb_in"), d("VDDP", "VSS")],
+        [d("LATG", "VSS", "latg_p"), g("PCHB", (1.80, short), (0.30, short), "latg_pchb"), d("-", "LATG", "latg_n"),
+         g("CLK", (1.80, short), (1.00, short), "latg_clk")] + pchb + [d("VDDP", "VSS")],
+        [d("VDDP", "VSS"), g("CLK", (0.80, short), (1.00, short), "precharge_clk1"), d("-", "precharge", "precharge_n1"),
+         g("clock_delayed", (0.80, short), (0.30, short), "precharge_delayed"), d("precharge", "VSS", "precharge_p"),
          g("CLK", None, (1.00, short), "precharge_clk2"), d(None, "precharge", "precharge_n2")],
     ]
     return row1, row2, row3
@@ -482,7 +482,7 @@ def draw_control(layout):
     shapes = ((0.60, 1.20, False), (1.20, 1.50, True), (1.00, 1.80, False))
     # the LATGB inverter's outer P finger starts row 3 further left, under the CLK riser
     starts = (0.90, 0.90, 0.39)
-    gaps = ((0.21, 0.21, 0.21), (0.21, 0.61), (0.21, 0.21))
+    gaps = ((0.21, 0.21, 0.21), (0.21, 0.21), (0.21, 0.21))
     rows = []
     y = 0.15
     for items, (n_width, p_width, flip), spacing, start in zip(groups, shapes, gaps, starts):

@@ -209,14 +209,16 @@ T {W 0.6u: latch closed before precharge} 720 3345 0 0 0.2 0.2 {}
 T {precharge delay} -20 3880 0 0 0.3 0.3 {}
 T {Only the fall of clock_delayed is slow. Stages 2 and 3 use L 0.6u devices
 on the edges that follow a CLK fall. Precharge therefore turns on late but
-still turns off with CLK, which drives the NOR2 directly.} -20 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MP_DELAY1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.096p ad=0.1005p ps=0.975u pd=1.34u
+still turns off with CLK, which drives the NOR2 directly. A wake brings the
+chain up as if CLK had just fallen, so the last stage pulls up weakly and
+clock_delayed stays low enough for precharge and LATG to follow VDDP.} -20 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MP_DELAY1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.10125p ad=0.111p ps=0.975u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3970 0 1 {lab=VDDP}
 C {lab_pin.sym} -20 4000 0 0 {lab=CLK}
 C {lab_pin.sym} 20 4030 0 1 {lab=delay1}
 C {lab_pin.sym} 20 4000 0 1 {lab=VDD}
-T {minimum: light CLK load} -80 4045 0 0 0.2 0.2 {}
+T {W 0.3u: up ahead of the chain at a wake} -80 4045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MN_DELAY1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4270 0 1 {lab=delay1}
@@ -224,7 +226,7 @@ C {lab_pin.sym} -20 4300 0 0 {lab=CLK}
 C {lab_pin.sym} 20 4330 0 1 {lab=VSS}
 C {lab_pin.sym} 20 4300 0 1 {lab=VSS}
 T {minimum} -80 4345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4000 0 0 {name=MP_DELAY2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.096p ad=0.1815p ps=0.975u pd=1.81u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4000 0 0 {name=MP_DELAY2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.10125p ad=0.1815p ps=0.975u pd=1.81u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 3970 0 1 {lab=VDDP}
 C {lab_pin.sym} 380 4000 0 0 {lab=delay1}
@@ -238,28 +240,28 @@ C {lab_pin.sym} 380 4300 0 0 {lab=delay1}
 C {lab_pin.sym} 420 4330 0 1 {lab=VSS}
 C {lab_pin.sym} 420 4300 0 1 {lab=VSS}
 T {L 0.6u: slow fall, 100 ps margin at ff_hot} 320 4345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 4000 0 0 {name=MP_DELAY3 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.05625p ad=0.1005p ps=0.71u pd=1.34u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4000 0 0 {name=MP_DELAY3 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 3970 0 1 {lab=VDDP}
 C {lab_pin.sym} 780 4000 0 0 {lab=delay2}
 C {lab_pin.sym} 820 4030 0 1 {lab=delay3}
 C {lab_pin.sym} 820 4000 0 1 {lab=VDD}
 T {L 0.6u: slow rise, 100 ps margin at ff_hot} 720 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4300 0 0 {name=MN_DELAY3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09675p ad=0.1815p ps=0.945u pd=1.81u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4300 0 0 {name=MN_DELAY3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.12525p ad=0.1815p ps=1.135u pd=1.81u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 4270 0 1 {lab=delay3}
 C {lab_pin.sym} 780 4300 0 0 {lab=delay2}
 C {lab_pin.sym} 820 4330 0 1 {lab=VSS}
 C {lab_pin.sym} 820 4300 0 1 {lab=VSS}
 T {W 0.3u: fast fall with CLK} 720 4345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4000 0 0 {name=MP_DELAY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.05625p ad=0.102p ps=0.71u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4000 0 0 {name=MP_DELAY4 w=0.15u l=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 3970 0 1 {lab=VDDP}
 C {lab_pin.sym} 1180 4000 0 0 {lab=delay3}
 C {lab_pin.sym} 1220 4030 0 1 {lab=clock_delayed}
 C {lab_pin.sym} 1220 4000 0 1 {lab=VDD}
-T {W 0.3u: squares up the edge} 1120 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4300 0 0 {name=MN_DELAY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09675p ad=0.102p ps=0.945u pd=1.28u
+T {L 0.45u: weak, see above} 1120 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4300 0 0 {name=MN_DELAY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.12525p ad=0.159p ps=1.135u pd=1.66u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 4270 0 1 {lab=clock_delayed}
 C {lab_pin.sym} 1180 4300 0 0 {lab=delay3}
@@ -267,20 +269,20 @@ C {lab_pin.sym} 1220 4330 0 1 {lab=VSS}
 C {lab_pin.sym} 1220 4300 0 1 {lab=VSS}
 T {W 0.3u: drives one nor2} 1120 4345 0 0 0.2 0.2 {}
 T {PCHB = CLK + clock_delayed} -20 4880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5000 0 0 {name=MP_PRECHARGE_CLK w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.136p ad=0.076p ps=1.48u pd=0.78u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5000 0 0 {name=MP_PRECHARGE_CLK w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4970 0 1 {lab=VDDP}
 C {lab_pin.sym} -20 5000 0 0 {lab=CLK}
 C {lab_pin.sym} 20 5030 0 1 {lab=precharge_stack}
 C {lab_pin.sym} 20 5000 0 1 {lab=VDD}
-T {W 0.4u: turn-on edge is part of the delay} -80 5045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MP_PRECHARGE_DELAY w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.076p ad=0.152p ps=0.78u pd=1.56u
+T {W 0.8u: precharge up with VDDP at a wake} -80 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MP_PRECHARGE_DELAY w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.152p ad=0.304p ps=1.18u pd=2.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5170 0 1 {lab=precharge_stack}
 C {lab_pin.sym} -20 5200 0 0 {lab=clock_delayed}
 C {lab_pin.sym} 20 5230 0 1 {lab=precharge}
 C {lab_pin.sym} 20 5200 0 1 {lab=VDD}
-T {W 0.4u: as above} -80 5245 0 0 0.2 0.2 {}
+T {W 0.8u: as above} -80 5245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5450 0 0 {name=MN_PRECHARGE_CLK w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5055p ad=0.5055p ps=4.06u pd=4.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5420 0 1 {lab=precharge}
@@ -312,28 +314,28 @@ T {W 1.5u: turn-on is not critical} 720 5345 0 0 0.2 0.2 {}
 T {LATG = nor(CLK, PCHB)} -20 5880 0 0 0.3 0.3 {}
 T {CLK closes the input latches one gate after its rise, which keeps the hold
 short at ff_hot. PCHB reopens them only once precharge is back on.} -20 5820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6000 0 0 {name=MP_LATG_CLK w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.264p ad=0.171p ps=1.88u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6000 0 0 {name=MP_LATG_CLK w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3315p ad=0.342p ps=2.18u pd=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5970 0 1 {lab=VDDP}
 C {lab_pin.sym} -20 6000 0 0 {lab=CLK}
 C {lab_pin.sym} 20 6030 0 1 {lab=latg_stack}
 C {lab_pin.sym} 20 6000 0 1 {lab=VDD}
-T {W 0.9u: 35 fF on LATG, latches open in time after a wake} -80 6045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MP_LATG_PCHB w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.171p ad=0.306p ps=1.28u pd=2.48u
+T {W 1.8u: 40 fF on LATG, latches open soon after a wake} -80 6045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MP_LATG_PCHB w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.342p ad=0.612p ps=2.18u pd=4.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 6170 0 1 {lab=latg_stack}
 C {lab_pin.sym} -20 6200 0 0 {lab=PCHB}
 C {lab_pin.sym} 20 6230 0 1 {lab=LATG}
 C {lab_pin.sym} 20 6200 0 1 {lab=VDD}
-T {W 0.9u: as above} -80 6245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6450 0 0 {name=MN_LATG_CLK w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1371p ad=0.1345p ps=1.18u pd=1.18u
+T {W 1.8u: as above} -80 6245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6450 0 0 {name=MN_LATG_CLK w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.16812p ad=0.1655p ps=1.38u pd=1.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 6420 0 1 {lab=LATG}
 C {lab_pin.sym} -20 6450 0 0 {lab=CLK}
 C {lab_pin.sym} 20 6480 0 1 {lab=VSS}
 C {lab_pin.sym} 20 6450 0 1 {lab=VSS}
-T {W 0.8u: 14 latch gates, short hold} -80 6495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 6450 0 0 {name=MN_LATG_PCHB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.1345p ps=1.28u pd=1.18u
+T {W 1u: 14 latch gates and the wider pull-up, short hold} -80 6495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 6450 0 0 {name=MN_LATG_PCHB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.1655p ps=1.28u pd=1.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 6420 0 1 {lab=LATG}
 C {lab_pin.sym} 380 6450 0 0 {lab=PCHB}
@@ -347,10 +349,10 @@ C {lab_pin.sym} 780 6000 0 0 {lab=LATG}
 C {lab_pin.sym} 820 6030 0 1 {lab=LATGB}
 C {lab_pin.sym} 820 6000 0 1 {lab=VDD}
 T {W 3.6u: 14 latch gates of 0.9u, short hold} 720 6045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 6300 0 0 {name=MN_LATGB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.114p ps=1.28u pd=1.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 6300 0 0 {name=MN_LATGB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.38p ps=2.68u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 6270 0 1 {lab=LATGB}
 C {lab_pin.sym} 780 6300 0 0 {lab=LATG}
 C {lab_pin.sym} 820 6330 0 1 {lab=VSS}
 C {lab_pin.sym} 820 6300 0 1 {lab=VSS}
-T {W 0.3u: opening is not critical} 720 6345 0 0 0.2 0.2 {}
+T {W 1u: opens the latches soon after a wake} 720 6345 0 0 0.2 0.2 {}
