@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
 and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
 added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8). A third
 review covered retention and the drawn macro (findings 20 to 24), and a review of the built specification
-added six cases (R9 to R14). Drawing the whole macro added three cases (R15 to R17).
+added six cases (R9 to R14). Drawing the whole macro added three cases (R15 to R17), and a crossing
+of the drawn macro one more (R18).
 Each finding is listed with its failing case, the fix in the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
@@ -313,3 +314,9 @@ Each finding is listed with its failing case, the fix in the design and the benc
        ss_cold in a wake-up read with 0.5 ns of setup, so the inputs' setup is 1.0 ns.
      - the macro bench (function, function_tt, which count the wake-up reads after the first correct
        one) and the macro's function bench at every corner.
+   * - R18
+     - At ss, 1.08 V, 85 C with slow passives, a first write after a collapsed release hit word 15, since
+       the address latches opened late.
+     - high
+     - Delay chain, precharge and LATG resized to follow VDDP.
+     - first_write_hot_slow (crossings).

@@ -389,3 +389,35 @@ in any wake-up read after the first correct one as an error of the function row.
 and retention-wake benches still judge only their first correct read and the cells at the end; in
 that run their later reads were all right, by the macro bench's wake-up check run on their tables
 outside CI.
+
+First write after a release at ss, 1.08 V, 85 C
+------------------------------------------------
+
+At ss devices with the slow corner's passives, 1.08 V and 85 C, the first write after a release 5 ns
+before the CLK rise, from the fully collapsed state, went to word 15 in place of word 3 on the whole
+drawn macro's extraction (8 wrong bits read, 12 bits lost, crossings configuration). The five corners
+passed, because VDDP recovers faster there. The address latches come up holding ones, since each
+storage node starts at 0 V and the output inverter follows VDDP, and they stay closed until LATG rises.
+LATG waits for PCHB to fall, and the delay chain that keeps precharge off after a CLK fall came up as if
+CLK had just fallen: its long devices lagged VDDP, clock_delayed rose to 0.37 V, and PCHB followed VDDP
+to 0.5 V until 3.9 ns after the release. LATG then rose through two 0.9 um PMOS in series and LATGB fell
+through a 0.3 um NMOS, so the latches' PMOS inputs opened only about 0.5 ns before the rise, and A2 and
+A3 were still high when they closed.
+
+Copies of that run's netlist, each with one more change, showed where the time went. Holding
+clock_delayed low from the header's gate did nothing, because the header's gate falls before VDDP
+starts to rise. A PMOS gated by delay1 in series with clock_delayed's pull-up and a weak pull-up alone
+each took 0.25 ns off, and the weak pull-up needs no new device in the control block's full second row.
+The last stage's PMOS is now 0.15 by 0.45 um, the precharge NOR's PMOS pair 0.8 um, MP_DELAY1 0.3 um,
+LATG's PMOS pair 1.8 um and MN_LATGB 1 um, and the second row's gap between its last two groups shrank
+from 0.61 to 0.21 um to take the longer device. The wider LATG pull-up then slowed LATG's fall at the
+CLK rise, because it fights MN_LATG_CLK until CLK is near the rail, and the macro's function bench lost
+20 bits at ss_cold: CE's change 0.3 ns after the rise reached CE_L and cut the word line short.
+MN_LATG_CLK is now 1 um, the most that the control block's third row holds, and at ss_cold LATG falls
+through half supply 237 ps and LATGB rises through it 409 ps after the CLK rise, against 243 and 427 ps
+before these changes. On the drawn macro at the failing crossing LATG now crosses half supply 1.55 ns
+before the CLK rise and the address lines settle 0.45 ns before it, the CLK pin rising 5.08 ns after the
+PD pin's fall. On copies of the crossings run with the release moved, only word line 3 fired, 0.60 ns
+after the CLK rise with the release 5 ns ahead, 0.71 ns after it with 4.5 ns, and 1.38 ns after it with
+4.0 ns, where the address lines settled only after the rise (commit 446258e). The case stays as two rows
+of the crossings configuration.

@@ -125,13 +125,13 @@ back, which took it from 3.3 minutes to under one.
 | `make selftest`, `make flow` | The self-test's Icarus benches, and its OpenROAD flow (about one CPU minute) |
 | `make rules` | Measures LU.b and the space beside wide metal on the drawn column and on the drawn macro (`layout/rules.py`) |
 | `make records` | The 500 us power-down transient and the per-leaf leakage at ff_hot, outside CI (about one minute) |
-| `make crossings` | Each block's shortest bench and the two retention benches at the seven crossings, and the macro at two, outside CI (about 25 minutes on 8 cores) |
+| `make crossings` | Each block's shortest bench, the first write after a wake and the two retention benches at the eight crossings, and the macro at three, outside CI (about 50 minutes on 8 cores) |
 | `make footer-sweep` | The footer's width and the clamp's size swept at the five corners, and the footer leaf as drawn, outside CI |
 | `make pd-window` | PD's setup and hold about the CLK rise of a write at every corner, outside CI |
 | `make input-window` | Setup and hold of CE, WE, A and D at every corner, outside CI (50 runs of 45 CPU seconds) |
 | `make curves` | The model's curves over supply and temperature, with the read deck and the bitcell bench at the five corners, outside CI (about 20 CPU minutes) |
 | `make doc/column.png`, `make doc/macro.png` | Draw the column's and the macro's layouts from their GDS |
-| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on the column's and the macro's configurations side by side on half the cores each, then on the design's alone, printing their logs in turn, then prints `signoff/pending` |
+| `.ci/run` | What CI runs: installs what it needs, builds from source, runs the unit tests and the rule script, `signoff run` on the column's, the macro's and the crossings' configurations side by side on half the cores each, then on the design's alone, printing their logs in turn, then prints `signoff/pending` |
 
 `make test` runs the unit tests alone. `make check` is the part of `.ci/run` after the installation.
 CI needs xschem, ngspice, Icarus Verilog, Verilator with g++, Yosys, OpenROAD with its flow scripts
@@ -140,13 +140,16 @@ CI needs xschem, ngspice, Icarus Verilog, Verilator with g++, Yosys, OpenROAD wi
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine, to judge its rows.
-Only its last line SIGNOFF PASS means signed off. There are three configurations. `signoff/column.toml`
+Only its last line SIGNOFF PASS means signed off. There are four configurations. `signoff/column.toml`
 judges the drawn column alone: DRC in the kit's deck, LVS, and the column bench on the extracted
 netlist. `signoff/macro.toml` judges the drawn macro: DRC, LVS against `spice/tisram.spice` with its
 leaves, signoff's lef check on the LEF, and a short function bench on the extraction at every corner.
 `signoff/tisram.toml` judges the design: it lists the leaves, gives the column and the macro their
 layouts, so that every whole-macro bench simulates the macro's extraction, and defines the benches. Each
-includes its locked limits (`signoff/*.limits.toml`). signoff prints the rows of `signoff/tisram.toml` as
+of these three includes its locked limits (`signoff/*.limits.toml`). `signoff/crossings.toml` holds the
+cases where the drawn macro failed at a crossing of the specification's ranges and the corners passed,
+each kept as a row at its crossing: the first write after a release from the fully collapsed state at ss,
+1.08 V, 85 C with the slow corner's passives. signoff prints the rows of `signoff/tisram.toml` as
 "on the schematic", though the whole-macro benches simulate the extraction (the leaves are listed too,
 for the benches that take them alone). The datasheet gives each figure's source.
 
@@ -227,7 +230,9 @@ where XSPICE devices are present.
 ### Crossings
 
 Each block's shortest bench ran once outside CI at the crossings of supply, temperature, process and
-passives that the specification's ranges allow, and the whole macro at the first two. The header,
+passives that the specification's ranges allow, and the whole macro at the first two and the last. The
+last row, ss devices with the slow corner's passives, and the first-write column come from the
+commands of `make crossings` at commit 446258e, on the whole drawn macro's extraction. The header,
 column, retention and retention-wake benches ran at commit 2f65043, with eight extracted columns on the
 header's VDDP and on the macro (`build/records/crossings_retention.txt`, the same commands as
 `make crossings`). The decoder, control, bitcell and macro columns come from `make crossings` at commit
@@ -235,25 +240,28 @@ header's VDDP and on the macro (`build/records/crossings_retention.txt`, the sam
 control benches hold no cell, and the bitcell bench keeps VSSA on VSS. The bitcell bench runs at 1.08 V
 on both supplies at every crossing, as the margin rows set it.
 
-| Crossing | VDDP recovery, droop, inrush | CLKE to WL at 90% | pch_off / pch_on (control) | Read-one margin, nominal (lowest of 4 mismatch samples) | rsnm / write margin, mean - 3 sigma | Retention: VSSA, current (from 0 V), cells lost | Wake from retention | Macro read access |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 3.07 ns, 63 mV, 0.81 mA | 0.236 ns | 263 / 730 ps | 520 mV (498) | 167 / 383 mV | 204 mV, no figure: operating point failed | 2 cycles, 0 bits lost | 1.54 ns, 0 errors |
-| ff, 1.32 V, -20 C | 1.33 ns, 83 mV, 2.33 mA | 0.105 ns | 99 / 251 ps | 642 mV (626) | 133 / 443 mV | 229 mV, 18.1 nA (18.8), 0, collapsed | 2 cycles, 0 bits lost | 0.58 ns, 0 errors |
-| ff, 1.08 V, 85 C | 1.95 ns, 67 mV, 1.28 mA | 0.157 ns | 146 / 398 ps | 508 mV (489) | 93 / 498 mV | 215 mV, 70.6 nA (92.9), 0 | 2 cycles, 0 bits lost | |
-| sf, 1.32 V, 85 C | 1.67 ns, 83 mV, 1.89 mA | 0.127 ns | 120 / 341 ps | 586 mV (570) | 157 / 391 mV | 274 mV, 18.5 nA (15.8), 0 | 2 cycles, 0 bits lost | |
-| fs, 1.32 V, -20 C | 1.68 ns, 80 mV, 1.81 mA | 0.129 ns | 126 / 328 ps | 683 mV (667) | 143 / 435 mV | 234 mV, 12.2 nA (12.6), 0, collapsed | 2 cycles, 0 bits lost | |
-| ss bcs, 1.08 V, -20 C | 2.73 ns, 62 mV, 0.83 mA | 0.230 ns | 281 / 690 ps | 535 mV (510) | 196 / 326 mV | 273 mV, 8.6 nA (8.6), 0, collapsed | 2 cycles, 0 bits lost | |
-| ff wcs, 1.32 V, 85 C | 1.52 ns, 81 mV, 2.15 mA | 0.115 ns | 97 / 277 ps | 613 mV (594) | 93 / 498 mV | 223 mV, 79.8 nA (104.7), 0 | 2 cycles, 0 bits lost | |
+| Crossing | VDDP recovery, droop, inrush | CLKE to WL at 90% | pch_off / pch_on (control) | Read-one margin, nominal (lowest of 4 mismatch samples) | rsnm / write margin, mean - 3 sigma | Retention: VSSA, current (from 0 V), cells lost | First write after a collapsed release, wrong and lost | Wake from retention | Macro read access |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 3.07 ns, 63 mV, 0.81 mA | 0.236 ns | 263 / 730 ps | 520 mV (498) | 167 / 383 mV | 204 mV, no figure: operating point failed | 0, 0 | 2 cycles, 0 bits lost | 1.54 ns, 0 errors |
+| ff, 1.32 V, -20 C | 1.33 ns, 83 mV, 2.33 mA | 0.105 ns | 99 / 251 ps | 642 mV (626) | 133 / 443 mV | 229 mV, 18.1 nA (18.8), 0, collapsed | 0, 0 | 2 cycles, 0 bits lost | 0.58 ns, 0 errors |
+| ff, 1.08 V, 85 C | 1.95 ns, 67 mV, 1.28 mA | 0.157 ns | 146 / 398 ps | 508 mV (489) | 93 / 498 mV | 215 mV, 70.6 nA (92.9), 0 | 0, 0 | 2 cycles, 0 bits lost | |
+| sf, 1.32 V, 85 C | 1.67 ns, 83 mV, 1.89 mA | 0.127 ns | 120 / 341 ps | 586 mV (570) | 157 / 391 mV | 274 mV, 18.5 nA (15.8), 0 | 0, 0 | 2 cycles, 0 bits lost | |
+| fs, 1.32 V, -20 C | 1.68 ns, 80 mV, 1.81 mA | 0.129 ns | 126 / 328 ps | 683 mV (667) | 143 / 435 mV | 234 mV, 12.2 nA (12.6), 0, collapsed | 0, 0 | 2 cycles, 0 bits lost | |
+| ss bcs, 1.08 V, -20 C | 2.73 ns, 62 mV, 0.83 mA | 0.230 ns | 281 / 690 ps | 535 mV (510) | 196 / 326 mV | 273 mV, 8.6 nA (8.6), 0, collapsed | 0, 0 | 2 cycles, 0 bits lost | |
+| ff wcs, 1.32 V, 85 C | 1.52 ns, 81 mV, 2.15 mA | 0.115 ns | 97 / 277 ps | 613 mV (594) | 93 / 498 mV | 223 mV, 79.8 nA (104.7), 0 | 0, 0 | 2 cycles, 0 bits lost | |
+| ss wcs, 1.08 V, 85 C | 3.02 ns, 59 mV, 0.87 mA | 0.240 ns | 229 / 549 ps | 520 mV (498) | 167 / 383 mV | 208 mV, 2.3 nA (2.7), 0 | 0, 0 | 2 cycles, 0 bits lost | 2.01 ns, 0 errors |
 
 Two cases fall outside what the corners show. At ss, 1.08 V and 85 C the retention bench has no figure:
 the macro's operating point in retention with the inputs low was reached only through ngspice's
 transient fallback, which the bench refuses. VDDP floats there on picoamperes, and the runs that did
 converge put it anywhere from 0.26 to 0.60 V. Holding the footer's gate by `.ic` did not help, and
 holding VDDP would set the figure by hand, so the case stays listed here; the retention-wake bench at
-the same crossing keeps every bit. At the same crossing VDDP takes 3.07 ns to recover, over the header's
-3 ns budget, which the plan sets at ss_cold, and inside the 5 ns that the PD rule gives; the
-retention-wake bench, which writes in the first cycle after a release 5 ns before the rise, passes
-there. "Collapsed" marks the crossings below 0 C, where the macro starts from its collapsed periphery
+the same crossing keeps every bit. At the same crossing VDDP takes 3.07 ns to recover, and 3.02 ns with
+the slow corner's passives, over the header's 3 ns budget, which the plan sets at ss_cold, and inside the
+5 ns that the PD rule gives. With the slow corner's passives the drawn macro's first write after such a
+release once went to word 15, because the address latches opened too late (the Design failures
+document); that case is now a row of `signoff/crossings.toml`, and the write lands in its word there
+and at every other crossing. "Collapsed" marks the crossings below 0 C, where the macro starts from its collapsed periphery
 and the figure bounds the settled one from above.
 
 At ff and 1.32 V, -20 C the macro's precharge races were 110 and 174 ps. The control bench, which loads
