@@ -15,7 +15,7 @@ xharness clk_source ce_source we_source a3_source a2_source a1_source a0_source
 + clk ce we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd ret q7 q6 q5 q4 q3 q2 q1 q0 vbench 0 harness
 xthresholds vtn vtp vdd 0 thresholds
 
-* Word line 0 of the macro with the blocks that drive it. The decoder's other fifteen row drivers stay
+* One word line of the macro with the blocks that drive it. The decoder's other fifteen row drivers stay
 * as CLKE's load, but their word lines are left off the columns, which hold those word lines low.
 .subckt access CLK CE WE A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 PD RET VDD VDDA VSS
 
@@ -39,23 +39,23 @@ xlatch_d6 D6 LATG LATGB D6_L D6_LB VDDP VDD VSS input_latch
 xlatch_d7 D7 LATG LATGB D7_L D7_LB VDDP VDD VSS input_latch
 
 xdecoder A0_L A0_LB A1_L A1_LB A2_L A2_LB A3_L A3_LB CLKE PDC
-+ WL0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 IDLE6 IDLE7 IDLE8 IDLE9 IDLE10 IDLE11 IDLE12 IDLE13 IDLE14 IDLE15 VDDP VDD VSS decoder
++ @DECODED@ VDDP VDD VSS decoder
 
-xcolumn0 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn0 @ROWS@
 + PCHB WEN LE D0_L PDC Q0 VDDP VDD VDDA VSSA VSS column
-xcolumn1 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn1 @ROWS@
 + PCHB WEN LE D1_L PDC Q1 VDDP VDD VDDA VSSA VSS column
-xcolumn2 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn2 @ROWS@
 + PCHB WEN LE D2_L PDC Q2 VDDP VDD VDDA VSSA VSS column
-xcolumn3 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn3 @ROWS@
 + PCHB WEN LE D3_L PDC Q3 VDDP VDD VDDA VSSA VSS column
-xcolumn4 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn4 @ROWS@
 + PCHB WEN LE D4_L PDC Q4 VDDP VDD VDDA VSSA VSS column
-xcolumn5 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn5 @ROWS@
 + PCHB WEN LE D5_L PDC Q5 VDDP VDD VDDA VSSA VSS column
-xcolumn6 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn6 @ROWS@
 + PCHB WEN LE D6_L PDC Q6 VDDP VDD VDDA VSSA VSS column
-xcolumn7 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xcolumn7 @ROWS@
 + PCHB WEN LE D7_L PDC Q7 VDDP VDD VDDA VSSA VSS column
 
 * wiring of the drawn macro outside the columns, from its extraction

@@ -13,7 +13,7 @@ from measure.waves import MeasureError, crossings, first_between, last_between, 
 from stimulus import plans, sources
 
 from . import equations
-from .spice import ROOT, SimulationError, environment, fill, port_capacitance, printed, simulate, without_includes
+from .spice import ROOT, SimulationError, coupling_capacitance, environment, fill, port_capacitance, printed, simulate, without_includes
 
 # the C_BL ramp takes about as long as a read's bitline swing
 CHARGE_RAMP = 0.5e-9
@@ -31,10 +31,10 @@ RAMP_START = 0.2e-9
 
 
 # nets that the drawn macro routes between the access deck's blocks, those of them that also run in the
-# columns, and the predecoder's outputs inside the decoder
+# columns, and the predecoder's outputs inside the decoder; the word line read joins both lists
 ROUTED = ("clk", "clke", "pdb", "latg", "latgb", "ce_l", "we_l", "a0_l", "a0_lb", "a1_l", "a1_lb", "a2_l", "a2_lb",
-          "a3_l", "a3_lb", "pchb", "le", "wen", "pdc", "vddp", "wl0")
-COLUMN_NETS = ("pchb", "le", "wen", "pdc", "vddp", "wl0")
+          "a3_l", "a3_lb", "pchb", "le", "wen", "pdc", "vddp")
+COLUMN_NETS = ("pchb", "le", "wen", "pdc", "vddp")
 PREDECODED = ("low0", "low1", "low2", "low3", "high0", "high1", "high2", "high3")
 
 
@@ -120,19 +120,26 @@ def level_file(corner, *levels, loads=None):
     return path
 
 
-def wire_loads(netlist):
+def wire_loads(netlist, word):
     """The access deck's wiring from the drawn macro's extraction, as capacitor lines for the access subcircuit
     and for the decoder: each routed net's capacitance, less what the eight columns' own extraction, which the
-    deck holds, already carries on the nets that enter them."""
+    deck holds, already carries on the nets that enter them. Capacitance between two routed nets that stay
+    out of the columns stays between them, because neighbouring address lines that switch in opposite
+    directions slow each other."""
     text = Path(netlist).read_text()
+    nets = ROUTED + (word_net(word),)
+    signals = [net for net in ROUTED if net not in COLUMN_NETS]
+    couplings = {(first, second): coupling_capacitance(text, "tisram", first, second)
+                 for index, first in enumerate(signals) for second in signals[index + 1:]}
     access, decoder = [], []
-    for net in ROUTED:
-        load = port_capacitance(text, "tisram", net)
-        if net in COLUMN_NETS:
+    for net in nets:
+        load = port_capacitance(text, "tisram", net) - sum(value for pair, value in couplings.items() if net in pair)
+        if net in COLUMN_NETS + (word_net(word),):
             load -= plans.BITS * port_capacitance(text, "column", net)
         if load <= 0:
-            raise SimulationError(f"the macro's wiring on {net} is no more than its columns' own")
+            raise SimulationError(f"the macro's wiring on {net} is no more than its columns' own and its couplings")
         access.append(f"cwire_{net} {net} VSS {load:.4g}")
+    access += [f"ccouple_{first}_{second} {first} {second} {value:.4g}" for (first, second), value in couplings.items() if value > 0]
     for net in PREDECODED:
         load = port_capacitance(text, "tisram", f"xdecoder_{net}")
         decoder.append(f"cwire_{net} {net} VSS {load:.4g}")
@@ -149,8 +156,12 @@ def transient(corner, template, name, lines, vectors, stop, tmax, **values):
     return read_table(corner.folder / table, vectors)
 
 
+def word_net(address):
+    return f"wl{address}"
+
+
 def word_line(address):
-    return f"v(xdut.wl{address})"
+    return f"v(xdut.{word_net(address)})"
 
 
 def bitline(bit, columns=False):
@@ -182,16 +193,19 @@ class Start:
 
 
 def access(corner):
-    """The access deck: CLK rise at half supply to word line 0 at the NMOS threshold and to LE at half of
-    VDDP, with VDDP and the BL of a column reading 0 at the threshold crossing."""
-    plan = plans.model_read(addresses=(0,), first_rise=ACCESS_RISE)
+    """The access deck: CLK rise at half supply to the word line read at the NMOS threshold and to LE at half
+    of VDDP, with VDDP and the BL of a column reading 0 at the threshold crossing. It reads the read deck's
+    first word, whose address change at the setup point is the slowest that the port rules allow."""
+    plan = plans.model_read(addresses=plans.MODEL_READS[:1], first_rise=ACCESS_RISE)
     cycle = plan.cycles[0]
     zero = next(bit for bit in range(plans.BITS) if not cycle.expect >> bit & 1)
     vectors = ["v(clk)", word_line(cycle.address), "v(xdut.le)", "v(vtn)", "v(xdut.vddp)", bitline(zero, columns=True)]
-    routed, predecoded = wire_loads(corner.netlist)
+    routed, predecoded = wire_loads(corner.netlist, cycle.address)
+    rows = " ".join(word_net(row).upper() if row == cycle.address else "VSS" for row in range(plans.WORDS))
+    decoded = " ".join(word_net(row).upper() if row == cycle.address else f"IDLE{row}" for row in range(plans.WORDS))
     table = transient(corner, "model_access.sp", "access", sources.model_access_stimulus(plan), vectors, cycle.rise + ACCESS_AFTER_RISE,
                       ACCESS_TMAX, levels=level_file(corner, "decoder", loads={"decoder": predecoded}), loads="\n".join(routed),
-                      harness=ROOT / "benches/harness.spice")
+                      harness=ROOT / "benches/harness.spice", rows=rows, decoded=decoded)
     return access_crossings(table, corner.vdd, cycle, bitline(zero, columns=True))
 
 

@@ -136,6 +136,19 @@ def without_includes(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
+def coupling_capacitance(text, cell, first, second):
+    """Farads of the capacitors in a netlist's subcircuit between two nets, in either order."""
+    body = subcircuits(text).get(cell.lower())
+    if body is None:
+        raise SimulationError(f"the netlist holds no subcircuit {cell}")
+    pair, total = {first.lower(), second.lower()}, 0.0
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and {words[1].lower(), words[2].lower()} == pair:
+            total += spice_number(words[3])
+    return total
+
+
 def spice_number(word):
     """A SPICE number with its scale suffix (0.15u, 74.2f, 2e-9)."""
     scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}

@@ -27,6 +27,9 @@ RET_IN_PHASE = 2e-9
 RET_BEFORE_RELEASE = 1e-9
 MODES_SLEEP = 60e-9
 WINDOW_WORD = 5
+# the model bench reads words 5 and 10: every address bit changes at the setup point, each against its
+# neighbours on the address tracks, the slowest change that the port rules allow
+MODEL_READS = (5, WORDS - 1 - 5, 5)
 INPUTS = ["ce", "we", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
 
 
@@ -325,7 +328,7 @@ def input_window():
     return Sequence("input_window", [write, read, other], start, [], other.rise + PERIOD)
 
 
-def model_read(addresses=(0, WORDS - 1, 0), first_rise=5e-9):
+def model_read(addresses=MODEL_READS, first_rise=5e-9):
     """Reads of complementary words for the model bench, with every column's read latch set to the
     complement of the first word read, so that every read moves every Q bit."""
     start = [pattern(address) for address in range(WORDS)]

@@ -130,6 +130,15 @@ def test_agreement_refuses_a_deck_that_read_wrong():
         access.agreement({"model_access_ns": 0.9}, [read(0, 0.8e-9, wrong=1)])
 
 
+def test_model_reads_change_every_address_bit_against_its_neighbours():
+    plan = plans.model_read()
+    for cycle in plan.cycles:
+        # the inputs hold the complement until the setup point, so every bit changes there, and
+        # neighbouring bits, on neighbouring tracks, change in opposite directions
+        bits = [cycle.address >> bit & 1 for bit in range(4)]
+        assert all(bits[bit] != bits[bit + 1] for bit in range(3))
+
+
 def access_table(word_line_delay=0.3e-9, enable_delay=0.4e-9, threshold=0.4, vdd=1.2, periphery=1.1):
     time = np.linspace(0, 3e-9, 3001)
     clk = np.clip((time - 1e-9) / 50e-12, 0, 1) * vdd
@@ -240,9 +249,11 @@ C1 LE VSS 1p
 def test_model_read_moves_every_bit():
     plan = plans.model_read()
     words = [cycle.expect for cycle in plan.cycles]
-    assert words == [plans.pattern(0), plans.pattern(15), plans.pattern(0)]
+    assert words == [plans.pattern(5), plans.pattern(10), plans.pattern(5)]
+    assert all(first ^ second == 0xFF for first, second in zip(words, words[1:]))
     latches = [line for line in sources.model_stimulus(plan) if "xread_latch" in line]
-    assert latches[0].endswith("={vdd}") and latches[7].endswith("=0")
+    # pattern(5) is 0xA5: the latches start at its complement, bit 0 low and bit 1 high
+    assert latches[0].endswith("=0") and latches[1].endswith("={vdd}") and latches[7].endswith("=0")
 
 
 # margins
@@ -442,7 +453,7 @@ def test_deck_reads_catches_a_slow_zero():
 
 @pytest.mark.parametrize("late", [4, 7, 0, 3])
 def test_deck_reads_takes_the_slowest_one(late):
-    # pattern(0) reads 1 in bits 4 to 7 and pattern(15) in bits 0 to 3, so each late bit is slow in some reads
+    # the deck's words are complements, so each late bit reads 1, and is slow, in some of its reads
     plan = plans.model_read()
     reads = access.deck_reads(deck_table(plan, late_one=late), plan, 1.2, 0.6, 0.6)
     for cycle, found in zip(plan.cycles, reads):
@@ -472,12 +483,14 @@ def test_deck_reads_refuses_a_latch_that_never_opens_or_a_one_that_stays():
 
 def drawn_netlist(tmp_path, column_le="1f"):
     """An extraction with every net that the access deck loads: 3 fF on each in the macro, and on those that
-    enter the columns 0.1 fF in the column, LE's given."""
+    enter the columns 0.1 fF in the column, LE's given; word line k carries k + 1 fF in the macro."""
+    words = [access.word_net(row) for row in range(plans.WORDS)]
     lines = [".subckt tisram CLK VSS"]
     lines += [f"Cw{index} {net} VSS 3f" for index, net in enumerate(access.ROUTED)]
+    lines += [f"Cl{row} {net} VSS {row + 1}f" for row, net in enumerate(words)]
     lines += [f"Cx{index} xdecoder_{net} VSS 2f" for index, net in enumerate(access.PREDECODED)]
     lines += [".ends tisram", ".subckt column LE VSS"]
-    lines += [f"Cw{index} {net} VSS {column_le if net == 'le' else '0.1f'}" for index, net in enumerate(access.COLUMN_NETS)]
+    lines += [f"Cw{index} {net} VSS {column_le if net == 'le' else '0.1f'}" for index, net in enumerate(access.COLUMN_NETS + tuple(words))]
     lines += [".ends column"]
     path = tmp_path / "netlist.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -485,21 +498,42 @@ def drawn_netlist(tmp_path, column_le="1f"):
 
 
 def test_wire_loads_take_the_columns_own_wiring_off_the_nets_that_enter_them(tmp_path):
-    routed, predecoded = access.wire_loads(drawn_netlist(tmp_path, column_le="0.25f"))
+    routed, predecoded = access.wire_loads(drawn_netlist(tmp_path, column_le="0.25f"), 2)
     loads = {line.split()[1]: spice_number(line.split()[3]) for line in routed}
     assert loads["clke"] == pytest.approx(3e-15)
     assert loads["le"] == pytest.approx(3e-15 - plans.BITS * 0.25e-15)
     assert loads["pchb"] == pytest.approx(3e-15 - plans.BITS * 0.1e-15)
+    # only the word line read, less the columns' own share of it
+    assert loads["wl2"] == pytest.approx(3e-15 - plans.BITS * 0.1e-15)
+    assert not {"wl0", "wl5"} & set(loads)
+    routed, _ = access.wire_loads(drawn_netlist(tmp_path, column_le="0.25f"), 5)
+    assert {line.split()[1]: spice_number(line.split()[3]) for line in routed}["wl5"] == pytest.approx(6e-15 - plans.BITS * 0.1e-15)
     assert {line.split()[1] for line in predecoded} == set(access.PREDECODED)
     assert all(spice_number(line.split()[3]) == pytest.approx(2e-15) for line in predecoded)
 
 
+def test_wire_loads_keep_couplings_between_address_lines(tmp_path):
+    path = drawn_netlist(tmp_path, column_le="0.25f")
+    # one coupling written in each order, and one to a net that enters the columns, which stays lumped
+    text = path.read_text().replace(".ends tisram", "Cc1 a0_l a1_l 1f\nCc2 a2_lb a1_lb 0.5f\nCc3 a3_l le 0.2f\n.ends tisram", 1)
+    path.write_text(text)
+    routed, _ = access.wire_loads(path, 5)
+    loads = {line.split()[0]: (line.split()[1], line.split()[2], spice_number(line.split()[3])) for line in routed}
+    assert loads["ccouple_a0_l_a1_l"] == ("a0_l", "a1_l", pytest.approx(1e-15))
+    assert loads["ccouple_a1_lb_a2_lb"] == ("a1_lb", "a2_lb", pytest.approx(0.5e-15))
+    assert not any(name.startswith("ccouple") and "le" in name.split("_")[1:] for name in loads)
+    assert loads["cwire_a0_l"][2] == pytest.approx(3e-15)
+    assert loads["cwire_a1_lb"][2] == pytest.approx(3e-15)
+    assert loads["cwire_a3_l"][2] == pytest.approx(3.2e-15)
+    assert loads["cwire_le"][2] == pytest.approx(3.2e-15 - plans.BITS * 0.25e-15)
+
+
 def test_wire_loads_refuse_a_column_that_carries_more_than_the_macro(tmp_path):
     with pytest.raises(SimulationError):
-        access.wire_loads(drawn_netlist(tmp_path, column_le="1f"))
+        access.wire_loads(drawn_netlist(tmp_path, column_le="1f"), 2)
     (tmp_path / "netlist.spice").write_text(".subckt tisram CLK VSS\n.ends tisram\n")
     with pytest.raises(SimulationError):
-        access.wire_loads(tmp_path / "netlist.spice")
+        access.wire_loads(tmp_path / "netlist.spice", 2)
 
 
 def test_level_file_places_loads_inside_their_subcircuit(tmp_path):
