@@ -370,14 +370,20 @@ is t_CLK-LE + t_LE-Q, the clock to LE through control, then the latch and the Q 
 the sense output settled. The model predicts the slower of the two paths.
 
 The model bench simulates each term at the corner that it is given, each in a deck of its own block. A
-deck of the header, footer, control, the input latches and the decoder, driving word line 0 of eight
-extracted columns with the macro's input edges through the bench buffers, gives t_CLK-Vtn, t_CLK-LE, and
-VDDP and V_BL when the word line crosses Vtn. VDDP sags there under the switching periphery, mostly the D
+deck of the header, footer, control, the input latches and the decoder, driving the word line of word 5
+on eight extracted columns with the macro's input edges through the bench buffers, gives t_CLK-Vtn,
+t_CLK-LE, and VDDP and V_BL when the word line crosses Vtn. Its inputs hold the complement of word 5's
+address until the setup time, so at that point every address line moves against its neighbours on the
+address tracks, the slowest address change that the port rules allow. The deck carries the drawn macro's
+wiring from its extraction as lumped loads, except that the capacitance between two routed nets outside
+the columns stays between them, because the address lines slow each other through it. VDDP sags there under the switching periphery, mostly the D
 latches driving eight columns' D wiring. The cell's read current, the inverter's trip point, C_BL and
 the read-out come from decks of one cell, one read buffer and the extracted column, and t_LE-Q from a deck
 of the extracted column with the precharge on and LE from a kit buffer loaded as the control's LE. The
-bench then runs a three-cycle read deck of the macro with the same load and definition of read access
-as the macro bench, and prints each term beside that deck's own crossing times.
+bench then runs a three-cycle read deck of the macro, words 5, 10 and 5, with the same load and
+definition of read access as the macro bench, and prints each term beside that deck's own crossing times.
+The model is also held against the macro bench's own read access, the read_access row, which the
+project's goal model_macro_error_pct bounds to 15% at the slow corner, where both are highest.
 
 ========= ============ =========== ======= ================= =================
 Corner    Model        Read deck   Error   Read 0, ns        Read 1, ns

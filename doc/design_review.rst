@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
 and the specification added five cases (R1 to R5). After the first cut, a review of the design as built
 added findings 11 to 19, of which 16 to 18 concern the model, and three cases of its own (R6 to R8). A third
 review covered retention and the drawn macro (findings 20 to 24), and a review of the built specification
-added six cases (R9 to R14). Drawing the whole macro added three cases (R15 to R17), and a crossing
-of the drawn macro one more (R18).
+added six cases (R9 to R14). Drawing the whole macro added three cases (R15 to R17), a crossing
+of the drawn macro one more (R18), and the model's read deck one (R19).
 Each finding is listed with its failing case, the fix in the design and the bench or test that covers it. Bench rows run at every corner unless a row says otherwise.
 
 .. list-table::
@@ -320,3 +320,8 @@ Each finding is listed with its failing case, the fix in the design and the benc
      - high
      - Delay chain, precharge and LATG resized to follow VDDP.
      - first_write_hot_slow (crossings).
+   * - R19
+     - Held against words 0 and 15, the model fell 15.2% short of the macro's read access at ss_cold.
+     - medium
+     - Access deck with the address lines' coupling, reading word 5; read deck words 5 and 10.
+     - model_agreement, goal model_macro_error_pct.

@@ -421,3 +421,21 @@ PD pin's fall. On copies of the crossings run with the release moved, only word 
 after the CLK rise with the release 5 ns ahead, 0.71 ns after it with 4.5 ns, and 1.38 ns after it with
 4.0 ns, where the address lines settled only after the rise (commit 446258e). The case stays as two rows
 of the crossings configuration.
+
+Read-delay model short of the macro's slowest read
+--------------------------------------------------
+
+The model's read access at ss_cold was 1.827 ns against the macro bench's read access of 2.154 ns there,
+15.2% short, though the model bench printed 3.5% (runs at commit 446258e). The model's clock term came
+from a read of word 0, and its read deck read words 0 and 15. Those addresses change at the setup point
+from 1111 to 0000 and back, so every address line moves the same way as its neighbours on the address
+tracks. The macro's slowest reads, words 5, 13 and 2, move neighbouring lines in opposite directions,
+and the extraction has 4 to 6.5 fF between neighbours, against 15 to 19 fF on each line. In a read of
+word 2 on the whole extraction A0's latch output crossed half supply at the CLK rise in place of 0.35 ns
+before it, and the word line rose 0.29 ns later than in the model's access deck read of the same word,
+which carried all the wiring as capacitance to VSS. The access deck now keeps the capacitance between
+two routed nets outside the columns between them, and reads word 5, whose address bits alternate, so
+that every line moves against its neighbours. The read deck reads words 5, 10 and 5. At ss_cold the
+model gives 2.136 ns, 0.8% short of the macro bench's read access and 7.3% long against its own read
+deck, whose slowest read is 1.992 ns (model bench by hand at commit 34212e7). The model is also held
+against the macro bench's read access by a goal of the project.
