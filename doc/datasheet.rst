@@ -138,16 +138,17 @@ Inputs
 CE, WE, A and D must be stable from 1.0 ns before to 0.3 ns after each CLK rise. Every bench runs
 with these edges and drives the complement of the next value in between. At 0.5 ns before the rise the
 drawn macro's address latch resolved the wrong way at ss_cold (design failures: "Wrong word read after
-a wake at ss_cold"). PD has a setup of 0.3 ns and a hold of 0.05 ns about the CLK rise of an
-access. A PD rise at least 0.3 ns before the rise drops that
-cycle with its word line held low, and a PD rise at least 0.05 ns after the rise lets the cycle complete.
-Inside that window the cycle may be dropped, completed, or, at sf_cold, leave a word with some bits
-written and some not.
+a wake at ss_cold"). PD must rise after the CLK fall that ends the last access, with the clock then
+stopped low. The drawn macro has no setup for PD about a CLK rise: at ss_cold and sf_cold a PD rise
+0.3 ns before a write's CLK rise was seen to complete the write, and an earlier one to leave a word
+with some bits written and some not. PD has a hold of 0.05 ns, so a PD rise at least 0.05 ns after a
+CLK rise lets that cycle complete.
 
 The window below was characterised at every corner, outside CI, at the driver's input, which leads the
 pin by one sg13g2_buf_1 (about 0.1 ns), before the whole macro was drawn, with eight copies of the
 extracted column and the rest of the macro from its schematics. It has not been run on the drawn
-macro, whose address latches need more setup at ss_cold, as the paragraph above says:
+macro, whose address latches need more setup at ss_cold and whose PD has no setup, as the paragraph
+above says:
 
 ========= ========================= ========================== ============================
 Corner    CE, WE, A, D: setup, hold PD: last dropping offset   PD: first completing offset

@@ -129,7 +129,8 @@ Each finding is listed with its failing case, the fix in the design and the benc
        a runt, so each bit flips or not according to its mismatch.
      - high
      - PD is a synchronous input with a setup of 0.3 ns and a hold of 0.05 ns about the CLK rise, given
-       in the datasheet. The window lies inside the other inputs', so the PD path is unchanged.
+       in the datasheet. The window lies inside the other inputs', so the PD path is unchanged. The drawn
+       macro keeps the hold but has no such setup, so PD rises after the last access's CLK fall.
      - ``make pd-window`` (outside CI), PD stepped in 50 ps about the rise: from 0.6 ns before to 0.1 ns
        after at ss_cold and ff_hot, where every step left the old word or the new one, and from 0.4 ns
        before to 0.05 ns after at tt, sf_cold and fs_hot. At sf_cold a PD rise 0.05 ns before the CLK
