@@ -23,7 +23,8 @@ vret_source ret_source 0 0
 * collapsed periphery instead, started without an operating point (uic) from the cells' and the PD
 * path's .ic with VDDP, the bitlines and the rest of the periphery at 0 V, 20 ns with the inputs high
 * and 20 ns with the inputs low. The header and the access devices leak most in that state, so its
-* figures are upper bounds.
+* figures are upper bounds. Those runs step at most 500 ps: at 1 ns the planted header fault's run at
+* sf_cold stopped with "timestep too small" at 18.5 ns.
 .control
 set num_threads=1
 set filetype=ascii
@@ -32,11 +33,11 @@ if $temp < 0
   alterparam collapsed=1
   alterparam inputs_fall=1
   reset
-  tran 100p 20n 0 1n uic
+  tran 100p 20n 0 500p uic
   write standby_high.raw
   alterparam level=0
   reset
-  tran 100p 20n 0 1n uic
+  tran 100p 20n 0 500p uic
   write standby_low.raw
 else
   echo collapsed_start = 0
