@@ -12,7 +12,7 @@ whole drawn macro (capacitance only), or a bench of the extracted column alone. 
 from a run made before the whole macro was drawn, its text names that run and says "extracted column":
 eight copies of the drawn column's extraction with the rest of the macro from its schematics.
 "Schematic" is a bench of schematic leaves only, and "model" is the Python read-delay and margin model.
-Unless a table says otherwise, the figures come from the CI run of commit b0beb37 (``.ci/run`` in a
+Unless a table says otherwise, the figures come from the CI run of commit 4b11a43 (``.ci/run`` in a
 fresh clone).
 
 Block diagram
@@ -113,19 +113,21 @@ its own.
 Corner    Read access VDDP recovery Wake-up         Supply, temperature
 ========= =========== ============= =============== =========================
 tt        1.00 ns     1.96 ns       1 cycle         1.20 V, 27 C
-ss_cold   2.17 ns     2.96 ns       1 cycle         1.08 V, -20 C
+ss_cold   2.15 ns     2.96 ns       1 cycle         1.08 V, -20 C
 ff_hot    0.68 ns     1.41 ns       1 cycle         1.32 V, 85 C
-sf_cold   1.32 ns     2.21 ns       1 cycle         1.08 V, -20 C
-fs_hot    1.34 ns     2.61 ns       1 cycle         1.08 V, 85 C
+sf_cold   1.33 ns     2.21 ns       1 cycle         1.08 V, -20 C
+fs_hot    1.35 ns     2.61 ns       1 cycle         1.08 V, 85 C
 ========= =========== ============= =============== =========================
 
 Read access is extracted (macro bench), over the reads before power-down and the sixteen final reads;
 the three reads of the wake-up after 1 us asleep, which the wake-up count judges and, after the first
-correct one, the function row, took at most 2.25 ns (ss_cold). With eight copies of the drawn column's extraction and the rest of the macro from its
-schematics, read access was 1.60 ns at ss_cold (CI run of commit 2f65043). The whole drawn macro is
-slower there; with the earlier setup of 0.5 ns its address latches resolved late and delayed the word
-line (2.92 ns at ss_cold in the CI run of 89a6837), and which paths take the rest of the difference has
-not been traced. VDDP
+correct one, the function row, took at most 2.23 ns (ss_cold). With eight copies of the drawn column's
+extraction and the rest of the macro from its schematics, read access was 1.60 ns at ss_cold (CI run of
+commit 2f65043). The whole drawn macro is slower there, because its address lines run side by side on
+their tracks with 4 to 6.5 fF between neighbours: the slowest reads, of words 5 and 13, move
+neighbouring lines in opposite directions at the setup point, and their word line comes up later. With
+the earlier setup of 0.5 ns the address latches also resolved late (2.92 ns at ss_cold in the CI run of
+89a6837). VDDP
 recovery is the time from the PD fall to VDDP at 90% with VDDP and the bitlines of eight extracted
 columns starting at 0 V (header bench with the extracted column's load, run at commit d26dee9, before
 the whole macro was drawn).
@@ -182,10 +184,10 @@ macro's extraction, with 1460 fF of wiring, draws 13.8 uW more; which nets take 
 ========= ================== =========================== ==================
 Corner    Power-down current Inrush, eight bitlines       VDDP droop
 ========= ================== =========================== ==================
-tt        4.2 nA             1.42 mA                     73 mV
-ss_cold   9.2 nA             0.86 mA                     59 mV
-ff_hot    190.0 nA           2.08 mA                     88 mV
-sf_cold   15.4 nA            1.15 mA                     63 mV
+tt        3.6 nA             1.42 mA                     73 mV
+ss_cold   9.6 nA             0.86 mA                     59 mV
+ff_hot    190.1 nA           2.08 mA                     88 mV
+sf_cold   15.6 nA            1.15 mA                     63 mV
 fs_hot    47.8 nA            0.94 mA                     64 mV
 ========= ================== =========================== ==================
 
@@ -229,20 +231,20 @@ upper bound. The currents count VDD, VDDA and every input pin, the worse of inpu
 ========= ============ ==================== ================== =================== ============
 Corner    VSSA, clamp  Power-down current   Retention current  Retention from 0 V  Start
 ========= ============ ==================== ================== =================== ============
-tt        208 mV       4.2 nA               2.1 nA             2.4 nA              settled
-ss_cold   273 mV       9.2 nA               8.7 nA             8.8 nA              collapsed
-ff_hot    225 mV       190.0 nA             85.8 nA            107.9 nA            settled
-sf_cold   273 mV       15.4 nA              14.6 nA            14.7 nA             collapsed
-fs_hot    182 mV       47.8 nA              17.3 nA            25.4 nA             settled
+tt        208 mV       3.6 nA               1.5 nA             1.8 nA              settled
+ss_cold   273 mV       9.6 nA               8.7 nA             8.8 nA              collapsed
+ff_hot    225 mV       190.1 nA             85.2 nA            107.9 nA            settled
+sf_cold   273 mV       15.6 nA              14.7 nA            14.7 nA             collapsed
+fs_hot    182 mV       47.8 nA              17.3 nA            25.5 nA             settled
 tt, 37 C  202 mV       5.0 nA               2.3 nA                                 settled
 ========= ============ ==================== ================== =================== ============
 
-The five corners are from the CI run of commit b0beb37 (standby and retention benches, extracted). The
+The five corners are from the CI run of commit 4b11a43 (standby and retention benches, extracted). The
 row at 37 C, the patch's temperature on skin, comes from the same benches run at tt and 37 C on the code of
 commit d26dee9 (``signoff sim ... --at temp=37``), with eight copies of the extracted column and the rest
 of the macro from its schematics, before the whole macro was drawn. VSSA is the
 array's own clamp level, which the retention bench holds to within 0.1 mV over its run. The array alone
-draws 49.1 nA of the 85.8 nA at ff_hot; most of the rest is the header. At tt the retention current is
+draws 49.1 nA of the 85.2 nA at ff_hot; most of the rest is the header. At tt the retention current is
 less than half the power-down current, short of the aim of a third, because the header's and the
 Q stage's leakage stays. At ss_cold and sf_cold both figures come from the collapsed periphery, where
 the header and the access devices leak most, so they bound the settled figures from above and show
@@ -278,7 +280,7 @@ fs_hot    184.5 (10.5) mV       344.6 mV     8.99 mV   308.6 mV
 ========= ===================== ============ ========= ===================
 
 The figures are from the CI run of commit b813d67, whose deck draws the array's mismatch in the order
-of the retention benches, and the CI run of b0beb37 gave the same worst figures. The bench run outside
+of the retention benches, and the CI runs of b0beb37 and 4b11a43 gave the same worst figures. The bench run outside
 CI on the code of b813d67 gave the same figures, and its samples give the VSSA columns. The worst mean less four
 times the worst sigma is 285.9 mV, and the project holds it to at least 100 mV (goal
 retention_hold_4sigma), because 128 cells need about 4.3 sigma for a macro yield of 99.9%.
@@ -389,11 +391,11 @@ project's goal model_macro_error_pct bounds to 15% at the slow corner, where bot
 ========= ============ =========== ======= ================= =================
 Corner    Model        Read deck   Error   Read 0, ns        Read 1, ns
 ========= ============ =========== ======= ================= =================
-tt        1.002 ns     0.998 ns    0.4%    1.002 / 0.998     0.999 / 0.984
-ss_cold   1.829 ns     1.758 ns    4.0%    1.829 / 1.758     1.774 / 1.699
-ff_hot    0.675 ns     0.680 ns    0.8%    0.675 / 0.680     0.646 / 0.651
-sf_cold   1.335 ns     1.304 ns    2.4%    1.335 / 1.304     1.224 / 1.193
-fs_hot    1.350 ns     1.327 ns    1.8%    1.282 / 1.264     1.350 / 1.327
+tt        1.012 ns     1.001 ns    1.2%    1.010 / 1.001     1.012 / 0.991
+ss_cold   2.136 ns     1.992 ns    7.3%    2.136 / 1.992     1.747 / 1.722
+ff_hot    0.674 ns     0.679 ns    0.7%    0.674 / 0.679     0.650 / 0.653
+sf_cold   1.361 ns     1.314 ns    3.6%    1.361 / 1.314     1.245 / 1.204
+fs_hot    1.365 ns     1.341 ns    1.8%    1.341 / 1.291     1.365 / 1.341
 ========= ============ =========== ======= ================= =================
 
 The model's access is the slower of its two paths, and the deck's is its slowest read. Each path is
@@ -403,23 +405,24 @@ simulated parameters were:
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 Corner    Clock    Bitline  Read-out  CLK-LE   LE-Q     C_BL      I_read   V_trip   VDDP       V_BL
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
-tt        +8%      -7%      +3%       +6%      -1%      19.4 fF   39.9 uA  590 mV     1110 mV    1204 mV
-ss_cold   +12%     -5%      +5%       +6%      +4%      20.0 fF   21.7 uA  529 mV     1008 mV    1081 mV
-ff_hot    +9%      -7%      -1%       +7%      -6%      19.5 fF   58.5 uA  665 mV     1222 mV    1333 mV
-sf_cold   +8%      -6%      +7%       +6%      +1%      19.8 fF   25.8 uA  566 mV     1007 mV    1088 mV
-fs_hot    +9%      -5%      +2%       +6%      -1%      19.8 fF   31.6 uA  494 mV     993 mV     1069 mV
+tt        +8%      -7%      +4%       +6%      -1%      19.4 fF   39.5 uA  586 mV     1104 mV    1197 mV
+ss_cold   +19%     -4%      +1%       +6%      -1%      20.0 fF   22.6 uA  538 mV     1024 mV    1082 mV
+ff_hot    +9%      -7%      +0%       +7%      -5%      19.5 fF   58.2 uA  662 mV     1219 mV    1328 mV
+sf_cold   +10%     -6%      +9%       +6%      +1%      19.8 fF   25.5 uA  563 mV     1002 mV    1081 mV
+fs_hot    +15%     -5%      +2%       +6%      -1%      19.8 fF   31.4 uA  492 mV     990 mV     1065 mV
 ========= ======== ======== ========= ======== ======== ========= ======== ======== ========== ==========
 
-The figures come from the CI run of commit b0beb37 (model bench, the model against the read deck on the
+The figures come from the CI run of commit 4b11a43 (model bench, the model against the read deck on the
 whole drawn macro's extraction). The specification's limit is 15%. The clock term, from the CLK rise to
-word line 0 at the NMOS threshold, runs 8 to 12% long against the read deck, and the bitline term 5 to
-7% short, at every corner, so that the two partly cancel; ss_cold's 4.0% is the largest error. The
-access deck carries the drawn macro's wiring as lumped loads on the schematic leaves of the control,
-latches and decoder. With the earlier setup of 0.5 ns its address latches resolved late, the clock term
-ran 11 to 34% long and the error reached 11.6% at sf_cold (CI run of commit 89a6837); with eight
-extracted columns and the rest from schematics it was at most 4.5% (CI run of commit 2f65043). VDDP and
-V_BL from the access deck agree with the read deck's within 8 mV at every corner. The read deck reads word 0 three times; the macro bench's slowest read is 0.4 ns slower at ss_cold
-(Timing).
+the word line of word 5 at the NMOS threshold, runs 8 to 19% long against the read deck, and the bitline
+term 4 to 7% short, at every corner; ss_cold's 7.3% is the largest error. The access deck takes the
+schematic leaves with the drawn wiring as lumped loads and couplings, and which of its differences from
+the read deck's whole extraction gives its 0.16 ns longer clock term at ss_cold has not been traced.
+Against the macro bench's own read access the model is 0.8% short at
+ss_cold (2.136 against 2.154 ns, goal model_macro_error_pct). VDDP and V_BL from the access deck agree
+with the read deck's within 9 mV at every corner. Before the access deck kept the address lines'
+coupling and read word 5, the model read 1.827 ns at ss_cold, 3.5% from its deck of words 0 and 15 and
+15.2% short of the macro bench (the Design failures document).
 
 The margin model takes the mean of the read and write margins from the nominal butterfly and write sweep,
 and their sigma from plus and minus one sigma runs of each of the cell's six devices in each of the kit's
@@ -534,7 +537,7 @@ Results
 -------
 
 Every row of the specification and the project's own rows, with its worst figure over the corners, from
-the CI run of commit b0beb37. "Extracted" is the whole drawn macro's extraction for a whole-macro bench,
+the CI run of commit 4b11a43. "Extracted" is the whole drawn macro's extraction for a whole-macro bench,
 and the drawn column's for the column bench. The limit is the specification's unless the row is marked
 as the project's.
 
@@ -558,7 +561,7 @@ as the project's.
      - 0
      - extracted, macro
    * - read_access
-     - 2.17 ns
+     - 2.15 ns
      - ss_cold
      - at most 5 ns
      - extracted, macro
@@ -598,7 +601,7 @@ as the project's.
      - at least 40 mV
      - schematic, bitcell, 100 samples
    * - pd_current
-     - 190.0 nA
+     - 190.1 nA
      - ff_hot
      - at most 250 nA
      - extracted, standby
@@ -608,7 +611,7 @@ as the project's.
      - at most 80 uW
      - extracted, power
    * - model_agreement
-     - 4.0%
+     - 7.3%
      - ss_cold
      - at most 15%
      - model against extracted, model
@@ -678,17 +681,17 @@ as the project's.
      - at least 100 mV
      - extracted, column
    * - pch_off_margin (project)
-     - 120.4 ps
+     - 117.9 ps
      - ff_hot
      - at least 0
      - extracted, macro
    * - pch_on_margin (project)
-     - 282.5 ps
+     - 246.1 ps
      - ff_hot
      - at least 100 ps
      - extracted, macro
    * - pd_word_line (project)
-     - 21.1 mV
+     - 21.8 mV
      - sf_cold
      - at most 100 mV
      - extracted, macro
@@ -728,7 +731,7 @@ as the project's.
      - 0
      - extracted, power
    * - stopped_pd_taken (project)
-     - 1069 ps after the fall
+     - 1075 ps after the fall
      - ff_hot
      - at least 0
      - extracted, stopped_high
@@ -743,7 +746,7 @@ as the project's.
      - 0
      - extracted, stopped_high
    * - retention_current (project)
-     - 85.8 nA
+     - 85.2 nA
      - ff_hot
      - at most 100 nA
      - extracted, retention
@@ -773,7 +776,7 @@ as the project's.
      - 0
      - extracted, modes
    * - entry_order_ps (project)
-     - 2656 ps
+     - 2681 ps
      - ff_hot
      - at least 0
      - extracted, modes
@@ -812,14 +815,34 @@ as the project's.
      -
      - 0.8 to 1.2
      - model over schematic
+   * - model_read_access (stretch)
+     - 2.136 ns
+     - ss_cold
+     - at most 5 ns
+     - model, model
+   * - model_macro_error_pct (project goal)
+     - -0.8%
+     - ss_cold
+     - -15 to 15%
+     - model against extracted, model and macro
+   * - first_write_hot_slow (crossings)
+     - 0 bits
+     - ss wcs, 1.08 V, 85 C
+     - 0
+     - extracted, first_write
+   * - bits_lost_first_write_hot_slow (crossings)
+     - 0 cells
+     - ss wcs, 1.08 V, 85 C
+     - 0
+     - extracted, first_write
 
-Every row is met. The faults checks of the three configurations plant seven faults in copies of the
-project, and each is caught: the header's gate driver fed from VDDP in the schematic and the drawing
-(pd_current, 439 nA at ff_hot and 541 nA at ss_cold), the bitcell's pull-ups at 0.13 um instead of
+Every row is met. The faults checks of the design's, the column's and the macro's configurations plant
+seven faults in copies of the project, and each is caught: the header's gate driver fed from VDDP in the
+schematic and the drawing (pd_current, 444 nA at ff_hot and 679 nA at ss_cold), the bitcell's pull-ups at 0.13 um instead of
 0.4 um (write_margin, and in an entry of its own model_write_margin), the pull-up's source contact left
 out of the drawn cell (the column's LVS), a row driver's clamp gate left unconnected in the drawn macro
 (the macro's LVS), a self-test that compares the low nibble alone (selftest_bench), and the footer's
-gate taken from RET alone in the schematic and the drawing (entry_order_ps, -10125 ps at ff_hot). With
+gate taken from RET alone in the schematic and the drawing (entry_order_ps, -10131 ps at ff_hot). With
 the last, a scratch copy run by hand at ff_hot with the footer's first cut (22 um) gave an entry order
 of -10113 ps and a VSSA of 291 mV in reads, yet no wrong bit, so the reads survive a floating array
 ground at that corner and the entry order is the row that catches it.

@@ -439,3 +439,15 @@ that every line moves against its neighbours. The read deck reads words 5, 10 an
 model gives 2.136 ns, 0.8% short of the macro bench's read access and 7.3% long against its own read
 deck, whose slowest read is 1.992 ns (model bench by hand at commit 34212e7). The model is also held
 against the macro bench's read access by a goal of the project.
+
+Planted header fault with no figure at sf_cold after the control block's resize
+--------------------------------------------------------------------------------
+
+The first CI run after the control block was resized for the wake at ss, 1.08 V, 85 C (commit 1d78c8a)
+passed every row but did not count the planted header fault as caught: the faulted macro's collapsed
+start at sf_cold, in the standby bench, stopped with "timestep too small" at 18.5 ns of its 20 ns, and a
+run with no figure voids the row. Copies of that run's deck ran through with a time step of at most
+500 ps or 200 ps and stopped again at 2 ns. The collapsed starts below 0 C now step at most 500 ps.
+The faulted macro then gives 16.2 uA at sf_cold and 679 nA at ss_cold, and the good macro 9.65 and
+15.64 nA, against 9.20 and 15.41 nA at 1 ns: those figures are the 20 ns point of a decaying
+transient, which the time step moves by a few percent, and they bound the settled state from above.

@@ -32,33 +32,36 @@ every row's figure, is `doc/datasheet.rst`.
 
 ## Results
 
-The specification's rows, each at its worst corner, from the CI run of commit b0beb37 (`.ci/run` in a
-fresh clone); the runs of 10261c6 and 7468a27 gave the same figures. "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
+The specification's rows, each at its worst corner, from the CI run of commit 4b11a43 (`.ci/run` in a
+fresh clone). "Extracted" is a whole-macro bench on the extracted netlist of the whole drawn macro
 (capacitance only); the bitcell's rows are taken on its schematic. The datasheet gives every corner, the
 project's own rows and the records outside CI.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 bits | every corner | extracted, macro bench |
-| read_access | at most 5 ns | 2.17 ns | ss_cold | extracted, macro bench |
+| read_access | at most 5 ns | 2.15 ns | ss_cold | extracted, macro bench |
 | wake_cycles | at most 3 cycles | 1 cycle | every corner | extracted, macro bench |
 | bits_lost | 0 bits | 0 bits | every corner | extracted, macro bench |
 | rsnm, mean - 3 sigma | at least 50 mV | 93.3 mV | ff_hot | schematic, bitcell bench, 100 samples |
 | write_margin, mean - 3 sigma | at least 200 mV | 325.8 mV | ss_cold | schematic, bitcell bench, 100 samples |
 | rsnm_4sigma_mv (stretch) | at least 40 mV | 82.6 mV | worst mean and sigma | schematic, bitcell bench, 100 samples |
-| pd_current | at most 250 nA | 190.0 nA | ff_hot | extracted, standby bench |
+| pd_current | at most 250 nA | 190.1 nA | ff_hot | extracted, standby bench |
 | active_power | at most 80 uW | 53.8 uW | tt | extracted, power bench |
-| model_agreement | at most 15% | 4.0% | ss_cold | model against the extracted read deck |
+| model_agreement | at most 15% | 7.3% | ss_cold | model against the extracted read deck |
 | selftest_cosim | pass | pass | every corner | extracted, cosim bench |
 | selftest_bench, selftest_reset | 0 | 0 failures, 0 unknown outputs | | Icarus |
 | flow_routing, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 4.10 ns, 0.18 ns | slow, fast | OpenROAD flow |
 | macro_function (the macro's own configuration) | 0 bits | 0 bits | every corner | extracted, macro_function bench |
 | macro_area (reported) | | 2738.4 um2 | | layout |
 
-Every row is met, and so is every project row, retention's included (retention current 85.8 nA at
-ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.8 mV against 100 mV). All three
-configurations end in SIGNOFF PASS; `signoff/pending` holds the CI run's CPU time and the retention
-margin bench's time a corner, both over their budgets.
+Every row is met, and so is every project row, retention's included (retention current 85.2 nA at
+ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.8 mV against 100 mV). The model is also
+held against the macro bench's own read access, the read_access row: at ss_cold it gives 2.136 ns
+against 2.154 ns, 0.8% short (project goal model_macro_error_pct, at most 15% either way). The crossings
+configuration's first write at ss, 1.08 V, 85 C with the slow corner's passives writes its word. All four
+configurations end in SIGNOFF PASS; `signoff/pending` holds the CI run's CPU time, the macro bench's
+and the retention margin bench's time a corner, all over their budgets on the machine of the last run.
 
 ## Sources
 
@@ -74,42 +77,47 @@ the benches' stimulus is typed out by the `stimulus` package.
 
 ## Runs and CPU time
 
-The last CI run, of 7468a27 (`.ci/run` in a fresh clone with an empty HOME), took 190 CPU minutes
-(11209 s user, 185 s system) and 32.2 minutes of wall time on 8 cores, over the project's budget of
-180 CPU minutes; that excess stands in `signoff/pending`. The column's and the macro's configurations
-ran side by side on four cores each, then the design's alone on eight. The table gives each bench at
-each corner of that run in minutes of wall time, taken from the times of each run's files while up to
-eight runs shared the cores (the bitcell, column and retention_margin rows add their samples). The
-macro bench ran 13.4 to 14.1 minutes a corner, under the 15 minutes that the plan allows a single run;
-86% of its time goes into the models of the extraction's 1406 devices at about 280 time points a 20 ns
-cycle (the design failures hold the solver attempts). The five planted faults of the design's
-configuration took 6.3 minutes of wall time after the rest. Earlier runs, in the design failures: 207
-CPU minutes and 35.1 minutes with the configurations one after another (89a6837), and 197 to 204 CPU
-minutes and 31 to 33 minutes with all three side by side (b0beb37, 10261c6), where the macro bench took
-17.4 to 19.1 minutes a corner and at f41b935 passed its 20-minute time-out at tt.
+The last CI run, of 4b11a43 (`.ci/run` in a fresh clone with an empty HOME), took 395 CPU minutes
+(23316 s user, 358 s system) and 68.3 minutes of wall time on 8 cores, over the project's budget of
+180 CPU minutes; that excess stands in `signoff/pending`. It ran on a machine about twice as slow as
+that of the run of 7468a27, which took 190 CPU minutes and 32.2 minutes: the bitcell bench, which the
+changes between the two left alone, took 2.4 to 2.7 minutes a corner against 1.1 to 1.2, and 200 ns of
+the macro bench took 213 and 216 CPU seconds here on the netlists before and after the control block's
+resize (by hand). The column's, the macro's and the crossings' configurations ran side by side on four
+cores each, then the design's alone on eight. The table gives each bench at each corner of that run in
+minutes of wall time, taken from the times of each run's files while up to eight runs shared the cores
+(the bitcell, column and retention_margin rows add their samples). The macro bench ran 29.3 to 31.2
+minutes a corner, over the 15 minutes that the plan allows a single run (13.4 to 14.1 in the run of
+7468a27); 86% of its time goes into the models of the extraction's 1406 devices at about 280 time
+points a 20 ns cycle (the design failures hold the solver attempts). The five planted faults of the
+design's configuration took 11.4 minutes of wall time after the rest. Earlier runs, in the design
+failures: 207 CPU minutes and 35.1 minutes with the configurations one after another (89a6837), and 197
+to 204 CPU minutes and 31 to 33 minutes with all three side by side (b0beb37, 10261c6), where the macro
+bench took 17.4 to 19.1 minutes a corner and at f41b935 passed its 20-minute time-out at tt.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 14.1 | 14.0 | 13.8 | 14.1 | 13.4 |
-| cosim | 5.8 | 6.2 | 5.6 | 5.6 | 5.2 |
-| retention_margin (100 samples) | 3.8 | 4.5 | 4.0 | 3.9 | 4.5 |
-| column (4 samples at three corners) | 1.0 | 4.7 | 4.6 | 4.6 | 0.9 |
-| macro_function (`signoff/macro.toml`) | 1.5 | 1.8 | 1.5 | 1.7 | 1.4 |
-| bitcell (100 samples) | 1.2 | 1.1 | 1.2 | 1.1 | 1.1 |
-| model | 1.1 | 1.3 | 1.1 | 1.3 | 1.1 |
-| retention | 3.1 | 0.4 | 0.8 | 0.3 | 0.7 |
-| retention_wake | 1.0 | 1.0 | 1.0 | 1.0 | 0.9 |
-| wake | 0.7 | 0.7 | 0.8 | 0.7 | 0.7 |
-| first_write | 0.6 | 0.6 | 0.6 | 0.5 | 0.5 |
-| standby | 0.9 | 0.2 | 0.4 | 0.2 | 0.4 |
-| model_margins | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| modes | | | 2.4 | | |
-| stopped_high | | | 0.6 | | |
-| power | 2.3 | | | | |
-| flow | 0.9 | | | | |
+| macro | 30.7 | 29.3 | 31.2 | 29.6 | 29.3 |
+| cosim | 12.3 | 12.8 | 11.7 | 12.0 | 11.2 |
+| retention_margin (100 samples) | 8.1 | 8.2 | 8.0 | 7.8 | 7.7 |
+| column (4 samples at three corners) | 2.5 | 13.0 | 13.5 | 13.2 | 2.4 |
+| macro_function (`signoff/macro.toml`) | 3.7 | 3.5 | 3.7 | 3.6 | 3.4 |
+| bitcell (100 samples) | 2.7 | 2.4 | 2.5 | 2.5 | 2.6 |
+| model | 2.5 | 2.9 | 2.3 | 2.8 | 2.7 |
+| retention | 1.6 | 0.7 | 1.8 | 0.7 | 1.2 |
+| retention_wake | 1.9 | 1.9 | 1.9 | 1.9 | 1.9 |
+| wake | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
+| first_write | 1.0 | 1.1 | 0.9 | 1.1 | 1.0 |
+| standby | 0.8 | 0.5 | 0.8 | 0.5 | 0.7 |
+| model_margins | 0.3 | 0.2 | 0.3 | 0.3 | 0.3 |
+| modes | | | 4.6 | | |
+| stopped_high | | | 1.2 | | |
+| power | 4.8 | | | | |
+| flow | 2.1 | | | | |
 | selftest | under 0.01 | | | | |
 
-The retention margin bench costs 3.5 to 4.7 minutes a corner in these runs against the plan's 3 CPU minutes (it stands in
+The crossings configuration's first write at ss, 1.08 V, 85 C with the slow corner's passives took 1.1
+minutes. The retention margin bench costs 7.7 to 8.2 minutes a corner in the run of 4b11a43, and 3.5 to 4.7 in the runs before it, against the plan's 3 CPU minutes (it stands in
 `signoff/pending`): each of its samples builds the 790-device netlist of the array, the footer and the
 clamp with their own mismatch models (about 1.3 s), solves its operating point and reparses for the
 half-cell butterfly. stopped_high checks every cell's nodes at the end instead of reading every word
@@ -306,7 +314,7 @@ the predecoders beside them, and the control block and the header sit below the 
 latches line the bottom edge, one under each pin that they take. The header's three MIM plates stand
 over the left part, clear of the bitlines. Signal pins are Metal2 at the bottom edge, and VDD, VSS and
 VDDA are vertical TopMetal1 stripes from the bottom edge to the top; the datasheet has the pin map. The
-script also writes the LEF abstract. The checks below come from the CI run of b0beb37.
+script also writes the LEF abstract. The checks below come from the CI run of 4b11a43.
 
 | Check | Macro | Column alone |
 |---|---|---|
