@@ -13,7 +13,7 @@ from measure.waves import MeasureError, crossings, first_between, last_between, 
 from stimulus import plans, sources
 
 from . import equations
-from .spice import ROOT, SimulationError, coupling_capacitance, environment, fill, port_capacitance, printed, simulate, without_includes
+from .spice import ROOT, SimulationError, couplings, environment, fill, port_capacitance, printed, simulate, without_includes
 
 # the C_BL ramp takes about as long as a read's bitline swing
 CHARGE_RAMP = 0.5e-9
@@ -129,17 +129,16 @@ def wire_loads(netlist, word):
     text = Path(netlist).read_text()
     nets = ROUTED + (word_net(word),)
     signals = [net for net in ROUTED if net not in COLUMN_NETS]
-    couplings = {(first, second): coupling_capacitance(text, "tisram", first, second)
-                 for index, first in enumerate(signals) for second in signals[index + 1:]}
+    coupled = couplings(text, "tisram", signals)
     access, decoder = [], []
     for net in nets:
-        load = port_capacitance(text, "tisram", net) - sum(value for pair, value in couplings.items() if net in pair)
+        load = port_capacitance(text, "tisram", net) - sum(value for pair, value in coupled.items() if net in pair)
         if net in COLUMN_NETS + (word_net(word),):
             load -= plans.BITS * port_capacitance(text, "column", net)
         if load <= 0:
             raise SimulationError(f"the macro's wiring on {net} is no more than its columns' own and its couplings")
         access.append(f"cwire_{net} {net} VSS {load:.4g}")
-    access += [f"ccouple_{first}_{second} {first} {second} {value:.4g}" for (first, second), value in couplings.items() if value > 0]
+    access += [f"ccouple_{first}_{second} {first} {second} {value:.4g}" for (first, second), value in coupled.items() if value > 0]
     for net in PREDECODED:
         load = port_capacitance(text, "tisram", f"xdecoder_{net}")
         decoder.append(f"cwire_{net} {net} VSS {load:.4g}")

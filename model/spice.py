@@ -136,17 +136,22 @@ def without_includes(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
-def coupling_capacitance(text, cell, first, second):
-    """Farads of the capacitors in a netlist's subcircuit between two nets, in either order."""
+def couplings(text, cell, nets):
+    """Farads of the capacitors in a netlist's subcircuit between each two of the nets, keyed by the pair in
+    the order of nets, read in one pass."""
     body = subcircuits(text).get(cell.lower())
     if body is None:
         raise SimulationError(f"the netlist holds no subcircuit {cell}")
-    pair, total = {first.lower(), second.lower()}, 0.0
+    order = {net.lower(): index for index, net in enumerate(nets)}
+    found = {(first, second): 0.0 for index, first in enumerate(nets) for second in nets[index + 1:]}
     for line in body.splitlines()[1:]:
         words = line.split()
-        if len(words) >= 4 and words[0].lower().startswith("c") and {words[1].lower(), words[2].lower()} == pair:
-            total += spice_number(words[3])
-    return total
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        ends = sorted({words[1].lower(), words[2].lower()} & order.keys(), key=order.get)
+        if len(ends) == 2 and ends[0] != ends[1]:
+            found[nets[order[ends[0]]], nets[order[ends[1]]]] += spice_number(words[3])
+    return found
 
 
 def spice_number(word):
