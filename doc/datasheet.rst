@@ -87,9 +87,9 @@ PD must fall at least 5 ns before the CLK rise of the first access, and that cyc
 The header and the precharge restore a fully collapsed VDDP and its bitlines in that time, so no wake-up
 cycle is lost. The slowest case is ss devices with the slow corner's passives at 1.08 V and 85 C, where
 the input latches, which power up holding ones, open 1.55 ns before the first CLK rise and the address
-lines settle 0.45 ns before it. A first write there lands in its word (crossings configuration,
-extracted, at commit 446258e), and with the release moved to 4.5 ns before the rise only the right word
-line still fires (runs by hand on the same netlist). The clock must stop low, as a clock gate leaves it. With the clock stopped high a PD rise
+lines settle 0.45 ns before it, and with the release moved to 4.5 ns before the rise only the right
+word line still fires (runs by hand on the crossings configuration's extracted deck at commit 446258e).
+A first write there lands in its word (crossings configuration, extracted, CI run of commit 4b11a43). The clock must stop low, as a clock gate leaves it. With the clock stopped high a PD rise
 is not taken until CLK falls, and until then the header stays on and Q is not forced low.
 
 RET acts only through the PD latch's output, so it is ignored while PD is low and may change at any time,

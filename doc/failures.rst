@@ -451,3 +451,13 @@ run with no figure voids the row. Copies of that run's deck ran through with a t
 The faulted macro then gives 16.2 uA at sf_cold and 679 nA at ss_cold, and the good macro 9.65 and
 15.64 nA, against 9.20 and 15.41 nA at 1 ns: those figures are the 20 ns point of a decaying
 transient, which the time step moves by a few percent, and they bound the settled state from above.
+
+Macro bench past its time-out on a slower machine
+-------------------------------------------------
+
+The macro bench ran 13.4 to 14.1 minutes a corner in the CI run of 7468a27, under its time-out of 20
+minutes. On the machine of this work's runs, runs of it by hand at ss_cold, ff_hot and ss_hot_wcs with
+other benches beside them were still going at 20 minutes and gave no figure. 200 ns of its deck took 213
+and 216 CPU seconds on the extraction before and after the control block's resize, so the netlist was not
+the cause. The time-out is now 40 minutes, and in the CI run of 4b11a43 the bench took 29.3 to 31.2
+minutes a corner, over the plan's 15 minutes for one run, which stands in the pending list.

@@ -57,8 +57,8 @@ project's own rows and the records outside CI.
 
 Every row is met, and so is every project row, retention's included (retention current 85.2 nA at
 ff_hot against 100 nA, hold margin at mean minus 4 sigma 285.8 mV against 100 mV). The model is also
-held against the macro bench's own read access, the read_access row: at ss_cold it gives 2.136 ns
-against 2.154 ns, 0.8% short (project goal model_macro_error_pct, at most 15% either way). The crossings
+held against the macro bench's own read access, the read_access row: at ss_cold the model gives 2.136 ns
+against the extracted macro's 2.154 ns, 0.8% short (project goal model_macro_error_pct, at most 15% either way). The crossings
 configuration's first write at ss, 1.08 V, 85 C with the slow corner's passives writes its word. All four
 configurations end in SIGNOFF PASS; `signoff/pending` holds the CI run's CPU time, the macro bench's
 and the retention margin bench's time a corner, all over their budgets on the machine of the last run.
